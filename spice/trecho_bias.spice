@@ -1,0 +1,44 @@
+* trecho_bias: bias generator of Trecho.
+* From the bench's 50 uA (into the diode at ibias) it makes:
+*   ibias - the pin is also the gate of the IP's NMOS current sources (vbn): 4 um fingers, L = 0.5 um,
+*           50 uA a finger (12.5 uA/um)
+*   vbtp  - PMOS current-source gate for the first-stage tail and the CMFB tails: 4 um fingers,
+*           L = 0.3 um, 50 uA for six fingers (2.1 uA/um, low Vdsat for the first stage's stack)
+*   vbnl  - gate of the first stage's NMOS loads: 4 um fingers, L = 0.5 um, 50 uA for three (4.2 uA/um)
+*   vcmi  - summing-node reference. A replica of the input pair sits under a resistor drop V_T from vdd,
+*           so vcmi = vdd - V_T - Vsg1: the pair's source, and with it the tail's Vsd, stays at V_T below
+*           vdd at every supply and corner, and the pair's gate level follows supply and corner.
+*   vbcp  - PMOS cascode gate: a cascode replica under V_T + V_D, so the pair keeps Vsd = V_D.
+*   vbcn  - NMOS cascode gate: a cascode replica over V_L, so the first-stage loads keep Vds = V_L.
+*   vcm1  - first-stage output common-mode reference: one finger of the second-stage PMOS at 1/30 of
+*           its design current (1.5 mA), so stage 2 runs at its design current.
+* Matched devices share one finger width (the kit's model moves the threshold with the finger's
+* width), and ratios are set by finger counts. V_T, V_D and V_L come from one rppd sheet and the
+* bench's current. Total current: 350 uA from vdd, plus the bench's 50 uA.
+.subckt trecho_bias ibias vbtp vbnl vbcp vbcn vcmi vcm1 vdd vss
+XMNB0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u         ; reference diode, one finger at 50 uA
+* vbtp: PMOS diode
+XMNB1 vbtp ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
+XMPB1 vbtp vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; six 4 um fingers at 50 uA
+* vbnl: low-density NMOS diode for the first stage's loads
+XMPB3 vbnl vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; 50 uA source
+XMNB5 vbnl vbnl vss vss sg13_lv_nmos w=12u l=0.5u ng=3     ; three 4 um fingers at 50 uA
+* vcmi: input-pair replica under V_T = 50 uA x 4.8 k = 0.24 V
+XR1 vdd a1 vss rppd w=1u l=18.4u                           ; 4.8 kohm: 257 ohm/sq x 18.4 + 70 ohm heads
+XMPR1 vcmi vcmi a1 a1 sg13_lv_pmos w=13u l=0.13u ng=2      ; two of the pair's 6.5 um fingers, bulk at source as the pair's
+XMNB2 vcmi ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
+XCD1 vcmi vss cap_cmim w=36u l=36u                         ; 1.95 pF: holds vcmi against the P1s kick each cycle
+* vbcp: PMOS cascode replica under V_T + V_D = 50 uA x 10 k = 0.5 V (pair Vsd = V_D = 0.26 V)
+XR2 vdd a2 vss rppd w=1u l=38.6u                           ; 10 kohm
+XMPR2 vbcp vbcp a2 vdd sg13_lv_pmos w=13u l=0.13u ng=2     ; two of the cascode's 6.5 um fingers, bulk at vdd as the cascode's
+XMNB3 vbcp ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
+XCD2 vbcp vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
+* vbcn: NMOS cascode replica over V_L = 50 uA x 4.4 k = 0.22 V
+XMPB2 vbcn vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; 50 uA source
+XMNR3 vbcn vbcn c3 vss sg13_lv_nmos w=5u l=0.13u           ; one of the NMOS cascode's 5 um fingers
+XR3 c3 vss vss rppd w=1u l=16.8u                           ; 4.4 kohm
+XCD3 vbcn vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
+* vcm1: one 3.2 um finger of the second stage (30 at 1.5 mA) at 50 uA
+XMNB4 vcm1 ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
+XMPR4 vcm1 vcm1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u        ; 15.6 uA/um as the second stage
+.ends trecho_bias
