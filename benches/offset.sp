@@ -1,0 +1,31 @@
+Trecho offset: inputs at common mode, held differential output (untrimmed, one mismatch sample)
+* The whole circuit on transistors at the corner's supply, set up as in the function bench, with
+* both inputs at 0.6 V through 50 ohm. 2 settling cycles and 2 held cycles; the post prints the
+* mean held value of the last two holds. The row's samples = 30 draw the mismatch.
+* Simulated time: 40 ns.
+.include ../spice/trecho.spice
+.include lib/rig.spice
+.include lib/clkdrv.spice
+
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
+XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
+XRIG outp outn vcm ibias vddl rig
+Vck ck0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+XCK ck0 clk vddl 0 clkdrv
+Vip sp 0 0.6
+Vin sn 0 0.6
+Rsp sp inp 50
+Rsn sn inn 50
+
+.control
+save v(clk) v(inp) v(inn) v(outp) v(outn)
+tran 5p 40n
+let clk = v(clk)
+let vid = v(inp) - v(inn)
+let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt clk vid vod
+.endc
+.end

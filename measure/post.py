@@ -1,0 +1,226 @@
+"""The benches' post command: python3 -m measure.post KIND [options].
+
+Run from the project root after a bench's deck, with SIGNOFF_DIR = the run folder and SIGNOFF_VDD =
+the corner's supply (V); --dir and --vdd override them. Prints one figure a line, `name = number`,
+on stdout, in the unit its name says. On any input it cannot trust (a missing or empty file, an
+unparsed line, a missing column, too few holds, a NaN) it prints no figure, one line starting with
+"measure:" on stderr, and exits with 1.
+
+Kinds: function, sfdr, ramp, settle, offset, startup (from tran.txt) and loop (loop_dm.txt,
+loop_cm1.txt, loop_cm2.txt). See each subcommand's --help.
+"""
+
+import argparse
+import math
+import os
+from pathlib import Path
+import sys
+
+import numpy as np
+
+from measure import MeasureError
+from measure.fit import inl
+from measure.loop import loop_figures
+from measure.spectrum import sfdr
+from measure.wave import Transient, find_holds, held_values, need_holds, sampled_values
+
+LOOPS = ("dm", "cm1", "cm2")
+SETTLE_END_MARGIN = 0.5e-9  # the final value of a long hold is read this long before the clock rises
+
+
+class _Parser(argparse.ArgumentParser):
+    """argparse that reports a wrong command line as a measure failure."""
+
+    def error(self, message):
+        raise MeasureError(f"{self.prog}: {message}")
+
+
+def _folder(args):
+    place = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not place:
+        raise MeasureError("SIGNOFF_DIR is not set and no --dir was given")
+    return Path(place)
+
+
+def _vdd(args):
+    if args.vdd is not None:
+        return args.vdd
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set and no --vdd was given")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD = {text!r} is not a number") from None
+
+
+def _transient(args):
+    wave = Transient.read(_folder(args) / args.file)
+    return wave, find_holds(wave, _vdd(args))
+
+
+def _window(holds, skip, count, what):
+    """Holds skip+1 .. skip+count (count None: all after the first skip)."""
+    if skip < 0:
+        raise MeasureError(f"--skip {skip} is negative")
+    need = skip + (count if count is not None else 1)
+    need_holds(holds, need, what)
+    return holds.select(slice(skip, None if count is None else skip + count))
+
+
+def function(args):
+    """Staircase: the worst |held - sampled| after the first --skip holds."""
+    wave, holds = _transient(args)
+    holds = _window(holds, args.skip, None, "function")
+    need_holds(holds, args.min_holds, f"function after skipping {args.skip}")
+    error = held_values(wave, holds) - sampled_values(wave, holds)
+    worst = int(np.argmax(np.abs(error)))
+    return {"err_mv": abs(error[worst]) * 1e3, "err_signed_mv": error[worst] * 1e3, "holds": len(holds)}
+
+
+def sfdr_kind(args):
+    """Coherent tone: spectrum of the held values of holds skip+1 .. skip+count."""
+    wave, holds = _transient(args)
+    holds = _window(holds, args.skip, args.count, "sfdr")
+    period = np.diff(holds.begin)
+    if np.ptp(period) > 0.01 * np.median(period):
+        raise MeasureError(f"the holds are not evenly spaced ({period.min():.4g} to {period.max():.4g} s): no coherent record")
+    return sfdr(held_values(wave, holds), args.bin)
+
+
+def ramp(args):
+    """Slow ramp: best-fit line of held against sampled values over holds skip+1 .. skip+count."""
+    wave, holds = _transient(args)
+    holds = _window(holds, args.skip, args.count, "ramp")
+    return inl(sampled_values(wave, holds), held_values(wave, holds))
+
+
+def settle(args):
+    """Stretched holds: |vod(begin + 4 ns) - vod(end - 0.5 ns)|, worst overall and per direction of the step."""
+    if args.long <= 4e-9 + SETTLE_END_MARGIN:
+        raise MeasureError(f"--long {args.long:g} s leaves no time between the read instant and the final value")
+    wave, holds = _transient(args)
+    held = held_values(wave, holds)
+    long = np.nonzero(np.isfinite(holds.end) & (holds.end - holds.begin > args.long))[0]
+    if not long.size:
+        raise MeasureError(f"no hold is longer than {args.long:g} s")
+    if long[0] == 0:
+        raise MeasureError("the first hold is long and has no previous held value to tell its direction")
+    final = wave.at(wave.vod, holds.end[long] - SETTLE_END_MARGIN)
+    error = np.abs(held[long] - final)
+    step = held[long] - held[long - 1]
+    up, down = error[step > 0], error[step < 0]
+    if not up.size or not down.size:
+        raise MeasureError(f"the long holds step {'only down' if not up.size else 'only up'}: both directions are needed")
+    return {"err_mv": error.max() * 1e3, "err_up_mv": up.max() * 1e3, "err_dn_mv": down.max() * 1e3, "long_holds": len(long)}
+
+
+def offset(args):
+    """Inputs at common mode: mean held value after the first --skip holds (signed)."""
+    wave, holds = _transient(args)
+    holds = _window(holds, args.skip, None, "offset")
+    need_holds(holds, args.min_holds, f"offset after skipping {args.skip}")
+    return {"vos_mv": float(np.mean(held_values(wave, holds))) * 1e3, "holds": len(holds)}
+
+
+def startup(args):
+    """Supply ramp ending at --after: error of the --nth hold that begins after it against --vid."""
+    if args.nth < 1:
+        raise MeasureError(f"--nth {args.nth} must be at least 1")
+    wave, holds = _transient(args)
+    holds = holds.select(holds.begin > args.after)
+    need_holds(holds, args.nth, f"startup after {args.after:g} s")
+    held = held_values(wave, holds.select(slice(args.nth - 1, args.nth)))[0]
+    return {"err_mv": abs(held - args.vid) * 1e3, "held_mv": held * 1e3}
+
+
+def loop(args):
+    """Phase margin, unity-gain frequency and low-frequency gain of each loop asked for."""
+    asked = [name.strip() for name in args.only.split(",")] if args.only else list(LOOPS)
+    unknown = [name for name in asked if name not in LOOPS]
+    if unknown or not asked:
+        raise MeasureError(f"--only takes a comma list of {', '.join(LOOPS)}, not {args.only!r}")
+    folder, figures = _folder(args), {}
+    for name in asked:
+        path = folder / f"loop_{name}.txt"
+        try:
+            found = loop_figures(path)
+        except MeasureError as error:
+            raise MeasureError(f"loop {name}: {error}") from None
+        figures |= {f"pm_{name}_deg": found["pm_deg"], f"ugf_{name}_hz": found["ugf_hz"], f"t0_{name}_db": found["t0_db"]}
+    return figures
+
+
+def parser():
+    top = _Parser(prog="measure.post", description=__doc__.split("\n\n")[0])
+    kinds = top.add_subparsers(dest="kind", required=True, parser_class=_Parser)
+
+    def kind(name, handler, transient=True):
+        sub = kinds.add_parser(name, help=handler.__doc__.split("\n")[0], description=handler.__doc__)
+        sub.set_defaults(handler=handler)
+        sub.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+        if transient:
+            sub.add_argument("--vdd", type=float, help="supply in V, sets the clock threshold vdd/2 (default: $SIGNOFF_VDD)")
+            sub.add_argument("--file", default="tran.txt", help="transient file in the run folder (default: tran.txt)")
+        return sub
+
+    sub = kind("function", function)
+    sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
+    sub.add_argument("--min-holds", type=int, default=16, help="fewest holds after the skip (default 16, one a level)")
+    sub = kind("sfdr", sfdr_kind)
+    sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
+    sub.add_argument("--count", type=int, default=128, help="holds in the record (default 128)")
+    sub.add_argument("--bin", type=int, default=63, help="bin the tone must land in (default 63)")
+    sub = kind("ramp", ramp)
+    sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
+    sub.add_argument("--count", type=int, default=128, help="holds in the ramp (default 128)")
+    sub = kind("settle", settle)
+    sub.add_argument("--long", type=float, default=30e-9, help="low time (s) above which a hold is a stretched one (default 30e-9)")
+    sub = kind("offset", offset)
+    sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
+    sub.add_argument("--min-holds", type=int, default=1, help="fewest holds after the skip (default 1)")
+    sub = kind("startup", startup)
+    sub.add_argument("--after", type=float, required=True, help="time (s) at which the supply ramp ends")
+    sub.add_argument("--nth", type=int, default=20, help="which hold after the ramp to read (default 20)")
+    sub.add_argument("--vid", type=float, required=True, help="the bench's constant differential input (V)")
+    sub = kind("loop", loop, transient=False)
+    sub.add_argument("--only", help="comma list of the loops to read, of dm, cm1, cm2 (default all three)")
+    return top
+
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.6g}"
+
+
+def run(argv=None):
+    """Parse, measure, and return {name: value}; raises MeasureError."""
+    args = parser().parse_args(argv)
+    with np.errstate(divide="raise", invalid="raise", over="raise", under="ignore"):
+        try:
+            figures = args.handler(args)
+        except FloatingPointError as error:
+            raise MeasureError(f"{args.kind}: arithmetic failed ({error})") from None
+    for name, value in figures.items():
+        if not math.isfinite(float(value)):
+            raise MeasureError(f"{args.kind}: {name} came out {value}")
+    return figures
+
+
+def main(argv=None):
+    try:
+        figures = run(argv)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:  # a crash is a failure, reported in one line like any other
+        print(f"measure: internal failure, {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,272 @@
+"""The post command (measure.post) on synthetic bench files written in tmp_path."""
+
+import os
+from pathlib import Path
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure.post import main
+from test_loop import FREQUENCY, two_pole
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+EDGE = 50e-12  # clock edges; hold begins at the middle of the falling edge
+HIGH = 5e-9  # sampling phase
+LOW = 5e-9  # hold phase, unless stretched
+
+
+def clock(lows, start=2e-9):
+    """clk points for holds of the given low times; returns (points, begins, ends)."""
+    points, begins, ends, t = [(0.0, VDD)], [], [], start
+    for low in lows:
+        points += [(t, VDD), (t + EDGE, 0.0), (t + EDGE + low, 0.0), (t + 2 * EDGE + low, VDD)]
+        begins.append(t + EDGE / 2)
+        ends.append(t + 1.5 * EDGE + low)
+        t += 2 * EDGE + low + HIGH
+    points.append((t, VDD))
+    return points, np.array(begins), np.array(ends)
+
+
+def write_tran(folder, clk, vid, vod, seed=1):
+    """tran.txt as ngspice wrdata writes it, on an uneven time grid through every breakpoint."""
+    stop = clk[-1][0]
+    fill = np.random.default_rng(seed).uniform(0, stop, int(stop / 0.3e-9))
+    grid = np.unique(np.concatenate([[p[0] for p in points] for points in (clk, vid, vod)] + [fill]))
+    grid = grid[grid <= stop]
+    columns = [grid] + [np.interp(grid, *zip(*points)) for points in (clk, vid, vod)]
+    lines = [" time              clk               vid               vod"]
+    lines += [" ".join(f"{value: .12e}" for value in row) for row in zip(*columns)]
+    (folder / "tran.txt").write_text("\n".join(lines) + "\n")
+
+
+def holds_file(folder, held, sampled, lows=None, settle=None):
+    """A run whose hold k samples sampled[k] (vid flat from 1 ns before to 1 ns after the hold begins, then
+    moving to the next level) and holds held[k] (vod reaches it 1 ns after the hold begins). settle[k] =
+    (value at 4 ns, final value) for a hold whose output still moves: linear from +4 ns to the end - 1 ns."""
+    lows = lows if lows is not None else [LOW] * len(held)
+    clk, begins, ends = clock(lows)
+    vid, vod = [], [(0.0, 0.0)]
+    for k, (b, e) in enumerate(zip(begins, ends)):
+        vid += [(b - 1e-9, sampled[k]), (b + 1e-9, sampled[k])]
+        if settle and k in settle:
+            early, final = settle[k]
+            vod += [(b, 0.0), (b + 1e-9, early), (b + 4e-9, early), (e - 1e-9, final), (e, final)]
+        else:
+            vod += [(b, 0.0), (b + 1e-9, held[k]), (e, held[k])]
+        vod.append((e + 0.5e-9, 0.0))
+    write_tran(folder, clk, vid + [(clk[-1][0], sampled[-1])], vod + [(clk[-1][0], 0.0)])
+    return begins
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch, capsys):
+    """Run the post in-process with SIGNOFF_DIR = tmp_path; returns (exit code, {figure: value}, stderr)."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+    def call(*argv):
+        code = main(list(argv))
+        out, err = capsys.readouterr()
+        figures = {}
+        for line in out.splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+        if code:
+            assert not figures and err.startswith("measure: ") and len(err.strip().splitlines()) == 1
+        return code, figures, err
+
+    return call
+
+
+STAIRCASE = np.linspace(-0.3, 0.3, 16)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -5e-3), (5e-3, -3e-3)])
+def test_function_picks_the_largest_error_in_either_order(tmp_path, run, first, second):
+    sampled = np.concatenate([STAIRCASE, STAIRCASE[:4]])
+    error = np.full(20, 0.4e-3)
+    error[0] = 50e-3  # skipped
+    error[6], error[11] = first, second
+    holds_file(tmp_path, sampled + error, sampled)
+    code, figures, _ = run("function", "--skip", "2")
+    worst = first if abs(first) > abs(second) else second
+    assert code == 0
+    assert figures["err_mv"] == pytest.approx(abs(worst) * 1e3, rel=1e-6)
+    assert figures["err_signed_mv"] == pytest.approx(worst * 1e3, rel=1e-6)
+    assert figures["holds"] == 18
+
+
+def test_function_reads_the_input_when_the_hold_begins(tmp_path, run):
+    # vid moves to the next level during the hold, so a rising-edge reading would be a whole step off.
+    sampled = np.concatenate([STAIRCASE, STAIRCASE])
+    holds_file(tmp_path, sampled + 1e-3, sampled)
+    code, figures, _ = run("function", "--skip", "0")
+    assert code == 0 and figures["err_mv"] == pytest.approx(1.0, rel=1e-6) and figures["holds"] == 32
+
+
+def test_sfdr_of_the_held_tone(tmp_path, run):
+    k = np.arange(128 + 3)
+    phase = 2 * np.pi * 63 * (k - 3) / 128
+    held = 0.3 * np.sin(phase) + 0.3e-3 * np.sin(3 * phase + 0.4)
+    held[:3] = 0.5  # start-up, skipped
+    holds_file(tmp_path, held, held)
+    code, figures, _ = run("sfdr", "--skip", "3")
+    assert code == 0
+    assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["spur_bin"] == 61 and figures["fund_bin"] == 63
+    assert figures["hd3_db"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["fund_vpp"] == pytest.approx(0.6, rel=1e-6)
+    code, _, err = run("sfdr", "--skip", "3", "--bin", "62")
+    assert code == 1 and "not at bin 62" in err
+
+
+def test_ramp_inl(tmp_path, run):
+    x = np.linspace(-0.3, 0.3, 128)
+    sampled = np.concatenate([[0.0, 0.0], x])
+    bow = 2e-3 / 0.09
+    holds_file(tmp_path, 0.5e-3 + 0.99 * sampled + bow * sampled ** 2, sampled)
+    code, figures, _ = run("ramp", "--skip", "2")
+    assert code == 0
+    assert figures["inl_mv"] == pytest.approx(bow * (0.09 - np.mean(x ** 2)) * 1e3, rel=0.01)
+    assert figures["gain"] == pytest.approx(0.99, rel=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [(1.5e-3, 0.8e-3), (0.8e-3, 1.5e-3)])
+def test_settle_worst_by_direction(tmp_path, run, up, down):
+    # Hold 2 is long and steps up from hold 1; hold 5 is long and steps down from hold 4.
+    held = [0.0, -0.2, 0.3, 0.3, 0.1, -0.3, -0.3]
+    lows = [LOW, LOW, 40e-9, LOW, LOW, 40e-9, LOW]
+    settle = {2: (0.3 + up, 0.3), 5: (-0.3 - down, -0.3)}
+    holds_file(tmp_path, held, held, lows, settle)
+    code, figures, _ = run("settle")
+    assert code == 0
+    assert figures["err_up_mv"] == pytest.approx(up * 1e3, rel=1e-6)
+    assert figures["err_dn_mv"] == pytest.approx(down * 1e3, rel=1e-6)
+    assert figures["err_mv"] == pytest.approx(max(up, down) * 1e3, rel=1e-6)
+    assert figures["long_holds"] == 2
+
+
+def test_settle_needs_both_directions(tmp_path, run):
+    held = [0.0, -0.2, 0.3, 0.3]
+    holds_file(tmp_path, held, held, [LOW, LOW, 40e-9, LOW], {2: (0.301, 0.3)})
+    code, _, err = run("settle")
+    assert code == 1 and "both directions" in err
+
+
+def test_offset_is_signed(tmp_path, run):
+    held = np.array([20e-3, 20e-3, -1.0e-3, -1.4e-3, -1.2e-3, -0.6e-3])
+    holds_file(tmp_path, held, np.zeros(6))
+    code, figures, _ = run("offset", "--skip", "2")
+    assert code == 0 and figures["vos_mv"] == pytest.approx(-1.05, rel=1e-6) and figures["holds"] == 4
+
+
+def test_startup_reads_the_nth_hold_after_the_ramp(tmp_path, run):
+    held = np.full(30, 0.25)
+    held[:5] = 0.0
+    begins = holds_file(tmp_path, held, np.full(30, 0.2))
+    after = begins[4] + 1e-9  # holds 5 .. 29 begin after it; the 3rd of them is hold 7
+    held[7] = 0.2023
+    holds_file(tmp_path, held, np.full(30, 0.2))
+    code, figures, _ = run("startup", "--after", str(after), "--nth", "3", "--vid", "0.2")
+    assert code == 0 and figures["err_mv"] == pytest.approx(2.3, rel=1e-6) and figures["held_mv"] == pytest.approx(202.3)
+    code, _, err = run("startup", "--after", str(after), "--nth", "26", "--vid", "0.2")
+    assert code == 1 and "too few holds" in err
+
+
+def write_loop(folder, name, gm1):
+    fu = 100e6
+    pole1, pole2 = fu / np.tan(np.radians(85)), fu / np.tan(np.radians(35))
+    rows = []
+    for f in FREQUENCY:
+        p = two_pole(f, gm1, pole1, pole2).solve_injections("xf", "xb")
+        rows.append([f] + [part for key in ("vf1", "vb1", "i1", "vf2", "vb2", "i2") for part in (p[key].real, p[key].imag)])
+    header = "frequency " + " ".join(f"{key}_{part}" for key in ("vf1", "vb1", "i1", "vf2", "vb2", "i2") for part in ("re", "im"))
+    (folder / f"loop_{name}.txt").write_text(header + "\n" + "\n".join(" ".join(f"{v: .8e}" for v in row) for row in rows) + "\n")
+
+
+def test_loop_margins_of_each_file(tmp_path, run):
+    t0 = 1 / (np.cos(np.radians(85)) * np.cos(np.radians(35)))
+    for name in ("dm", "cm1", "cm2"):
+        write_loop(tmp_path, name, t0 / 20e3)
+    code, figures, _ = run("loop")
+    assert code == 0
+    for name in ("dm", "cm1", "cm2"):
+        assert figures[f"pm_{name}_deg"] == pytest.approx(60.0, abs=0.5)
+        assert figures[f"ugf_{name}_hz"] == pytest.approx(100e6, rel=0.01)
+        assert figures[f"t0_{name}_db"] == pytest.approx(20 * np.log10(t0), abs=0.01)
+
+
+def test_loop_only_and_missing_files(tmp_path, run):
+    write_loop(tmp_path, "dm", 14.0 / 20e3)
+    code, figures, _ = run("loop", "--only", "dm")
+    assert code == 0 and set(figures) == {"pm_dm_deg", "ugf_dm_hz", "t0_dm_db"}
+    code, _, err = run("loop")
+    assert code == 1 and "loop_cm1.txt is missing" in err
+
+
+def test_loop_positive_feedback_fails(tmp_path, run):
+    write_loop(tmp_path, "dm", -14.0 / 20e3)
+    code, _, err = run("loop", "--only", "dm")
+    assert code == 1 and "positive feedback" in err
+
+
+def test_loop_wrong_injection_fails(tmp_path, run):
+    write_loop(tmp_path, "dm", 14.0 / 20e3)
+    path = tmp_path / "loop_dm.txt"
+    header, *rows = path.read_text().splitlines()
+    names = header.split()
+    swapped = [names[0]] + names[7:13] + names[1:7]  # run 2 written as run 1
+    path.write_text(" ".join(swapped) + "\n" + "\n".join(rows) + "\n")
+    code, _, err = run("loop", "--only", "dm")
+    assert code == 1 and "injection" in err
+
+
+def good_tran(folder):
+    held = np.concatenate([STAIRCASE, STAIRCASE])
+    holds_file(folder, held, held)
+    return (folder / "tran.txt").read_text().splitlines()
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda lines: [], "is missing"),
+    (lambda lines: [""], "is empty"),
+    (lambda lines: [lines[0].replace("vod", "vout")] + lines[1:], "no column vod"),
+    (lambda lines: lines[:50] + [lines[50][:30]] + lines[51:], "fields"),
+    (lambda lines: lines[:50] + [lines[50].replace("e", "x", 1)] + lines[51:], "does not parse"),
+    (lambda lines: lines[:50] + [" ".join(lines[50].split()[:3] + ["nan"])] + lines[51:], "NaN"),
+    (lambda lines: lines[:len(lines) // 3], "too few holds"),
+])
+def test_bad_transient_fails(tmp_path, run, spoil, words):
+    lines = spoil(good_tran(tmp_path))
+    if lines:
+        (tmp_path / "tran.txt").write_text("\n".join(lines) + "\n")
+    else:
+        (tmp_path / "tran.txt").unlink()
+    code, _, err = run("function", "--skip", "0")
+    assert code == 1 and words in err
+
+
+def test_missing_supply_and_options_fail(tmp_path, run, monkeypatch):
+    good_tran(tmp_path)
+    code, _, err = run("function")
+    assert code == 1 and "--skip" in err
+    monkeypatch.delenv("SIGNOFF_VDD")
+    code, _, err = run("function", "--skip", "0")
+    assert code == 1 and "SIGNOFF_VDD" in err
+
+
+def test_command_line_from_the_project_root(tmp_path):
+    held = np.concatenate([STAIRCASE, STAIRCASE])
+    holds_file(tmp_path, held + 2e-3, held)
+    env = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD)}
+    done = subprocess.run([sys.executable, "-m", "measure.post", "function", "--skip", "1"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and done.stderr == ""
+    assert done.stdout.splitlines() == ["err_mv = 2", "err_signed_mv = 2", "holds = 31"]
+    (tmp_path / "tran.txt").unlink()
+    done = subprocess.run([sys.executable, "-m", "measure.post", "function", "--skip", "1"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1 and done.stdout == "" and done.stderr.startswith("measure: ")
