@@ -48,10 +48,6 @@ if abs(@n.xh.xa1.xmt1.nsg13_lv_pmos[vds]) < abs(@n.xh.xa1.xmt1.nsg13_lv_pmos[vds
   echo "loop: first-stage device xmt1 is out of saturation"
   set ok = 0
 end
-if abs(@n.xh.xa1.xmt2.nsg13_lv_pmos[vds]) < abs(@n.xh.xa1.xmt2.nsg13_lv_pmos[vdss])
-  echo "loop: first-stage device xmt2 is out of saturation"
-  set ok = 0
-end
 if abs(@n.xh.xa1.xmp1a00.nsg13_lv_pmos[vds]) < abs(@n.xh.xa1.xmp1a00.nsg13_lv_pmos[vdss])
   echo "loop: first-stage device xmp1a00 is out of saturation"
   set ok = 0
@@ -82,6 +78,14 @@ if abs(@n.xh.xa1.xmnl1.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnl1.nsg13_lv_nmos[v
 end
 if abs(@n.xh.xa1.xmnl2.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnl2.nsg13_lv_nmos[vdss])
   echo "loop: first-stage device xmnl2 is out of saturation"
+  set ok = 0
+end
+if abs(@n.xh.xa1.xmnl3.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnl3.nsg13_lv_nmos[vdss])
+  echo "loop: first-stage device xmnl3 is out of saturation"
+  set ok = 0
+end
+if abs(@n.xh.xa1.xmnl4.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnl4.nsg13_lv_nmos[vdss])
+  echo "loop: first-stage device xmnl4 is out of saturation"
   set ok = 0
 end
 set wr_singlescale

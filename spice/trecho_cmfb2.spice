@@ -1,12 +1,19 @@
 * trecho_cmfb2: common-mode feedback of Trecho's second stage, a differential-difference pair
-* behind R-C attenuators.
+* behind R-C attenuators, with a mirror load and a dominant pole at its output.
 * Each output (0.45..0.75 V) and vcm pass through the same attenuator to vss, ratio 0.4
-* (24 k over 16 k of rppd, 15 uA at 0.6 V; 100 fF over 150 fF of cap_cmim keep the ratio flat in
-* frequency), so the PMOS pairs see about 0.24 V and keep tail room at 1.08 V and -40 C.
-* Reference devices' drains meet in the NMOS diode at vcmc2, which steers the second stage's load
-* part (ten 4 um fingers a side against this diode's four: 500 uA a side at balance). Output common
-* mode up -> reference devices carry more -> vcmc2 up -> loads pull harder -> outputs down.
-* Gain from output common mode to load current: 0.4 x 2 gm4 x 2.5, about 4 mS a side.
+* (24 k over 16 k of rppd, 15 uA at 0.6 V; 100 fF over 150 fF of cap_cmim, plus the pair's gate,
+* keep the ratio flat in frequency), so the PMOS pairs see about 0.24 V and keep tail room at 1.08 V
+* and -40 C.
+* The output-sensing devices' drains meet in an NMOS diode, mirrored 1:1 onto vcmc2, where the
+* reference devices' drains also meet: a one-stage amplifier whose output vcmc2 (about 15 kohm)
+* gates the steered part of the second stage's loads (0.3 mA a side at balance). Output common mode
+* up -> sensing devices carry less, reference devices more -> vcmc2 up -> loads pull harder ->
+* outputs down: negative feedback.
+* Why a high-impedance output and a capacitor: the second stage's output resistance is low (about
+* 700 ohm), so a diode-loaded pair left the loop gain near 1; the output pole of the stage (about
+* 120 MHz with the flash load) then has to be the second pole of this loop. Gain from output common
+* mode to vcmc2: 0.4 x 2 gm4 x Rc, about 6; loop gain about 10; 1.6 pF at vcmc2 puts the loop's
+* crossing near 70 MHz, below the output pole.
 .subckt trecho_cmfb2 outp outn vcm vcmc2 vbtp vdd vss
 * attenuators
 XRTA outp ap vss rppd w=1u l=93.1u                          ; 24 kohm
@@ -21,13 +28,14 @@ XRTR vcm ar vss rppd w=1u l=93.1u
 XRBR ar vss vss rppd w=1u l=62u
 XCTR vcm ar cap_cmim w=8.1u l=8.1u
 XCBR ar vss cap_cmim w=9.9u l=9.9u
-* differential-difference pairs
-XMT4A sa vbtp vdd vdd sg13_lv_pmos w=96u l=0.3u ng=24       ; 200 uA tail, 24 of the vbtp fingers
-XMT4B sb vbtp vdd vdd sg13_lv_pmos w=96u l=0.3u ng=24
-XM4A1 ndo ap sa sa sg13_lv_pmos w=100u l=0.13u ng=20        ; 100 uA at 1 uA/um: moderate inversion
-XM4A2 vcmc2 ar sa sa sg13_lv_pmos w=100u l=0.13u ng=20
-XM4B1 ndo an sb sb sg13_lv_pmos w=100u l=0.13u ng=20
-XM4B2 vcmc2 ar sb sb sg13_lv_pmos w=100u l=0.13u ng=20
-XMD4 vcmc2 vcmc2 vss vss sg13_lv_nmos w=16u l=0.5u ng=4     ; 200 uA at balance -> 500 uA a side in ota2
-XMDO4 ndo ndo vss vss sg13_lv_nmos w=16u l=0.5u ng=4        ; dummy diode: equal Vds on both sides of each pair (no systematic offset)
+* differential-difference pairs, 25 uA a device in weak inversion
+XMT4A sa vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6        ; 50 uA tail, 6 of the vbtp fingers
+XMT4B sb vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6
+XM4A1 nd2 ap sa sa sg13_lv_pmos w=40u l=0.13u ng=8          ; 25 uA at 0.6 uA/um
+XM4A2 vcmc2 ar sa sa sg13_lv_pmos w=40u l=0.13u ng=8
+XM4B1 nd2 an sb sb sg13_lv_pmos w=40u l=0.13u ng=8
+XM4B2 vcmc2 ar sb sb sg13_lv_pmos w=40u l=0.13u ng=8
+* mirror load, L = 1 um for output resistance
+XMD4 nd2 nd2 vss vss sg13_lv_nmos w=8u l=0.3u ng=2            ; 50 uA at balance
+XMM4 vcmc2 nd2 vss vss sg13_lv_nmos w=8u l=0.3u ng=2          ; 1:1 onto vcmc2
 .ends trecho_cmfb2

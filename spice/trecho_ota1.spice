@@ -1,18 +1,14 @@
 * trecho_ota1: telescopic first stage of Trecho, PMOS input.
 * Wiring (architecture, feedback sign): the device gated by sp drains into o1n, the one gated by sn
 * into o1p, so o1n = -A1 sp and o1p = -A1 sn.
-* Stack from vdd: tail (Vsd = V_T = 0.22 V, set by the bias replica through vcmi), input pair
-* (Vsd = V_D = 0.15 V, set by vbcp), PMOS cascode, o1 (at vcm1 = vdd - Vsg2), NMOS cascode, NMOS load
-* (Vds = V_L = 0.2 V, set by vbcn). The NMOS loads are fixed (350 uA a side from vbnl); the tail is a
-* fixed 400 uA from vbtp plus 300 uA steered by cmfb1 through vcmc1. cmfb1 pushes current in, so
-* when its pairs run out of room (o1 high) the push stops and the loads pull o1 back: the loop has
-* no second stable state.
+* Stack from vdd: tail (Vsd = V_T = 0.24 V, set by the bias replica through vcmi), input pair
+* (Vsd = V_D = 0.26 V, set by vbcp), PMOS cascode, o1 (at vcm1 = vdd - Vsg2), NMOS cascode, NMOS load
+* (Vds = V_L = 0.22 V, set by vbcn). The tail is a fixed 700 uA from vbtp; the NMOS loads are a fixed
+* 200 uA a side from vbnl and 150 uA a side steered by cmfb1 through vcmc1.
 * gm1 about 5 mS a side at 350 uA (gm/Id about 14, moderate inversion).
 .subckt trecho_ota1 sp sn o1p o1n vbtp vbcp vbcn vbnl vcmc1 vdd vss
-* tail: 400 uA fixed, 48 fingers of 4 um as the bias diode's (6 at 50 uA: low Vdsat), L = 0.3 um
-* for output resistance; 300 uA steered, 36 fingers as cmfb1's PMOS diode (12 at 100 uA)
-XMT1 ts vbtp vdd vdd sg13_lv_pmos w=192u l=0.3u ng=48
-XMT2 ts vcmc1 vdd vdd sg13_lv_pmos w=144u l=0.3u ng=36
+* tail: 700 uA, 84 fingers of 4 um as the bias diode's (6 at 50 uA: low Vdsat), L = 0.3 um
+XMT1 ts vbtp vdd vdd sg13_lv_pmos w=336u l=0.3u ng=84
 * input pair: 16 separate instances a side of 6.5u/0.13u (104 um), so that the kit's per-instance
 * length and width draws average down (offset); bulk at the common source (no body effect, lower Vsg)
 XMP1A00 dpn sp ts ts sg13_lv_pmos w=6.5u l=0.13u
@@ -53,8 +49,11 @@ XMPC2 o1p vbcp dpp vdd sg13_lv_pmos w=104u l=0.13u ng=16
 * NMOS cascodes: 8 fingers of 5 um, 8.8 uA/um
 XMNC1 o1n vbcn dln vss sg13_lv_nmos w=40u l=0.13u ng=8
 XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=40u l=0.13u ng=8
-* NMOS loads, L = 0.5 um for output resistance and matching, 350 uA: 21 fingers of 4 um at the
-* vbnl density (3 at 50 uA), low enough for Vdsat to fit under V_L
-XMNL1 dln vbnl vss vss sg13_lv_nmos w=84u l=0.5u ng=21
-XMNL2 dlp vbnl vss vss sg13_lv_nmos w=84u l=0.5u ng=21
+* NMOS loads, L = 0.5 um for output resistance and matching: a fixed part, 200 uA a side in 12
+* fingers of 4 um at the vbnl density (3 at 50 uA), and a part steered by cmfb1, 150 uA a side in 3
+* fingers of 4 um at cmfb1's diode density (2 at 100 uA)
+XMNL1 dln vbnl vss vss sg13_lv_nmos w=48u l=0.5u ng=12
+XMNL2 dlp vbnl vss vss sg13_lv_nmos w=48u l=0.5u ng=12
+XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=12u l=0.5u ng=3
 .ends trecho_ota1
