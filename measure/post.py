@@ -6,8 +6,8 @@ on stdout, in the unit its name says. On any input it cannot trust (a missing or
 unparsed line, a missing column, too few holds, a NaN) it prints no figure, one line starting with
 "measure:" on stderr, and exits with 1.
 
-Kinds: function, sfdr, ramp, settle, offset, startup (from tran.txt) and loop (loop_dm.txt,
-loop_cm1.txt, loop_cm2.txt). See each subcommand's --help.
+Kinds: function, sfdr, ramp, settle, offset, startup (from tran.txt), loop (loop_dm.txt,
+loop_cm1.txt, loop_cm2.txt) and headroom (devices.txt). See each subcommand's --help.
 """
 
 import argparse
@@ -20,6 +20,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.fit import inl
+from measure.headroom import headroom
 from measure.loop import loop_figures
 from measure.spectrum import sfdr
 from measure.wave import Transient, find_holds, held_values, need_holds, sampled_values
@@ -151,6 +152,13 @@ def loop(args):
     return figures
 
 
+def headroom_kind(args):
+    """Hold operating point: the least Vds - Vdsat of the amplifier, CMFB and bias devices."""
+    figures, worst = headroom(_folder(args) / args.file, args.prefix)
+    print(f"headroom: the least margin is {figures['min_margin_mv']:.1f} mV, at {worst}", file=sys.stderr)
+    return figures
+
+
 def parser():
     top = _Parser(prog="measure.post", description=__doc__.split("\n\n")[0])
     kinds = top.add_subparsers(dest="kind", required=True, parser_class=_Parser)
@@ -183,6 +191,9 @@ def parser():
     sub.add_argument("--after", type=float, required=True, help="time (s) at which the supply ramp ends")
     sub.add_argument("--nth", type=int, default=20, help="which hold after the ramp to read (default 20)")
     sub.add_argument("--vid", type=float, required=True, help="the bench's constant differential input (V)")
+    sub = kind("headroom", headroom_kind, transient=False)
+    sub.add_argument("--file", default="devices.txt", help="ngspice show table in the run folder (default: devices.txt)")
+    sub.add_argument("--prefix", action="append", required=True, help="instance path of devices that count (repeat)")
     sub = kind("loop", loop, transient=False)
     sub.add_argument("--only", help="comma list of the loops to read, of dm, cm1, cm2 (default all three)")
     return top

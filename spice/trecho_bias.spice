@@ -20,9 +20,15 @@ XMNB0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u         ; reference diode, on
 * vbtp: PMOS diode
 XMNB1 vbtp ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
 XMPB1 vbtp vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; six 4 um fingers at 50 uA
-* vbnl: low-density NMOS diode for the first stage's loads
-XMPB3 vbnl vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; 50 uA source
-XMNB5 vbnl vbnl vss vss sg13_lv_nmos w=12u l=0.5u ng=3     ; three 4 um fingers at 50 uA
+* vbnl: low-density NMOS diode for the first stage's fixed loads. Its current is a replica of the
+* first-stage tail in the tail's own conditions: a tail finger group under an input-pair replica
+* whose gate is vcmi, so its Vsd is V_T as the tail's is; the diode is cascoded at vbcn, so it works
+* at Vds = V_L as the loads do. The fixed loads then carry 4/7 of the real tail current at every
+* corner, and cmfb1 only steers the rest.
+XMPB3 t3 vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6       ; 50 uA, Vsd = V_T as the tail's
+XMPR3 vbnl vcmi t3 t3 sg13_lv_pmos w=13u l=0.13u ng=2      ; input-pair replica, bulk at source as the pair's
+XMCB5 vbnl vbcn k5 vss sg13_lv_nmos w=5u l=0.13u           ; cascode at vbcn
+XMNB5 k5 vbnl vss vss sg13_lv_nmos w=12u l=0.5u ng=3       ; three 4 um fingers at 50 uA
 * vcmi: input-pair replica under V_T = 50 uA x 4.8 k = 0.24 V
 XR1 vdd a1 vss rppd w=1u l=18.4u                           ; 4.8 kohm: 257 ohm/sq x 18.4 + 70 ohm heads
 XMPR1 vcmi vcmi a1 a1 sg13_lv_pmos w=13u l=0.13u ng=2      ; two of the pair's 6.5 um fingers, bulk at source as the pair's

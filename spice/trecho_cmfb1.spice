@@ -11,13 +11,18 @@
 * current cancels in the sum and leaves the common mode alone.
 * The pairs sit directly on o1 (= vdd - Vsg2) in weak inversion: their source is vcm1 + Vsg3, so the
 * tail keeps Vsd = Vsg2 - Vsg3, which follows supply and corner since both are PMOS thresholds.
-.subckt trecho_cmfb1 o1p o1n vcm1 vcmc1 vbtp vdd vss
+.subckt trecho_cmfb1 o1p o1n vcm1 vcmc1 vbtp vbcn vdd vss
 XMT3A sa vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12       ; 100 uA tail, 12 of the vbtp fingers
 XMT3B sb vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12
 XM3A1 ndo o1p sa sa sg13_lv_pmos w=80u l=0.13u ng=16       ; 50 uA at 0.4 uA/um: weak inversion, low Vsg
 XM3A2 vcmc1 vcm1 sa sa sg13_lv_pmos w=80u l=0.13u ng=16
 XM3B1 ndo o1n sb sb sg13_lv_pmos w=80u l=0.13u ng=16
 XM3B2 vcmc1 vcm1 sb sb sg13_lv_pmos w=80u l=0.13u ng=16
-XMD3 vcmc1 vcmc1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2      ; 100 uA at balance
-XMDO3 ndo ndo vss vss sg13_lv_nmos w=8u l=0.5u ng=2         ; dummy diode: equal Vds on both sides of each pair
+* diode, cascoded by one NMOS cascode finger at vbcn so that it works at Vds = V_L as the loads
+* do (at L = 0.5 um, 0.3 V more Vds is about 20 % more current)
+XMC3 vcmc1 vbcn kd vss sg13_lv_nmos w=5u l=0.13u           ; cascode, one 5 um finger at 100 uA
+XMD3 kd vcmc1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2        ; 100 uA at balance
+* dummy: the same, so that both devices of each pair see the same Vds
+XMCO3 ndo vbcn ko vss sg13_lv_nmos w=5u l=0.13u
+XMDO3 ko ndo vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 .ends trecho_cmfb1

@@ -1,9 +1,9 @@
 * trecho_cmfb2: common-mode feedback of Trecho's second stage, a differential-difference pair
 * behind R-C attenuators, with a mirror load and a dominant pole at its output.
-* Each output (0.45..0.75 V) and vcm pass through the same attenuator to vss, ratio 0.4
-* (24 k over 16 k of rppd, 15 uA at 0.6 V; 100 fF over 150 fF of cap_cmim, plus the pair's gate,
-* keep the ratio flat in frequency), so the PMOS pairs see about 0.24 V and keep tail room at 1.08 V
-* and -40 C.
+* Each output (0.45..0.75 V) and vcm pass through the same attenuator to vss, ratio 0.5
+* (20 k over 20 k of rppd, 15 uA at 0.6 V; 120 fF over 120 fF of cap_cmim keep the ratio flat in
+* frequency), so the PMOS pairs see about 0.3 V: their tails keep room at 1.08 V and -40 C, and the
+* reference devices keep Vsd above their Vdsat with their drains at vcmc2.
 * The output-sensing devices' drains meet in an NMOS diode, mirrored 1:1 onto vcmc2, where the
 * reference devices' drains also meet: a one-stage amplifier whose output vcmc2 (about 15 kohm)
 * gates the steered part of the second stage's loads (0.3 mA a side at balance). Output common mode
@@ -12,22 +12,22 @@
 * Why a high-impedance output and a capacitor: the second stage's output resistance is low (about
 * 700 ohm), so a diode-loaded pair left the loop gain near 1; the output pole of the stage (about
 * 120 MHz with the flash load) then has to be the second pole of this loop. Gain from output common
-* mode to vcmc2: 0.4 x 2 gm4 x Rc, about 6; loop gain about 10; 1.6 pF at vcmc2 puts the loop's
+* mode to vcmc2: 0.5 x 2 gm4 x Rc, about 6; loop gain about 10; 1.6 pF at vcmc2 puts the loop's
 * crossing near 70 MHz, below the output pole.
 .subckt trecho_cmfb2 outp outn vcm vcmc2 vbtp vdd vss
 * attenuators
-XRTA outp ap vss rppd w=1u l=93.1u                          ; 24 kohm
-XRBA ap vss vss rppd w=1u l=62u                             ; 16 kohm
-XCTA outp ap cap_cmim w=8.1u l=8.1u                         ; 100 fF
-XCBA ap vss cap_cmim w=9.9u l=9.9u                          ; 150 fF: Ct Rt = Cb Rb
-XRTB outn an vss rppd w=1u l=93.1u
-XRBB an vss vss rppd w=1u l=62u
-XCTB outn an cap_cmim w=8.1u l=8.1u
-XCBB an vss cap_cmim w=9.9u l=9.9u
-XRTR vcm ar vss rppd w=1u l=93.1u
-XRBR ar vss vss rppd w=1u l=62u
-XCTR vcm ar cap_cmim w=8.1u l=8.1u
-XCBR ar vss cap_cmim w=9.9u l=9.9u
+XRTA outp ap vss rppd w=1u l=77.5u                          ; 20 kohm: 257 ohm/sq x 77.5 + 70 ohm heads
+XRBA ap vss vss rppd w=1u l=77.5u                           ; 20 kohm
+XCTA outp ap cap_cmim w=8.9u l=8.9u                         ; 120 fF
+XCBA ap vss cap_cmim w=8.9u l=8.9u                          ; 120 fF: Ct Rt = Cb Rb
+XRTB outn an vss rppd w=1u l=77.5u
+XRBB an vss vss rppd w=1u l=77.5u
+XCTB outn an cap_cmim w=8.9u l=8.9u
+XCBB an vss cap_cmim w=8.9u l=8.9u
+XRTR vcm ar vss rppd w=1u l=77.5u
+XRBR ar vss vss rppd w=1u l=77.5u
+XCTR vcm ar cap_cmim w=8.9u l=8.9u
+XCBR ar vss cap_cmim w=8.9u l=8.9u
 * differential-difference pairs, 25 uA a device in weak inversion
 XMT4A sa vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6        ; 50 uA tail, 6 of the vbtp fingers
 XMT4B sb vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6

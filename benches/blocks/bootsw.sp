@@ -8,8 +8,10 @@ trecho_bootsw block bench: on-resistance, turn-on and turn-off times, and device
 *   vmax_stress_v             largest voltage between any two terminals of any device of the
 *                             cell in a clocked transient, over every pair except those between
 *                             the boosted gate node g and vss (see vgmax_v)
-*   vgmax_v                   largest V(g) - V(vss): the gate-to-bulk voltage of the three NMOS
-*                             with a boosted gate, and the drain-to-bulk of xmg1
+*   vgmax_v                   largest V(g) - V(vss): gate to bulk of xmn, xmi, xmk2, junction to
+*                             bulk of xmg1 and xmkick
+*   inj_mv                    change of b (0.8 pF, a = 0.9 V) from 0.1 ns before phi falls to
+*                             1 ns after: charge injection and clock feedthrough at turn-off
 .param vdd=1.2
 .include ../../spice/trecho_bootsw.spice
 
@@ -65,9 +67,10 @@ vrs  rs  0 0.90
 irep 0 rg 769n
 xrep rg rg rs 0 sg13_lv_nmos w=1u l=0.13u
 
-* ---- Stress: one switch on 0.8 pF, a stepping between 0.3 and 0.9 V in the off phases, so
-* that the switch turns on with b 0.6 V below and 0.6 V above a (a = 0.9 V from 8.6 to 18.5 ns).
-vsa  sa  0 pulse(0.3 0.9 8.5n 100p 100p 9.9n 20n)
+* ---- Stress: one switch on 0.8 pF, a ramping between 0.3 and 0.9 V (1 ns ramps, 0.6 V/ns, in
+* the off phases), so that the switch turns on with b 0.6 V below a (11 ns) and 0.6 V above a
+* (21 ns). a = 0.9 V from 8.5 to 17.5 ns.
+vsa  sa  0 pulse(0.3 0.9 7.5n 1n 1n 9n 20n)
 xs   sa  sb  phi phib vdd 0 trecho_bootsw
 xcl  sb  0   cap_cmim w=23.1u l=23.1u
 
@@ -161,8 +164,20 @@ xcl  sb  0   cap_cmim w=23.1u l=23.1u
 .meas tran s_phi_bp max par('abs(v(phi)-v(xs.bp))')
 .meas tran s_phi   max par('abs(v(phi))')
 .meas tran st_mk1  param='max(max(max(s_z_phi,s_z_bp),max(s_z,s_phi_bp)),max(s_phi,s_bp))'
+* xmk1p (z phib bp vdd)
+.meas tran s_z_pb  max par('abs(v(xs.z)-v(phib))')
+.meas tran s_pb_vdd max par('abs(v(phib)-v(vdd))')
+.meas tran s_bp_vdd max par('abs(v(xs.bp)-v(vdd))')
+.meas tran st_mk1p param='max(max(max(s_z_pb,s_z_bp),max(s_z_vdd,s_bp_pb)),max(s_pb_vdd,s_bp_vdd))'
 * xmk2 (z g bp vss)
 .meas tran st_mk2  param='max(max(max(s_g_z,s_z_bp),max(s_z,s_bp_g)),s_bp)'
-.meas tran vmax_stress_v param='max(max(max(max(st_mn,st_mi),max(s_t_bp,st_mb)),max(max(st_mc,st_mp),max(st_mg1,st_mg2))),max(max(st_mz,st_mk1),st_mk2))'
+* xmkick (vdd phi n2 vss)
+.meas tran s_phi_n2 max par('abs(v(phi)-v(xs.n2))')
+.meas tran st_mkk  param='max(max(max(s_phi_vdd,s_vdd_n2),max(s_phi_n2,s_vdd)),max(s_phi,s_n2))'
+.meas tran vmax_stress_v param='max(max(max(max(st_mn,st_mi),max(s_t_bp,st_mb)),max(max(st_mc,st_mp),max(st_mg1,st_mg2))),max(max(max(st_mz,st_mk1),max(st_mk1p,st_mk2)),st_mkk))'
 .meas tran vgmax_v max v(xs.g)
+* Turn-off step on b: phi falls at 16.025 ns
+.meas tran vb_on  find v(sb) at=15.925n
+.meas tran vb_off find v(sb) at=17.025n
+.meas tran inj_mv param='(vb_off-vb_on)*1e3'
 .end

@@ -40,7 +40,7 @@ XRS1 o1p o1n p1 p1b vdd 0 trecho_bootsw
 XS bp bn sump sumn vcmi p1e 0 trecho_sampnet
 * amplifier, as in trecho_amp, with the stage outputs brought out
 XA1 sump sumn x1p x1n vbtp vbcp vbcn vbnl vcmc1 vdd 0 trecho_ota1
-XC1 o1p o1n vcm1 vcmc1 vbtp vdd 0 trecho_cmfb1
+XC1 o1p o1n vcm1 vcmc1 vbtp vbcn vdd 0 trecho_cmfb1
 XA2 o1p o1n yp yn ibias vcmc2 vdd 0 trecho_ota2
 XC2 outp outn vcm vcmc2 vbtp vdd 0 trecho_cmfb2
 * wire-load estimates, as in trecho_amp and trecho_core
