@@ -41,10 +41,10 @@ XMNB3 vbcp ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
 XCD2 vbcp vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
 * vbcn: NMOS cascode replica over V_L = 50 uA x 4.4 k = 0.22 V
 XMPB2 vbcn vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; 50 uA source
-XMNR3 vbcn vbcn c3 vss sg13_lv_nmos w=5u l=0.13u           ; one of the NMOS cascode's 5 um fingers
+XMNR3 vbcn vbcn c3 vss sg13_lv_nmos w=5u l=0.13u           ; one of the NMOS cascode's 5 um fingers (12 at 350 uA)
 XR3 c3 vss vss rppd w=1u l=16.8u                           ; 4.4 kohm
 XCD3 vbcn vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
-* vcm1: one 3.2 um finger of the second stage (30 at 1.5 mA) at 50 uA
+* vcm1: one 4 um finger of the second stage (30 at 1.5 mA) at 50 uA
 XMNB4 vcm1 ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
-XMPR4 vcm1 vcm1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u        ; 15.6 uA/um as the second stage
+XMPR4 vcm1 vcm1 vdd vdd sg13_lv_pmos w=4u l=0.13u          ; 12.5 uA/um as the second stage
 .ends trecho_bias

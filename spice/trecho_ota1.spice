@@ -46,14 +46,15 @@ XMP1B15 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 * PMOS cascodes: same density as the pair, bulk at vdd (the bias replica has the same)
 XMPC1 o1n vbcp dpn vdd sg13_lv_pmos w=104u l=0.13u ng=16
 XMPC2 o1p vbcp dpp vdd sg13_lv_pmos w=104u l=0.13u ng=16
-* NMOS cascodes: 8 fingers of 5 um, 8.8 uA/um
-XMNC1 o1n vbcn dln vss sg13_lv_nmos w=40u l=0.13u ng=8
-XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=40u l=0.13u ng=8
-* NMOS loads, L = 0.5 um for output resistance and matching: a fixed part, 200 uA a side in 12
-* fingers of 4 um at the vbnl density (3 at 50 uA), and a part steered by cmfb1, 150 uA a side in 3
-* fingers of 4 um at cmfb1's diode density (2 at 100 uA)
+* NMOS cascodes: 12 fingers of 5 um, 5.8 uA/um (low Vdsat)
+XMNC1 o1n vbcn dln vss sg13_lv_nmos w=60u l=0.13u ng=12
+XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
+* NMOS loads, L = 0.5 um for output resistance and matching, all at 4.2 uA/um so that their Vdsat
+* fits under V_L at slow and hot: a fixed part, 200 uA a side in 12 fingers of 4 um at the vbnl
+* density (3 at 50 uA), and a part steered by cmfb1, 150 uA a side in 9 fingers (cmfb1's diode: 6
+* at 100 uA)
 XMNL1 dln vbnl vss vss sg13_lv_nmos w=48u l=0.5u ng=12
 XMNL2 dlp vbnl vss vss sg13_lv_nmos w=48u l=0.5u ng=12
-XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=12u l=0.5u ng=3
-XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=36u l=0.5u ng=9
+XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=36u l=0.5u ng=9
 .ends trecho_ota1

@@ -5,18 +5,19 @@
 * stage's PMOS stack its room, and the weak-inversion CMFB1 pairs their tail room).
 * Loads: fixed NMOS sources from vbn (1.0 mA) plus a part steered by cmfb2 (0.5 mA at balance): the
 * steered part covers the spread between the PMOS replica and the NMOS mirror over the corners.
-* Compensation: Cc = 1.5 pF (cap_cmim) through Rz = 150 ohm (rppd), Rz about 1.5/gm2 so that the
-* zero lies in the left half-plane above the second pole.
+* Compensation: Cc = 1.5 pF (cap_cmim) through Rz = 420 ohm (rppd). Rz gm2 >= 1.1 puts the zero
+* in the left half-plane; 420 ohm (about 4/gm2) rather than 150 ohm, because the common-mode loops
+* see the same zero and gained about 10 degrees of margin from it (loop bench).
 .subckt trecho_ota2 o1p o1n outp outn vbn vcmc2 vdd vss
-XMP2A outp o1p vdd vdd sg13_lv_pmos w=96u l=0.13u ng=30     ; 1.5 mA: 30 fingers of 3.2 um, the vcm1 replica is one
-XMP2B outn o1n vdd vdd sg13_lv_pmos w=96u l=0.13u ng=30
+XMP2A outp o1p vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30    ; 1.5 mA: 30 fingers of 4 um, the vcm1 replica is one
+XMP2B outn o1n vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30
 XMN2A outp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20      ; 1.0 mA: 20 of the bias's 4 um fingers
 XMN2B outn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 XMN3A outp vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10     ; 0.5 mA at balance, gate from cmfb2's high-impedance output
 XMN3B outn vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 * Miller compensation, top plate (PLUS) on the resistor side
-XRZA o1p za vss rppd w=2u l=0.9u                            ; 150 ohm: 257 ohm/sq x 0.45 + 35 ohm heads
+XRZA o1p za vss rppd w=2u l=3u                            ; 420 ohm: 257 ohm/sq x 1.5 + 35 ohm heads
 XCCA za outp cap_cmim w=31.6u l=31.6u                       ; 1.5 pF
-XRZB o1n zb vss rppd w=2u l=0.9u
+XRZB o1n zb vss rppd w=2u l=3u
 XCCB zb outn cap_cmim w=31.6u l=31.6u
 .ends trecho_ota2

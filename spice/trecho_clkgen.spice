@@ -1,0 +1,64 @@
+* trecho_clkgen: Trecho's clock generator. From clk (high = sample) it makes the sampling phase p1,
+* the early sampling phase p1e, the hold phase p2 and their complements, non-overlapping.
+* Cross-coupled NOR pair: n1 = NOR(ckb, p2), n2 = NOR(ck, p1), so that
+*   p1 (and p1e) rise only once p2 has fallen, and p2 rises only once p1 has fallen.
+* p1e is tapped two stages after n1, p1b five and p1 six, so that at the sampling instant
+*   p1e falls (P1s opens) three stages before p1b rises (P1c's gate pull-down, xmg2, turns on)
+*   and p1 falls one stage after p1b rises; p1 is fed back, so P2 turns on after P1c is off.
+* In each pair the complement leads its phase by one small stage: the bootstrapped switches start
+* turning off on phib rising and on on phi rising, and the lagging phi (fed back) is the safe one.
+* p1eb is made for completeness (no switch uses it) by a minimum inverter.
+* All devices sg13_lv at L = 0.13 um; PMOS 2.5 x the NMOS for about equal edges, 4 x in the NOR's
+* series stack. Loads (switch gates plus 20 fF of wire each, trecho_core): p1 about 110 fF
+* (four switches' phi), p1b about 50 fF, p1e about 100 fF (P1s: 60 um of gate), p2 about 60 fF,
+* p2b about 35 fF. Drivers are sized for edges of about 60 ps into those at the typical corner.
+.subckt trecho_clkgen clk p1 p1b p1e p1eb p2 p2b vdd vss
+* input buffer: about 7 um of gate on the clk pin (well under its 50 fF)
+XMI0N ckb clk vss vss sg13_lv_nmos w=2u l=0.13u
+XMI0P ckb clk vdd vdd sg13_lv_pmos w=5u l=0.13u
+XMI1N ck ckb vss vss sg13_lv_nmos w=2u l=0.13u
+XMI1P ck ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
+* NOR1: n1 = NOR(ckb, p2), high while sampling
+XMA1 n1 ckb vss vss sg13_lv_nmos w=2u l=0.13u
+XMA2 n1 p2 vss vss sg13_lv_nmos w=2u l=0.13u
+XMA3 na ckb vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMA4 n1 p2 na vdd sg13_lv_pmos w=8u l=0.13u
+* NOR2: n2 = NOR(ck, p1), high while holding; wider than NOR1, it drives two stages
+XMB1 n2 ck vss vss sg13_lv_nmos w=3u l=0.13u
+XMB2 n2 p1 vss vss sg13_lv_nmos w=3u l=0.13u
+XMB3 nb ck vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMB4 n2 p1 nb vdd sg13_lv_pmos w=12u l=0.13u ng=2
+* ---- sampling phases ----
+* a1 = /n1; it drives the p1e driver and the delay chain to p1 (fan-out about 4)
+XMC1N a1 n1 vss vss sg13_lv_nmos w=2u l=0.13u
+XMC1P a1 n1 vdd vdd sg13_lv_pmos w=5u l=0.13u
+* p1e driver: about 60 ps into 100 fF
+XMC2N p1e a1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMC2P p1e a1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XMC3N p1eb p1e vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMC3P p1eb p1e vdd vdd sg13_lv_pmos w=1.3u l=0.13u
+* delay chain a1 -> a2 -> a3 -> a4: minimum-size stages, each about the p1e driver's delay
+XMC4N a2 a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMC4P a2 a1 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
+XMC5N a3 a2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMC5P a3 a2 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
+XMC6N a4 a3 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMC6P a4 a3 vdd vdd sg13_lv_pmos w=4u l=0.13u
+* p1b driver (a4 is high while sampling): about 50 fF
+XMC7N p1b a4 vss vss sg13_lv_nmos w=3u l=0.13u
+XMC7P p1b a4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* p1: one stage later than p1b (a5 = /a4), about 110 fF
+XMC8N a5 a4 vss vss sg13_lv_nmos w=2u l=0.13u
+XMC8P a5 a4 vdd vdd sg13_lv_pmos w=5u l=0.13u
+XMC9N p1 a5 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMC9P p1 a5 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* ---- hold phase ----
+* p2b = /n2 directly, about 35 fF; p2 two stages after n2, one later than p2b (short path: every
+* stage here is taken from the hold time)
+XMD1N p2b n2 vss vss sg13_lv_nmos w=2u l=0.13u
+XMD1P p2b n2 vdd vdd sg13_lv_pmos w=5u l=0.13u
+XMD2N b1 n2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMD2P b1 n2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMD3N p2 b1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+XMD3P p2 b1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+.ends trecho_clkgen
