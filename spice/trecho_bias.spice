@@ -34,8 +34,9 @@ XR1 vdd a1 vss rppd w=1u l=18.4u                           ; 4.8 kohm: 257 ohm/s
 XMPR1 vcmi vcmi a1 a1 sg13_lv_pmos w=13u l=0.13u ng=2      ; two of the pair's 6.5 um fingers, bulk at source as the pair's
 XMNB2 vcmi ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
 XCD1 vcmi vss cap_cmim w=36u l=36u                         ; 1.95 pF: holds vcmi against the P1s kick each cycle
-* vbcp: PMOS cascode replica under V_T + V_D = 50 uA x 10 k = 0.5 V (pair Vsd = V_D = 0.26 V)
-XR2 vdd a2 vss rppd w=1u l=38.6u                           ; 10 kohm
+* vbcp: PMOS cascode replica under V_T + V_D = 50 uA x 11.2 k = 0.56 V (pair Vsd = V_D = 0.32 V:
+* room for the summing nodes' common mode to sit tens of mV below vcmi in hold)
+XR2 vdd a2 vss rppd w=1u l=43.3u                           ; 11.2 kohm
 XMPR2 vbcp vbcp a2 vdd sg13_lv_pmos w=13u l=0.13u ng=2     ; two of the cascode's 6.5 um fingers, bulk at vdd as the cascode's
 XMNB3 vbcp ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
 XCD2 vbcp vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
@@ -44,7 +45,7 @@ XMPB2 vbcn vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; 50 uA source
 XMNR3 vbcn vbcn c3 vss sg13_lv_nmos w=5u l=0.13u           ; one of the NMOS cascode's 5 um fingers (12 at 350 uA)
 XR3 c3 vss vss rppd w=1u l=16.8u                           ; 4.4 kohm
 XCD3 vbcn vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
-* vcm1: one 4 um finger of the second stage (30 at 1.5 mA) at 50 uA
+* vcm1: one 1.6 um finger of the second stage (30 at 1.5 mA) at 50 uA
 XMNB4 vcm1 ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
-XMPR4 vcm1 vcm1 vdd vdd sg13_lv_pmos w=4u l=0.13u          ; 12.5 uA/um as the second stage
+XMPR4 vcm1 vcm1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u        ; 31 uA/um as the second stage
 .ends trecho_bias

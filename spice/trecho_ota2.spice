@@ -1,7 +1,7 @@
 * trecho_ota2: second stage of Trecho, a PMOS common source a side with Miller compensation.
 * o1p gates the device that drives outp (inverting). Stage current 1.5 mA a side: the gate level
 * o1 is held at vcm1 by cmfb1, and vcm1 comes from a one-finger replica of this device at 50 uA.
-* gm2 about 10 mS a side (gm/Id about 6.5: Vov raised so that o1 = vdd - Vsg2 leaves the first
+* gm2 about 9 mS a side (gm/Id about 6: Vov raised so that o1 = vdd - Vsg2 leaves the first
 * stage's PMOS stack its room, and the weak-inversion CMFB1 pairs their tail room).
 * Loads: fixed NMOS sources from vbn (1.0 mA) plus a part steered by cmfb2 (0.5 mA at balance): the
 * steered part covers the spread between the PMOS replica and the NMOS mirror over the corners.
@@ -9,8 +9,10 @@
 * in the left half-plane; 420 ohm (about 4/gm2) rather than 150 ohm, because the common-mode loops
 * see the same zero and gained about 10 degrees of margin from it (loop bench).
 .subckt trecho_ota2 o1p o1n outp outn vbn vcmc2 vdd vss
-XMP2A outp o1p vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30    ; 1.5 mA: 30 fingers of 4 um, the vcm1 replica is one
-XMP2B outn o1n vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30
+* M2 at 31 uA/um (Vsg about 0.73 V at typical): o1 sits near 0.47 V, which leaves the first
+* stage's PMOS tail, pair and cascode about 0.73 V and its NMOS cascode and load about 0.47 V
+XMP2A outp o1p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=30     ; 1.5 mA: 30 fingers of 1.6 um, the vcm1 replica is one
+XMP2B outn o1n vdd vdd sg13_lv_pmos w=48u l=0.13u ng=30
 XMN2A outp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20      ; 1.0 mA: 20 of the bias's 4 um fingers
 XMN2B outn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 XMN3A outp vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10     ; 0.5 mA at balance, gate from cmfb2's high-impedance output
