@@ -5,7 +5,7 @@ Trecho settle: full-scale steps, held output 4 ns after hold begins against the 
 * sample held for 40 ns. The post compares each stretched hold at 4 ns with its own end (0.5 ns
 * before the next rising clk): a normal hold is the same up to 5 ns, so this is the error at 4 ns.
 * Input steps -0.3 V -> +0.3 V -> -0.3 V differential (full scale), 100 ps edges, at mid-hold.
-* Simulated time: 110 ns.
+* Simulated time: 111 ns.
 .include ../spice/trecho.spice
 .include lib/rig.spice
 .include lib/clkdrv.spice
@@ -14,18 +14,19 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
 XRIG outp outn vcm ibias vddl rig
-* clk high 0-5, 10-15, 20-25, 65-70 ns; stretched holds 25-65 and 70-110 ns
+* clk high 0-5, 10-15, 20-25, 65-70 ns and from 110 ns; stretched holds 25-65 and 70-110 ns (the
+* last rising edge ends the second one, so that its end is known)
 Vck ck0 0 pwl(0 0 0.05n {vdd} 4.95n {vdd} 5n 0 9.95n 0 10n {vdd} 14.95n {vdd} 15n 0 19.95n 0 20n {vdd}
-+ 24.95n {vdd} 25n 0 64.95n 0 65n {vdd} 69.95n {vdd} 70n 0 110n 0)
++ 24.95n {vdd} 25n 0 64.95n 0 65n {vdd} 69.95n {vdd} 70n 0 110n 0 110.05n {vdd} 111n {vdd})
 XCK ck0 clk vddl 0 clkdrv
-Vip sp 0 pwl(0 0.45 17.5n 0.45 17.6n 0.75 45n 0.75 45.1n 0.45 110n 0.45)
-Vin sn 0 pwl(0 0.75 17.5n 0.75 17.6n 0.45 45n 0.45 45.1n 0.75 110n 0.75)
+Vip sp 0 pwl(0 0.45 17.5n 0.45 17.6n 0.75 45n 0.75 45.1n 0.45 111n 0.45)
+Vin sn 0 pwl(0 0.75 17.5n 0.75 17.6n 0.45 45n 0.45 45.1n 0.75 111n 0.75)
 Rsp sp inp 50
 Rsn sn inn 50
 
 .control
 save v(clk) v(inp) v(inn) v(outp) v(outn)
-tran 5p 110n
+tran 5p 111n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)

@@ -1,7 +1,7 @@
 * trecho_cmfb1: common-mode feedback of Trecho's first stage, a differential-difference pair.
 * Two PMOS pairs, each comparing one first-stage output with vcm1. The reference devices' drains
 * meet in the NMOS diode at vcmc1, which gates the steered part of the first stage's NMOS loads
-* (9 fingers a side against this diode's 6: 150 uA a side at balance). The o1-gated devices' drains
+* (5 fingers a side against this diode's 6: 83 uA a side at balance). The o1-gated devices' drains
 * go to a dummy diode of the same size, so that both devices of each pair see the same Vds (at
 * L = 0.13 um, 0.5 V of Vds difference is about 20 mV of offset).
 * o1 common mode up -> o1-gated devices carry less, reference devices more -> vcmc1 up -> loads

@@ -4,7 +4,7 @@
 * Stack from vdd: tail (Vsd = V_T = 0.24 V, set by the bias replica through vcmi), input pair
 * (Vsd = V_D = 0.26 V, set by vbcp), PMOS cascode, o1 (at vcm1 = vdd - Vsg2), NMOS cascode, NMOS load
 * (Vds = V_L = 0.22 V, set by vbcn). The tail is a fixed 700 uA from vbtp; the NMOS loads are a fixed
-* 200 uA a side from vbnl and 150 uA a side steered by cmfb1 through vcmc1.
+* 267 uA a side from vbnl and 83 uA a side steered by cmfb1 through vcmc1.
 * gm1 about 5 mS a side at 350 uA (gm/Id about 14, moderate inversion).
 .subckt trecho_ota1 sp sn o1p o1n vbtp vbcp vbcn vbnl vcmc1 vdd vss
 * tail: 700 uA, 84 fingers of 4 um as the bias diode's (6 at 50 uA: low Vdsat), L = 0.3 um
@@ -50,11 +50,13 @@ XMPC2 o1p vbcp dpp vdd sg13_lv_pmos w=104u l=0.13u ng=16
 XMNC1 o1n vbcn dln vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
 * NMOS loads, L = 0.5 um for output resistance and matching, all at 4.2 uA/um so that their Vdsat
-* fits under V_L at slow and hot: a fixed part, 200 uA a side in 12 fingers of 4 um at the vbnl
-* density (3 at 50 uA), and a part steered by cmfb1, 150 uA a side in 9 fingers (cmfb1's diode: 6
-* at 100 uA)
-XMNL1 dln vbnl vss vss sg13_lv_nmos w=48u l=0.5u ng=12
-XMNL2 dlp vbnl vss vss sg13_lv_nmos w=48u l=0.5u ng=12
-XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=36u l=0.5u ng=9
-XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=36u l=0.5u ng=9
+* fits under V_L at slow and hot: a fixed part, 267 uA a side in 16 fingers of 4 um at the vbnl
+* density (3 at 50 uA), and a part steered by cmfb1, 83 uA a side in 5 fingers (cmfb1's diode: 6
+* at 100 uA). The fixed part tracks the tail through the bias replica, so the steered part only
+* covers the spread; keeping it small keeps the first stage's common-mode loop gain (and its
+* crossing) down, for phase margin with the Miller resistor sized for the differential loop.
+XMNL1 dln vbnl vss vss sg13_lv_nmos w=64u l=0.5u ng=16
+XMNL2 dlp vbnl vss vss sg13_lv_nmos w=64u l=0.5u ng=16
+XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5
+XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5
 .ends trecho_ota1

@@ -5,9 +5,9 @@
 * stage's PMOS stack its room, and the weak-inversion CMFB1 pairs their tail room).
 * Loads: fixed NMOS sources from vbn (1.0 mA) plus a part steered by cmfb2 (0.5 mA at balance): the
 * steered part covers the spread between the PMOS replica and the NMOS mirror over the corners.
-* Compensation: Cc = 1.5 pF (cap_cmim) through Rz = 420 ohm (rppd). Rz gm2 >= 1.1 puts the zero
-* in the left half-plane; 420 ohm (about 4/gm2) rather than 150 ohm, because the common-mode loops
-* see the same zero and gained about 10 degrees of margin from it (loop bench).
+* Compensation: Cc = 1.5 pF (cap_cmim) through Rz = 150 ohm (rppd), about 1.4/gm2: Rz gm2 >= 1.1
+* keeps the zero in the left half-plane. A larger Rz (420 ohm was tried) put the zero below the
+* loop's crossing and left a slow pole-zero doublet in the hold's settling.
 .subckt trecho_ota2 o1p o1n outp outn vbn vcmc2 vdd vss
 * M2 at 31 uA/um (Vsg about 0.73 V at typical): o1 sits near 0.47 V, which leaves the first
 * stage's PMOS tail, pair and cascode about 0.73 V and its NMOS cascode and load about 0.47 V
@@ -18,8 +18,8 @@ XMN2B outn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 XMN3A outp vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10     ; 0.5 mA at balance, gate from cmfb2's high-impedance output
 XMN3B outn vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 * Miller compensation, top plate (PLUS) on the resistor side
-XRZA o1p za vss rppd w=2u l=3u                            ; 420 ohm: 257 ohm/sq x 1.5 + 35 ohm heads
+XRZA o1p za vss rppd w=2u l=0.9u                          ; 150 ohm: 257 ohm/sq x 0.45 + 35 ohm heads
 XCCA za outp cap_cmim w=31.6u l=31.6u                       ; 1.5 pF
-XRZB o1n zb vss rppd w=2u l=3u
+XRZB o1n zb vss rppd w=2u l=0.9u
 XCCB zb outn cap_cmim w=31.6u l=31.6u
 .ends trecho_ota2
