@@ -1,7 +1,7 @@
 * trecho_cmfb1: common-mode feedback of Trecho's first stage, a differential-difference pair.
 * Two PMOS pairs, each comparing one first-stage output with vcm1. The reference devices' drains
 * meet in the NMOS diode at vcmc1, which gates the steered part of the first stage's NMOS loads
-* (5 fingers a side against this diode's 6: 83 uA a side at balance). The o1-gated devices' drains
+* (10 fingers a side against this diode's 12: 83 uA a side at balance). The o1-gated devices' drains
 * go to a dummy diode of the same size, so that both devices of each pair see the same Vds (at
 * L = 0.13 um, 0.5 V of Vds difference is about 20 mV of offset).
 * o1 common mode up -> o1-gated devices carry less, reference devices more -> vcmc1 up -> loads
@@ -20,9 +20,9 @@ XM3B1 ndo o1n sb sb sg13_lv_pmos w=80u l=0.13u ng=16
 XM3B2 vcmc1 vcm1 sb sb sg13_lv_pmos w=80u l=0.13u ng=16
 * diode, cascoded by one NMOS cascode finger at vbcn so that it works at Vds = V_L as the loads
 * do (at L = 0.5 um, 0.3 V more Vds is about 20 % more current)
-XMC3 vcmc1 vbcn kd vss sg13_lv_nmos w=5u l=0.13u           ; cascode, one 5 um finger at 100 uA
-XMD3 kd vcmc1 vss vss sg13_lv_nmos w=24u l=0.5u ng=6       ; 100 uA at balance, the loads' 4.2 uA/um
+XMC3 vcmc1 vbcn kd vss sg13_lv_nmos w=15u l=0.13u ng=3     ; cascode, three 5 um fingers at 100 uA as the stage's
+XMD3 kd vcmc1 vss vss sg13_lv_nmos w=48u l=0.5u ng=12      ; 100 uA at balance, the loads' 2.1 uA/um
 * dummy: the same, so that both devices of each pair see the same Vds
-XMCO3 ndo vbcn ko vss sg13_lv_nmos w=5u l=0.13u
-XMDO3 ko ndo vss vss sg13_lv_nmos w=24u l=0.5u ng=6
+XMCO3 ndo vbcn ko vss sg13_lv_nmos w=15u l=0.13u ng=3
+XMDO3 ko ndo vss vss sg13_lv_nmos w=48u l=0.5u ng=12
 .ends trecho_cmfb1

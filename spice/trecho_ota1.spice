@@ -44,8 +44,8 @@ XMP1B13 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B14 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B15 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 * PMOS cascodes: same density as the pair, bulk at vdd (the bias replica has the same)
-XMPC1 o1n vbcp dpn vdd sg13_lv_pmos w=104u l=0.13u ng=16
-XMPC2 o1p vbcp dpp vdd sg13_lv_pmos w=104u l=0.13u ng=16
+XMPC1 o1n vbcp dpn dpn sg13_lv_pmos w=156u l=0.13u ng=24
+XMPC2 o1p vbcp dpp dpp sg13_lv_pmos w=156u l=0.13u ng=24
 * NMOS cascodes: 12 fingers of 5 um, 5.8 uA/um (low Vdsat)
 XMNC1 o1n vbcn dln vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
@@ -55,8 +55,8 @@ XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
 * at 100 uA). The fixed part tracks the tail through the bias replica, so the steered part only
 * covers the spread; keeping it small keeps the first stage's common-mode loop gain (and its
 * crossing) down, for phase margin with the Miller resistor sized for the differential loop.
-XMNL1 dln vbnl vss vss sg13_lv_nmos w=64u l=0.5u ng=16
-XMNL2 dlp vbnl vss vss sg13_lv_nmos w=64u l=0.5u ng=16
-XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5
-XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5
+XMNL1 dln vbnl vss vss sg13_lv_nmos w=128u l=0.5u ng=32
+XMNL2 dlp vbnl vss vss sg13_lv_nmos w=128u l=0.5u ng=32
+XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
+XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 .ends trecho_ota1
