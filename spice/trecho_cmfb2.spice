@@ -12,8 +12,9 @@
 * Why a high-impedance output: the second stage's output resistance is low (about 700 ohm), so a
 * diode-loaded pair left the loop gain near 1. Here the loop's dominant pole is vcmc2 against the
 * steered loads' gates (80 um x 0.5 um), and the stage's output pole (with the flash load) is the
-* second. Currents three times the first cut's (150 uA tails) put vcmc2's pole high enough for
-* about 67 degrees of phase margin at a 55 MHz crossing, 25 dB of loop gain (loop bench, typical).
+* second. The two common-mode loops interact (o1's common mode reaches the outputs through the
+* second stage, and the outputs' reaches o1 through Cc): with three times these currents this loop
+* crossed higher and the first stage's loop lost 2..4 degrees (loop bench, 4 corners).
 .subckt trecho_cmfb2 outp outn vcm vcmc2 vbtp vdd vss
 * attenuators
 XRTA outp ap vss rppd w=1u l=77.5u                          ; 20 kohm: 257 ohm/sq x 77.5 + 70 ohm heads
@@ -28,14 +29,14 @@ XRTR vcm ar vss rppd w=1u l=77.5u
 XRBR ar vss vss rppd w=1u l=77.5u
 XCTR vcm ar cap_cmim w=8.9u l=8.9u
 XCBR ar vss cap_cmim w=8.9u l=8.9u
-* differential-difference pairs, 75 uA a device, near weak inversion
-XMT4A sa vbtp vdd vdd sg13_lv_pmos w=72u l=0.3u ng=18        ; 150 uA tail, 18 of the vbtp fingers
-XMT4B sb vbtp vdd vdd sg13_lv_pmos w=72u l=0.3u ng=18
-XM4A1 nd2 ap sa sa sg13_lv_pmos w=120u l=0.13u ng=24          ; 75 uA at 0.6 uA/um
-XM4A2 vcmc2 ar sa sa sg13_lv_pmos w=120u l=0.13u ng=24
-XM4B1 nd2 an sb sb sg13_lv_pmos w=120u l=0.13u ng=24
-XM4B2 vcmc2 ar sb sb sg13_lv_pmos w=120u l=0.13u ng=24
+* differential-difference pairs, 25 uA a device in weak inversion
+XMT4A sa vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6        ; 50 uA tail, 6 of the vbtp fingers
+XMT4B sb vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6
+XM4A1 nd2 ap sa sa sg13_lv_pmos w=40u l=0.13u ng=8          ; 25 uA at 0.6 uA/um
+XM4A2 vcmc2 ar sa sa sg13_lv_pmos w=40u l=0.13u ng=8
+XM4B1 nd2 an sb sb sg13_lv_pmos w=40u l=0.13u ng=8
+XM4B2 vcmc2 ar sb sb sg13_lv_pmos w=40u l=0.13u ng=8
 * mirror load, L = 0.3 um: output resistance with Vdsat small enough for vcmc2's range
-XMD4 nd2 nd2 vss vss sg13_lv_nmos w=24u l=0.3u ng=6            ; 150 uA at balance
-XMM4 vcmc2 nd2 vss vss sg13_lv_nmos w=24u l=0.3u ng=6          ; 1:1 onto vcmc2
+XMD4 nd2 nd2 vss vss sg13_lv_nmos w=8u l=0.3u ng=2            ; 50 uA at balance
+XMM4 vcmc2 nd2 vss vss sg13_lv_nmos w=8u l=0.3u ng=2          ; 1:1 onto vcmc2
 .ends trecho_cmfb2

@@ -1,0 +1,100 @@
+# Trecho design notes
+
+Each design failure met while building the first circuit, with its cause and its fix. Figures are
+from `signoff sim signoff/trecho.toml BENCH --corner CORNER` runs of the schematic on 2026-12-25
+unless another run is named.
+
+## Devices and the kit
+
+**Wide single fingers moved the threshold.** A 240 um single-finger PMOS tail showed a threshold of
+about 0.71 V, far from the narrow fingers beside it: the kit's PSP model moves the threshold with
+the finger's width. Fix: every device is drawn as fingers of 5 um or less, and devices that must
+match (mirrors, replicas, pairs) share one finger width, with ratios set by finger counts.
+
+## First-stage common-mode feedback (trecho_cmfb1)
+
+**A second DC state.** With the CMFB steering the tail (and in a later try the loads through a
+plain diode), the operating point could settle with o1 railed and the CMFB pairs starved. Fix:
+PMOS differential-difference pairs whose common source follows the lower gate (the fixed vcm1
+reference), so the tails keep their room whatever o1 does, and one internal node (the diode).
+
+**DDA offset from unequal drain voltages.** At L = 0.13 um the two devices of each DDA pair saw
+drain voltages 0.5 V apart (one on the diode, one on the supply), about 20 mV of offset. Fix: the
+o1-gated devices drain into a dummy diode of the same size and cascode.
+
+**Mirror accuracy.** The cmfb1 diode at a different Vds from the loads it mirrors gave about 20 %
+error at L = 0.5 um. Fix: the diode is cascoded at vbcn, as the loads are; the fixed part of the
+loads takes its gate from a replica of the tail in the tail's own conditions.
+
+**Common-mode loop interaction (open).** With the differential loop's Rz brought to 150 ohm
+(below), the first-stage common-mode loop showed 51..57 degrees at the four corners: between 10
+and 100 MHz it picks up the phase of the second stage's common-mode loop, which crosses at nearly
+the same frequency (o1's common mode reaches the outputs through the second stage, and theirs
+reaches o1 through Cc). Attempts, each run in the loop bench at the four corners:
+1. Steered share of the first-stage loads from 150 to 83 uA a side: the crossing fell from 59 to
+   38 MHz at typical, the margin stayed at 57 degrees.
+2. Split tails with 2.5, 4 and 6 kohm of rppd between the DDA sources: 51, 55 and 63 degrees at
+   slow_cold; 6 kohm met every margin (63..80 degrees). But with the loop gain down to 9..17 dB
+   and a 5..12 MHz crossing, the function bench at typical failed (110 mV): from its first hold
+   the circuit sat in a second state, the outputs' common mode high, the summing nodes pulled up
+   through Cs far enough to cut the input pair off, o1 low, and the weak loop could not pull it
+   out within a sampling phase. Withdrawn.
+3. CMFB2 currents at one and at six times the first cut's, against three: at once, the first
+   stage's loop reads 55.0, 56.1, 52.0 and 57.7 degrees (typical, slow_cold, fast_cold, slow_hot),
+   the best of the plain-pair versions; at six times it fell to 23..53 degrees.
+Kept: plain pairs with CMFB2 at its first currents. The first-stage loop misses 55 degrees at
+fast_cold (52.0) and stays pending.
+**A positive common-mode path.** The output common mode reaches the summing nodes through Cs, the
+pair's common source, the tail's output conductance and o1. Breaking a CM loop at a control node
+counted that path with the wrong sign (Tian's return ratio came out negative). Fix: the loop bench
+breaks every loop at a stage's output, where all common-mode paths around that node are included.
+
+## Second stage and its common-mode feedback (trecho_ota2, trecho_cmfb2)
+
+**A diode-loaded CMFB2 had a loop gain below 1.** The second stage's output resistance is about
+700 ohm, so a diode-loaded DDA could not reach gain. Fix: mirror-loaded DDA with a high-impedance
+output (vcmc2) that is the loop's dominant pole.
+
+**Fixed/steered split of the loads.** 80 % fixed and 20 % steered (the PMOS replica against the
+NMOS mirror) ran out of steering range at slow_cold. Fix: 2/3 fixed, 1/3 steered.
+
+**A settling doublet from Rz.** Rz had been raised from 150 to 420 ohm for the common-mode
+margins. That put the compensation zero (about 340 MHz) below the differential loop's crossing:
+the differential margin read 97 degrees, but a 5 mV step in hold settled with a 15 % tail of about
+0.8 ns, and the held output at 4 ns missed by 1.2 % of its value (function 3.8 mV at typical).
+Fix: Rz back to 150 ohm (Rz gm2 about 1.4); the same step then settles to 3 % in 1 ns, and
+function at typical fell to 0.7 mV. The common-mode margins it had bought are the open item
+above.
+
+## Headroom of the telescopic stack
+
+**o1 too high at typical.** With the second stage at 12.5 uA/um, o1 sat at 0.59 V, and the PMOS
+tail, pair and cascode shared 0.61 V. In the transient, the summing nodes' common mode in hold
+sits tens of mV off vcmi (P1s charge, output CM at the start of hold), and the pair went into
+triode: the loop's gain fell at the start of each hold. Fix: the second stage at a higher density
+(o1 = vdd - Vsg2 lower), vcm1's replica with it.
+
+**o1 too low at slow corners.** At 31 uA/um o1 fell to 0.29..0.32 V at slow_cold and slow_hot,
+and the NMOS cascodes left saturation (the loop bench refused to print margins there). Fix: 20
+uA/um (2.5 um fingers), loads at half their density (2.1 uA/um, lower Vdsat), V_L 0.20 V, V_T 0.22
+V, V_T + V_D 0.43 V, PMOS cascodes wider and with bulk at source (lower Vsg, so that the pair
+keeps its Vsd at slow corners), and the vbcp sink at low density (four fingers from its own
+diode) so that it works with vbcp near 0.15 V. Every first-stage device is then in saturation at
+all four corners.
+
+**The 50 mV headroom row cannot close at slow_hot with this stack.** At slow_hot the five devices
+from vdd to vss have Vdsat of 0.187, 0.181, 0.169, 0.165 and 0.163 V (headroom bench): 0.87 V, and
+with 50 mV each 1.12 V against a 1.08 V supply. o1 = vdd - Vsg2 follows the supply while the
+resistor drops V_T, V_D and V_L do not, so the spare voltage also lands unevenly across corners.
+The row stays pending with its best figure.
+
+## Switches and clocks
+
+**Plain P1s at a fixed vcmi of 0.25 V left the stage no room** (a case of the second review).
+o1 rises with the supply while the pair's source was tied to a fixed vcmi. Fix: vcmi from a
+replica, vcmi = vdd - V_T - Vsg1, so the tail always has V_T; it runs 0.28 V (slow_cold) to 0.63
+V (fast_cold). P1s across switch 40 um: 46..62 ohm over the corners (headroom bench, at most 100).
+
+**Bootstrap stress at turn-off.** In the block bench the gate pull-down xmg1 sees up to 1.38 V
+from drain to source for a few tens of ps as g falls (typical); no device may see more than vdd.
+Open: the pull-down path needs a slower n2 or a second series device.
