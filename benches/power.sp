@@ -12,7 +12,9 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
 XRIG outp outn vcm ibias vddl rig
-Vck ck0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+* The clock starts high: the DC operating point is taken while sampling (summing nodes at vcmi,
+* outputs reset), with the same edges as a clock rising at 0; the startup bench covers power-up.
+Vck ck0 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 XCK ck0 clk vddl 0 clkdrv
 Vip sp 0 sin(0.6 0.15 49.21875e6 0 0 30)
 Vin sn 0 sin(0.6 -0.15 49.21875e6 0 0 30)

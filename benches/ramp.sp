@@ -12,7 +12,9 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
 XRIG outp outn vcm ibias vddl rig
-Vck ck0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+* The clock starts high: the DC operating point is taken while sampling (summing nodes at vcmi,
+* outputs reset), with the same edges as a clock rising at 0; the startup bench covers power-up.
+Vck ck0 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 XCK ck0 clk vddl 0 clkdrv
 * the sampling instants are near 10 k + 5.1 ns; the ramp runs from 25.1 ns to 1295.1 ns
 Vip sp 0 pwl(0 0.45 25.1n 0.45 1295.1n 0.75 1300n 0.75)

@@ -16,7 +16,9 @@ XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
 XRIG outp outn vcm ibias vddl rig
 * clk high 0-5, 10-15, 20-25, 65-70 ns and from 110 ns; stretched holds 25-65 and 70-110 ns (the
 * last rising edge ends the second one, so that its end is known)
-Vck ck0 0 pwl(0 0 0.05n {vdd} 4.95n {vdd} 5n 0 9.95n 0 10n {vdd} 14.95n {vdd} 15n 0 19.95n 0 20n {vdd}
+* The clock starts high: the DC operating point is taken while sampling (summing nodes at vcmi,
+* outputs reset); the startup bench covers power-up.
+Vck ck0 0 pwl(0 {vdd} 4.95n {vdd} 5n 0 9.95n 0 10n {vdd} 14.95n {vdd} 15n 0 19.95n 0 20n {vdd}
 + 24.95n {vdd} 25n 0 64.95n 0 65n {vdd} 69.95n {vdd} 70n 0 110n 0 110.05n {vdd} 111n {vdd})
 XCK ck0 clk vddl 0 clkdrv
 Vip sp 0 pwl(0 0.45 17.5n 0.45 17.6n 0.75 45n 0.75 45.1n 0.45 111n 0.45)

@@ -4,7 +4,7 @@
 *           50 uA a finger (12.5 uA/um)
 *   vbtp  - PMOS current-source gate for the first-stage tail and the CMFB tails: 4 um fingers,
 *           L = 0.3 um, 50 uA for six fingers (2.1 uA/um, low Vdsat for the first stage's stack)
-*   vbnl  - gate of the first stage's NMOS loads: 4 um fingers, L = 0.5 um, 50 uA for three (4.2 uA/um)
+*   vbnl  - gate of the first stage's NMOS loads: 4 um fingers, L = 0.5 um, 50 uA for six (2.1 uA/um)
 *   vcmi  - summing-node reference. A replica of the input pair sits under a resistor drop V_T from vdd,
 *           so vcmi = vdd - V_T - Vsg1: the pair's source, and with it the tail's Vsd, stays at V_T below
 *           vdd at every supply and corner, and the pair's gate level follows supply and corner.

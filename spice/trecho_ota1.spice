@@ -49,9 +49,9 @@ XMPC2 o1p vbcp dpp dpp sg13_lv_pmos w=156u l=0.13u ng=24
 * NMOS cascodes: 12 fingers of 5 um, 5.8 uA/um (low Vdsat)
 XMNC1 o1n vbcn dln vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
-* NMOS loads, L = 0.5 um for output resistance and matching, all at 4.2 uA/um so that their Vdsat
-* fits under V_L at slow and hot: a fixed part, 267 uA a side in 16 fingers of 4 um at the vbnl
-* density (3 at 50 uA), and a part steered by cmfb1, 83 uA a side in 5 fingers (cmfb1's diode: 6
+* NMOS loads, L = 0.5 um for output resistance and matching, all at 2.1 uA/um so that their Vdsat
+* fits under V_L at slow and hot: a fixed part, 267 uA a side in 32 fingers of 4 um at the vbnl
+* density (6 at 50 uA), and a part steered by cmfb1, 83 uA a side in 10 fingers (cmfb1's diode: 12
 * at 100 uA). The fixed part tracks the tail through the bias replica, so the steered part only
 * covers the spread; keeping it small keeps the first stage's common-mode loop gain (and its
 * crossing) down, for phase margin with the Miller resistor sized for the differential loop.

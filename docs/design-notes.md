@@ -2,7 +2,7 @@
 
 Each design failure met while building the first circuit, with its cause and its fix. Figures are
 from `signoff sim signoff/trecho.toml BENCH --corner CORNER` runs of the schematic on 2026-12-25
-unless another run is named.
+unless another run is named. Loop margins are listed typical, slow_cold, fast_cold, slow_hot.
 
 ## Devices and the kit
 
@@ -26,24 +26,47 @@ o1-gated devices drain into a dummy diode of the same size and cascode.
 error at L = 0.5 um. Fix: the diode is cascoded at vbcn, as the loads are; the fixed part of the
 loads takes its gate from a replica of the tail in the tail's own conditions.
 
-**Common-mode loop interaction (open).** With the differential loop's Rz brought to 150 ohm
-(below), the first-stage common-mode loop showed 51..57 degrees at the four corners: between 10
-and 100 MHz it picks up the phase of the second stage's common-mode loop, which crosses at nearly
-the same frequency (o1's common mode reaches the outputs through the second stage, and theirs
-reaches o1 through Cc). Attempts, each run in the loop bench at the four corners:
+**Common-mode loop interaction.** With the differential loop's Rz brought to 150 ohm (below),
+the first-stage common-mode loop showed 51..57 degrees at the four corners: between 10 and 100 MHz
+it picks up the phase of the second stage's common-mode loop, which crosses at nearly the same
+frequency (o1's common mode reaches the outputs through the second stage, and theirs reaches o1
+through Cc). Attempts, each run in the loop bench at the four corners:
 1. Steered share of the first-stage loads from 150 to 83 uA a side: the crossing fell from 59 to
    38 MHz at typical, the margin stayed at 57 degrees.
-2. Split tails with 2.5, 4 and 6 kohm of rppd between the DDA sources: 51, 55 and 63 degrees at
-   slow_cold; 6 kohm met every margin (63..80 degrees). But with the loop gain down to 9..17 dB
-   and a 5..12 MHz crossing, the function bench at typical failed (110 mV): from its first hold
-   the circuit sat in a second state, the outputs' common mode high, the summing nodes pulled up
-   through Cs far enough to cut the input pair off, o1 low, and the weak loop could not pull it
-   out within a sampling phase. Withdrawn.
-3. CMFB2 currents at one and at six times the first cut's, against three: at once, the first
-   stage's loop reads 55.0, 56.1, 52.0 and 57.7 degrees (typical, slow_cold, fast_cold, slow_hot),
-   the best of the plain-pair versions; at six times it fell to 23..53 degrees.
-Kept: plain pairs with CMFB2 at its first currents. The first-stage loop misses 55 degrees at
-fast_cold (52.0) and stays pending.
+2. Split tails with 2.5, 4 and 6 kohm of rppd between the DDA sources, with CMFB2 at three times
+   its first currents: 51, 55 and 63 degrees at slow_cold. The function bench then failed at
+   typical (110 mV), from a start state traced later to the benches (below), and the try was
+   set aside.
+3. CMFB2 currents at one and at six times the first cut's, against three, plain pairs: at once,
+   the first stage's loop reads 55.0, 56.1, 52.0 and 57.7 degrees (typical, slow_cold, fast_cold,
+   slow_hot); at six times it fell to 23..53 degrees.
+4. Kept: the split tails with 6 kohm (gm R / 2 about 4) and CMFB2 at its first currents. The
+   first-stage loop crosses at 5..12 MHz with 9..17 dB of low-frequency gain and reads 82.1, 82.7,
+   78.0 and 92.3 degrees; the second stage's loop 102..103 degrees and the differential loop 76..81
+   degrees (typical, slow_cold, fast_cold, slow_hot).
+
+**The price of a low-gain first-stage loop (open).** With 14 dB of loop gain at typical, o1's
+common mode sits 38 mV under vcm1 in hold (headroom bench: 0.511 V against 0.549 V; 9 mV with the
+plain pairs), so the second stage runs above its design current, and in the power bench the
+outputs' common mode settles about 50 mV above vcm while converting. Power at typical rose from
+6.3 to 8.7 mW (power bench; the row allows 10). A try with the steered loads cut from 10 to 9
+fingers, to centre the loop at typical, took the CMFB out of range at slow_cold (headroom -122 mV)
+and slow_hot (the loop bench found no crossing); withdrawn. The fix is a wider steering range with
+the fixed part trimmed, or a switched-capacitor CMFB for the first stage.
+
+**A start state of the benches, not of the circuit.** With the clock starting low, ngspice took
+the t = 0 operating point in hold, where the summing nodes have no DC path: they came out near
+0.9 V, the input pair was cut off, o1 sat at 0 V and the outputs near 1 V. The circuit then needed
+three or four cycles to recover (CMFB2's slow node vcmc2 had to travel 0.4 V), and the settle,
+offset and power benches, which read early or long holds, saw it (settle 197 mV, offset sigma
+6.7 mV, power 9.9 mW at typical). A common-mode reset of o1 onto vcm1 during sampling was tried
+and did not remove it. Fix: every transient bench except startup starts with the clock high, so
+that the operating point is taken while sampling (summing nodes at vcmi, outputs reset); the edges
+are those of a clock rising at 0. The function bench gives the bootstrap capacitors one cycle
+before the cycle above the range that its gap figures read. Settle then read 0.2 mV and offset
+sigma 1.5 mV at typical. Start-up from the supply ramp stays the startup bench's (+0.25 V input,
+0.7 mV at the 20th hold at typical).
+
 **A positive common-mode path.** The output common mode reaches the summing nodes through Cs, the
 pair's common source, the tail's output conductance and o1. Breaking a CM loop at a control node
 counted that path with the wrong sign (Tian's return ratio came out negative). Fix: the loop bench
