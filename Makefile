@@ -1,6 +1,6 @@
 # Trecho: the sample-and-hold's jobs. Every simulation goes through the project's sign-off command
 # (`signoff`), which supplies the kit's models, the corners and the cells.
-# Simulated time a run (each bench states it too): function 190 ns, sfdr 1.37 us, ramp 1.30 us,
+# Simulated time a run (each bench states it too): function 180 ns, sfdr 1.37 us, ramp 1.30 us,
 # settle 111 ns, offset 40 ns (x30 mismatch samples), power 100 ns, startup 420 ns, headroom 20 ns,
 # loop and noise AC only.
 

@@ -3,14 +3,12 @@ Trecho function: 16-level staircase, held differential output against the sample
 * edges through two bench inverters; input from 50 ohm a side at 0.6 V common mode; outputs
 * loaded by the flash's preamplifier pairs; vcm through 500 ohm; 50 uA into ibias.
 * Input, one level a cycle, stepped at mid-hold (7.5 ns into each 10 ns cycle) with 100 ps edges:
-*   cycle 0: the first level, while the bootstrap capacitors take their first charge (the run
-*            starts in sampling, so their first hold comes after it);
-*   cycle 1: inp 0.9 V, inn 0.3 V, above the top of the range (for the switch gaps only);
-*   cycle 2: the first level again, to settle; cycles 3..18: the 16 levels
+*   cycle 0: inp 0.9 V, inn 0.3 V, above the top of the range (for the switch gaps only);
+*   cycle 1: the first level again, to settle; cycles 2..17: the 16 levels
 *   vid = -0.28125 + 0.0375 k V (k = 0..15), rising.
-* Figures: err_mv (post: largest |held - sampled| over cycles 3..18, read 4 ns after clk falls),
-* early_gap_ps and nonoverlap_ps (worst of cycle 1 and cycle 18, the top level).
-* Simulated time: 190 ns.
+* Figures: err_mv (post: largest |held - sampled| over cycles 2..17, read 4 ns after clk falls),
+* early_gap_ps and nonoverlap_ps (worst of cycle 0 and cycle 17, the top level).
+* Simulated time: 180 ns.
 .include ../spice/trecho.spice
 .include lib/rig.spice
 .include lib/clkdrv.spice
@@ -19,12 +17,21 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
 XRIG outp outn vcm ibias vddl rig
-* The clock starts high: the DC operating point is taken while sampling (summing nodes at vcmi,
-* outputs reset), with the same edges as a clock rising at 0; the startup bench covers power-up.
-Vck ck0 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
+* Bench-only DC path for the summing nodes (noiseless, as in the hold benches): the run's
+* operating point is taken in hold, where the summing nodes touch only capacitors, off switches and
+* gates, and without it they come out near 0.9 V with the input pair cut off. 10 Mohm against the
+* 1.1 pF on each summing node is an 11 us time constant, against 5 ns holds.
+RDP xdut.xcore.sump xdut.vcmi 10meg noisy=0
+RDN xdut.xcore.sumn xdut.vcmi 10meg noisy=0
+* A first guess for the hold operating point (a guess only: ngspice solves from it and keeps
+* nothing of it). Without it, at slow_cold gmin and source stepping fail and the transient
+* fallback leaves the summing nodes unsettled, or fails.
+.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
++ v(outp)=0.6 v(outn)=0.6 v(xdut.xcore.o1p)={vdd-0.75} v(xdut.xcore.o1n)={vdd-0.75}
+Vck ck0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 XCK ck0 clk vddl 0 clkdrv
-Vip sp 0 pwl(0n 0.459375 7.5n 0.459375 7.6n 0.9 17.5n 0.9 17.6n 0.459375 27.5n 0.459375 27.6n 0.459375 37.5n 0.459375 37.6n 0.478125 47.5n 0.478125 47.6n 0.496875 57.5n 0.496875 57.6n 0.515625 67.5n 0.515625 67.6n 0.534375 77.5n 0.534375 77.6n 0.553125 87.5n 0.553125 87.6n 0.571875 97.5n 0.571875 97.6n 0.590625 107.5n 0.590625 107.6n 0.609375 117.5n 0.609375 117.6n 0.628125 127.5n 0.628125 127.6n 0.646875 137.5n 0.646875 137.6n 0.665625 147.5n 0.665625 147.6n 0.684375 157.5n 0.684375 157.6n 0.703125 167.5n 0.703125 167.6n 0.721875 177.5n 0.721875 177.6n 0.740625)
-Vin sn 0 pwl(0n 0.740625 7.5n 0.740625 7.6n 0.3 17.5n 0.3 17.6n 0.740625 27.5n 0.740625 27.6n 0.740625 37.5n 0.740625 37.6n 0.721875 47.5n 0.721875 47.6n 0.703125 57.5n 0.703125 57.6n 0.684375 67.5n 0.684375 67.6n 0.665625 77.5n 0.665625 77.6n 0.646875 87.5n 0.646875 87.6n 0.628125 97.5n 0.628125 97.6n 0.609375 107.5n 0.609375 107.6n 0.590625 117.5n 0.590625 117.6n 0.571875 127.5n 0.571875 127.6n 0.553125 137.5n 0.553125 137.6n 0.534375 147.5n 0.534375 147.6n 0.515625 157.5n 0.515625 157.6n 0.496875 167.5n 0.496875 167.6n 0.478125 177.5n 0.478125 177.6n 0.459375)
+Vip sp 0 pwl(0n 0.9 7.5n 0.9 7.6n 0.459375 17.5n 0.459375 17.6n 0.459375 27.5n 0.459375 27.6n 0.478125 37.5n 0.478125 37.6n 0.496875 47.5n 0.496875 47.6n 0.515625 57.5n 0.515625 57.6n 0.534375 67.5n 0.534375 67.6n 0.553125 77.5n 0.553125 77.6n 0.571875 87.5n 0.571875 87.6n 0.590625 97.5n 0.590625 97.6n 0.609375 107.5n 0.609375 107.6n 0.628125 117.5n 0.628125 117.6n 0.646875 127.5n 0.646875 127.6n 0.665625 137.5n 0.665625 137.6n 0.684375 147.5n 0.684375 147.6n 0.703125 157.5n 0.703125 157.6n 0.721875 167.5n 0.721875 167.6n 0.740625)
+Vin sn 0 pwl(0n 0.3 7.5n 0.3 7.6n 0.740625 17.5n 0.740625 17.6n 0.740625 27.5n 0.740625 27.6n 0.721875 37.5n 0.721875 37.6n 0.703125 47.5n 0.703125 47.6n 0.684375 57.5n 0.684375 57.6n 0.665625 67.5n 0.665625 67.6n 0.646875 77.5n 0.646875 77.6n 0.628125 87.5n 0.628125 87.6n 0.609375 97.5n 0.609375 97.6n 0.590625 107.5n 0.590625 107.6n 0.571875 117.5n 0.571875 117.6n 0.553125 127.5n 0.553125 127.6n 0.534375 137.5n 0.534375 137.6n 0.515625 147.5n 0.515625 147.6n 0.496875 157.5n 0.496875 157.6n 0.478125 167.5n 0.478125 167.6n 0.459375)
 Rsp sp inp 50
 Rsn sn inn 50
 
@@ -43,7 +50,7 @@ XR2 rt2 rt2 rs2 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
 save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(rts) v(xdut.xcore.xp1cp.g) v(rtc) v(xdut.xcore.xp2p.g) v(rt2)
-tran 5p 190n
+tran 5p 180n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
@@ -55,20 +62,20 @@ wrdata tran.txt clk vid vod
 let ons = v(xdut.p1e) - v(rts)
 let onc = v(xdut.xcore.xp1cp.g) - v(rtc)
 let on2 = v(xdut.xcore.xp2p.g) - v(rt2)
-meas tran ts1 when ons=0 fall=1 td=13n
-meas tran tc1 when onc=0 fall=1 td=13n
-meas tran t21 when on2=0 rise=1 td=13n
-meas tran ts18 when ons=0 fall=1 td=183n
-meas tran tc18 when onc=0 fall=1 td=183n
-meas tran t218 when on2=0 rise=1 td=183n
+meas tran ts0 when ons=0 fall=1 td=3n
+meas tran tc0 when onc=0 fall=1 td=3n
+meas tran t20 when on2=0 rise=1 td=3n
+meas tran ts17 when ons=0 fall=1 td=173n
+meas tran tc17 when onc=0 fall=1 td=173n
+meas tran t217 when on2=0 rise=1 td=173n
 * the worst of the two cycles
-let early_gap_ps = 1e12 * (tc1 - ts1)
-if tc18 - ts18 < tc1 - ts1
-  let early_gap_ps = 1e12 * (tc18 - ts18)
+let early_gap_ps = 1e12 * (tc0 - ts0)
+if tc17 - ts17 < tc0 - ts0
+  let early_gap_ps = 1e12 * (tc17 - ts17)
 end
-let nonoverlap_ps = 1e12 * (t21 - tc1)
-if t218 - tc18 < t21 - tc1
-  let nonoverlap_ps = 1e12 * (t218 - tc18)
+let nonoverlap_ps = 1e12 * (t20 - tc0)
+if t217 - tc17 < t20 - tc0
+  let nonoverlap_ps = 1e12 * (t217 - tc17)
 end
 print early_gap_ps nonoverlap_ps
 .endc

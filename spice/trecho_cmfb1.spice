@@ -12,19 +12,12 @@
 * The pairs sit directly on o1 (= vdd - Vsg2) in weak inversion: their source is vcm1 + Vsg3, so the
 * tail keeps Vsd = Vsg2 - Vsg3, which follows supply and corner since both are PMOS thresholds.
 .subckt trecho_cmfb1 o1p o1n vcm1 vcmc1 vbtp vbcn vdd vss
-* Each pair's tail is split, one half under each device, with 6 kohm between the two sources:
-* the degeneration takes the loop's gain down to where its crossing sits well below the second
-* stage's common-mode loop (gm R / 2 about 4).
-XMT3A1 sa1 vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6      ; 50 uA, 6 of the vbtp fingers
-XMT3A2 sa2 vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6
-XMT3B1 sb1 vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6
-XMT3B2 sb2 vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6
-XRDA sa1 sa2 vss rppd w=1u l=23.1u                          ; 6.0 kohm: 257 ohm/sq x 23.1 + 70 ohm heads
-XRDB sb1 sb2 vss rppd w=1u l=23.1u
-XM3A1 ndo o1p sa1 sa1 sg13_lv_pmos w=80u l=0.13u ng=16     ; 50 uA at 0.4 uA/um: weak inversion, low Vsg
-XM3A2 vcmc1 vcm1 sa2 sa2 sg13_lv_pmos w=80u l=0.13u ng=16
-XM3B1 ndo o1n sb1 sb1 sg13_lv_pmos w=80u l=0.13u ng=16
-XM3B2 vcmc1 vcm1 sb2 sb2 sg13_lv_pmos w=80u l=0.13u ng=16
+XMT3A sa vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12       ; 100 uA tail, 12 of the vbtp fingers
+XMT3B sb vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12
+XM3A1 ndo o1p sa sa sg13_lv_pmos w=80u l=0.13u ng=16       ; 50 uA at 0.4 uA/um: weak inversion, low Vsg
+XM3A2 vcmc1 vcm1 sa sa sg13_lv_pmos w=80u l=0.13u ng=16
+XM3B1 ndo o1n sb sb sg13_lv_pmos w=80u l=0.13u ng=16
+XM3B2 vcmc1 vcm1 sb sb sg13_lv_pmos w=80u l=0.13u ng=16
 * diode, cascoded by one NMOS cascode finger at vbcn so that it works at Vds = V_L as the loads
 * do (at L = 0.5 um, 0.3 V more Vds is about 20 % more current)
 XMC3 vcmc1 vbcn kd vss sg13_lv_nmos w=15u l=0.13u ng=3     ; cascode, three 5 um fingers at 100 uA as the stage's

@@ -40,37 +40,49 @@ through Cc). Attempts, each run in the loop bench at the four corners:
 3. CMFB2 currents at one and at six times the first cut's, against three, plain pairs: at once,
    the first stage's loop reads 55.0, 56.1, 52.0 and 57.7 degrees (typical, slow_cold, fast_cold,
    slow_hot); at six times it fell to 23..53 degrees.
-4. Kept: the split tails with 6 kohm (gm R / 2 about 4) and CMFB2 at its first currents. The
-   first-stage loop crosses at 5..12 MHz with 9..17 dB of low-frequency gain and reads 82.1, 82.7,
-   78.0 and 92.3 degrees; the second stage's loop 102..103 degrees and the differential loop 76..81
-   degrees (typical, slow_cold, fast_cold, slow_hot).
+4. The split tails with 6 kohm (gm R / 2 about 4) and CMFB2 at its first currents: the first-stage
+   loop crossed at 5..12 MHz with 9..17 dB of low-frequency gain and read 82.1, 82.7, 78.0 and
+   92.3 degrees, the second stage's 102..103 and the differential loop 76..81 degrees; in
+   `signoff run` every row but headroom and offset was met. But with so little gain, o1's common
+   mode sat 38 mV under vcm1 at typical (9 mV with plain pairs), the second stage ran above its
+   design current (power 8.7 mW against 6.3 mW), and once the benches started from a converged
+   hold operating point (below), mismatch sample 23 at slow_cold had o1 50 mV above vcm1, CMFB2
+   at the end of its range (vcmc2 at 0 V), the outputs' common mode at 0.3..0.4 V and the summing
+   nodes near 0 V in hold: offset 19 mV in that sample, sigma 3.9 mV; settle 6.8 mV at slow_cold.
+   A try with the steered loads cut from 10 to 9 fingers, to centre the loop at typical, took the
+   CMFB out of range at slow_cold and slow_hot. Withdrawn.
+Kept: plain pairs with CMFB2 at its first currents. The first-stage loop misses 55 degrees at
+fast_cold (52.0) and stays pending. The way on is a CMFB whose gain and bandwidth are set apart,
+for example a switched-capacitor CMFB for the first stage, with a wider steering range.
 
-**The price of a low-gain first-stage loop (open).** With 14 dB of loop gain at typical, o1's
-common mode sits 38 mV under vcm1 in hold (headroom bench: 0.511 V against 0.549 V; 9 mV with the
-plain pairs), so the second stage runs above its design current, and in the power bench the
-outputs' common mode settles about 50 mV above vcm while converting. Power at typical rose from
-6.3 to 8.7 mW (power bench; the row allows 10). A try with the steered loads cut from 10 to 9
-fingers, to centre the loop at typical, took the CMFB out of range at slow_cold (headroom -122 mV)
-and slow_hot (the loop bench found no crossing); withdrawn. The fix is a wider steering range with
-the fixed part trimmed, or a switched-capacitor CMFB for the first stage.
+**A start state of the benches, not of the circuit.** ngspice takes a transient bench's t = 0
+operating point in hold (the clock starts low), where the summing nodes have no DC path: they came
+out near 0.9 V, the input pair was cut off, o1 sat at 0 V and the outputs near 1 V. The circuit
+then needed three or four cycles to recover (CMFB2's slow node vcmc2 had to travel 0.4 V), and the
+settle, offset and power benches, which read early or long holds, saw it (settle 197 mV, offset
+sigma 6.7 mV, power 9.9 mW at typical). Tried:
+1. A common-mode reset of o1 onto vcm1 during sampling: settle still 197 mV; withdrawn.
+2. The clock starting high, so that the operating point is taken while sampling: met at typical
+   (settle 0.2 mV, offset sigma 1.5 mV), but there the bootstrap capacitors' plates float, and at
+   slow_cold the operating point did not converge (settle, sfdr, ramp and 24 of 30 offset samples
+   gave no value in `signoff run`); withdrawn.
+3. `.ic` of the summing nodes at vdd/2 - 0.1 V: 160 mV above vcmi at slow_cold, where the start
+   still took three cycles (settle 2.0 mV there); withdrawn.
+4. A bench-only, noiseless 10 Mohm from each summing node to vcmi, as the hold benches have
+   (against 1.1 pF, an 11 us time constant): the operating point was right, but at slow_cold
+   gmin and source stepping failed, and ngspice's transient fallback left the summing nodes 80 mV
+   off vcmi, or failed (6 of 30 offset samples gave no value).
+Fix: 4, with a `.nodeset` guess of the hold state (phases, outputs at 0.6 V, o1 at vdd - 0.75 V)
+in the transient benches (all but startup). The operating point then converges by gmin stepping
+at every corner and in all 30 offset samples at slow_cold (offset sigma 1.7 mV, settle 0.6 mV
+there). Start-up from the supply ramp, with no such path, stays the startup bench's (+0.25 V
+input).
 
-**A start state of the benches, not of the circuit.** With the clock starting low, ngspice took
-the t = 0 operating point in hold, where the summing nodes have no DC path: they came out near
-0.9 V, the input pair was cut off, o1 sat at 0 V and the outputs near 1 V. The circuit then needed
-three or four cycles to recover (CMFB2's slow node vcmc2 had to travel 0.4 V), and the settle,
-offset and power benches, which read early or long holds, saw it (settle 197 mV, offset sigma
-6.7 mV, power 9.9 mW at typical). A common-mode reset of o1 onto vcm1 during sampling was tried
-and did not remove it. Fix: every transient bench except startup starts with the clock high, so
-that the operating point is taken while sampling (summing nodes at vcmi, outputs reset); the edges
-are those of a clock rising at 0. The function bench gives the bootstrap capacitors one cycle
-before the cycle above the range that its gap figures read. Settle then read 0.2 mV and offset
-sigma 1.5 mV at typical. Start-up from the supply ramp stays the startup bench's (+0.25 V input,
-0.7 mV at the 20th hold at typical).
-
-**A positive common-mode path.** The output common mode reaches the summing nodes through Cs, the
-pair's common source, the tail's output conductance and o1. Breaking a CM loop at a control node
-counted that path with the wrong sign (Tian's return ratio came out negative). Fix: the loop bench
-breaks every loop at a stage's output, where all common-mode paths around that node are included.
+**vcmi kick (open).** At slow_cold each sampling phase moved vcmi by about 10 mV (0.279 V in hold,
+0.288 V after sampling; a hand run of the settle deck with the degenerated CMFB1 of attempt 4,
+about 10 mV at typical too, not yet re-run with the plain pairs), and it takes tens of ns to come back: the summing nodes' common mode at
+the end of a hold differs from vcmi, and P1s shares that charge with vcmi's decoupling. The
+architecture's budget is a kick under 0.2 mV: vcmi needs a lower source impedance or more MIM.
 
 ## Second stage and its common-mode feedback (trecho_ota2, trecho_cmfb2)
 
