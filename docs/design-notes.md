@@ -78,11 +78,12 @@ at every corner and in all 30 offset samples at slow_cold (offset sigma 1.7 mV, 
 there). Start-up from the supply ramp, with no such path, stays the startup bench's (+0.25 V
 input).
 
-**vcmi kick (open).** At slow_cold each sampling phase moved vcmi by about 10 mV (0.279 V in hold,
-0.288 V after sampling; a hand run of the settle deck with the degenerated CMFB1 of attempt 4,
-about 10 mV at typical too, not yet re-run with the plain pairs), and it takes tens of ns to come back: the summing nodes' common mode at
-the end of a hold differs from vcmi, and P1s shares that charge with vcmi's decoupling. The
-architecture's budget is a kick under 0.2 mV: vcmi needs a lower source impedance or more MIM.
+**vcmi kick (open).** At slow_cold each sampling phase raises vcmi by about 18 mV (0.278 V in
+hold, 0.296 V at the end of sampling; a hand run of the settle deck), and it comes back only over
+the next hold: the summing nodes' common mode moves in hold (as low as 0.14 V at slow_cold, as the
+outputs' common mode and the flipped plates move), and P1s shares that charge with vcmi's 1.95 pF
+of decoupling. The architecture's budget is a kick under 0.2 mV: vcmi needs a lower source
+impedance or more MIM, and the summing nodes' common-mode excursion in hold wants a look.
 
 ## Second stage and its common-mode feedback (trecho_ota2, trecho_cmfb2)
 

@@ -13,7 +13,7 @@ run folders, with their .control block or corner library edited and run by ngspi
 |---|---|---|---|---|
 | R1 | flip-around feedback sign | wiring of trecho_ota1 (sp drains into o1n, o1n drives outn) and trecho_core (Cs of the inp side to outp) | function row (signed error); the loop post fails on a positive low-frequency return ratio (`measure/loop.py`, tested in tests/test_loop.py) | function at typical 0.76 mV (signed error); the loop bench printed margins at all four corners, so each return ratio had the sign of negative feedback |
 | R2 | plain switches dead near 0.6 V at slow_cold | P2, the output reset and the o1 reset are trecho_bootsw; only P1s is plain, at vcmi | headroom bench: Ron of trecho_bootsw at 0.3, 0.6, 0.9 V and P1s's differential Ron, every corner | bootsw 19..47 ohm over 0.3..0.9 V and the four corners; P1s 45.5..62.5 ohm (own row p1s_ron, at most 100); function met at all four corners (0.68..1.79 mV) |
-| R3 | headroom of pairs and stack at slow_cold | PMOS-input telescopic, PMOS common-source second stage, cmfb2 behind an R-C attenuator, cmfb1 in weak inversion; bias from replicas (trecho_bias) | headroom bench, least Vds - Vdsat over every amplifier, CMFB and bias device (own row headroom, at least 50 mV) | every first-stage device saturated at all corners; the row is unmet (-18.0 mV at slow_hot, +32.4 mV at slow_cold) and pending: see the design notes. Output CM through full-scale holds at slow_cold: R3TRACE |
+| R3 | headroom of pairs and stack at slow_cold | PMOS-input telescopic, PMOS common-source second stage, cmfb2 behind an R-C attenuator, cmfb1 in weak inversion; bias from replicas (trecho_bias) | headroom bench, least Vds - Vdsat over every amplifier, CMFB and bias device (own row headroom, at least 50 mV) | every first-stage device saturated at all corners; the row is unmet (-18.0 mV at slow_hot, +32.4 mV at slow_cold) and pending: see the design notes. Output CM through full-scale holds at slow_cold (a hand run of the settle deck, two 40 ns holds at +FS and -FS): 0.571..0.621 V, with outp and outn within 0.42..0.76 V; the summing nodes' common mode fell as low as 0.14 V in hold against vcmi at 0.28 V, and vcmi rose by 18 mV in each sampling phase (design notes, vcmi kick) |
 | R4 | hold benches without a DC operating point | benches/lib/hold.spice with bench-only 10 Mohm noiseless resistors to vcmi and on P2's boosted gates | loop and noise benches print the operating point and refuse to print margins if a summing node is more than 10 mV off vcmi or a first-stage device is out of saturation | the loop bench printed margins at all four corners; the transient benches take the same 10 Mohm paths and a .nodeset guess of the hold state, and their operating points converge by gmin stepping at every corner (design notes) |
 | R5 | stage 1 open-loop during sampling | o1 reset switch (trecho_bootsw across o1p-o1n on p1) in trecho_core | settle run with the worst sample of the offset run | settle at typical with the 30 fixed-seed samples of the offset row: 0.17 mV in sample 27, the offset run's worst (3.84 mV), and 0.03..0.31 mV over all 30 (limit 2.3); not run at the other corners |
 | R6 | beta of 0.8 out of reach | Cs 0.8 pF a side (8 x cap_cmim 8.1 um); input pair 104 um a side | noise bench forms 2kT/(beta Cs) from Cs and Cp measured in the netlist; settle at every corner | Cs 797.7 fF, Cp 326 fF, beta 0.71 at typical: below the plan's 0.76 target (Cp above its 0.25 pF); settle met at all four corners (0.08..0.82 mV) and noise 273.7 uV at typical |
