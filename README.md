@@ -71,45 +71,53 @@ review, with the run that shows each, are in docs/design-review.md.
 
 ## Running
 
-    make test                      # pytest cases of the measurement code
-    make check                     # what CI runs: make test, signoff run (every row, every corner), the open items
-    make function CORNER=slow_cold # one bench at one corner while designing (signoff sim)
-    make sim                       # the main job: the 63/128 tone at typical; plot in build/plots/
+On a fresh machine with ngspice, the kit and `signoff` (as above), set up and run the main job
+(the whole circuit at typical with the 63/128 tone; prints the SFDR and writes the held output and
+its spectrum to build/plots/held_output.png):
 
-CI (`.ci/run`) installs what it uses and runs `make check`, the test command of this project, and
-prints its wall time.
+    python3 -m pip install numpy matplotlib pytest && make sim
+
+and the tests of the measurement code:
+
+    make test
+
+`make check` is what CI runs: `make test`, then `signoff run signoff/trecho.toml` (every row at
+every corner), then the open items of `signoff/pending`. `make BENCH CORNER=NAME` runs one bench
+at one corner while designing (`signoff sim`), for example `make settle CORNER=slow_cold`. CI
+(`.ci/run`) installs what it uses, runs `make check` and prints its wall time.
 
 ## Results
 
 Every figure is from the schematic (every analog block on transistors, kit devices, estimated
-wire loads), from `signoff run signoff/trecho.toml` on 2026-12-25 (23 min on 8 cores), verdict
-SIGNOFF FAIL before `signoff/pending` was written: the three failing rows below are now its
-first entries. Offset is the sigma of 30 fixed-seed mismatch samples at each corner; noise is an
+wire loads), from `signoff run signoff/trecho.toml` on 2026-12-25 (23 min on 8 cores). A clean
+clone's `.ci/run` of the same circuit the same day printed the same failing figures, verdict
+SIGNOFF OPEN (every failure is in `signoff/pending`), in 1358 s of wall time. Offset is the sigma of 30 fixed-seed mismatch samples at each corner; noise is an
 estimate from .noise in hold plus the sampled kT/C (ngspice has no periodic noise analysis).
 
-| row | figure | limit | typ | slow_cold | slow_hot | fast_cold | status |
-|---|---|---|---|---|---|---|---|
-| sfdr | sfdr.sfdr_db | >= 50 dB | 80.29 | 67.55 | 66.39 | 89.87 | met |
-| sfdr_typ_stretch | sfdr.sfdr_db | >= 60 dB | 80.29 | - | - | - | stretch, met |
-| settle | settle.err_mv | <= 2.3 mV | 0.075 | 0.633 | 0.819 | 0.232 | met |
-| inl | ramp.inl_mv | <= 1 mV | 0.065 | 0.216 | 0.281 | 0.040 | met |
-| pm_dm | loop.pm_dm_deg | >= 55 deg | 75.95 | 77.06 | 74.69 | 76.83 | met |
-| pm_cm1 | loop.pm_cm1_deg | >= 55 deg | 55.00 | 56.09 | 57.68 | 51.99 | missed at fast_cold (pending) |
-| pm_cm2 | loop.pm_cm2_deg | >= 55 deg | 60.73 | 62.59 | 63.29 | 57.63 | met |
-| offset | offset.vos_mv, sigma | <= 2 mV | 1.42 | 1.74 | 1.42 | 1.52 | met |
-| noise | noise.vn_in_uv | <= 300 uV rms | 273.7 | - | - | - | met (estimate) |
-| power | power.p_mw | <= 10 mW | 6.34 | - | - | - | met |
-| function_typ | function.err_mv | <= 4.7 mV | 0.762 | - | - | - | met |
-| function | function.err_mv | <= 4.7 mV | 0.762 | 1.450 | 1.785 | 0.680 | met |
-| startup | startup.err_mv | <= 4.7 mV | 0.530 | 0.969 | 1.195 | 0.446 | met |
-| model_sfdr | model.sfdr_delta_db | <= 3 dB | - | - | - | - | no model bench yet (pending) |
-| model_sndr_stretch | model.sndr_db | >= 42 dB | - | - | - | - | stretch, not measured: no model bench yet |
-| early_gap (own) | function.early_gap_ps | >= 50 ps | 299.8 | 408.2 | 447.1 | 214.9 | met |
-| nonoverlap (own) | function.nonoverlap_ps | >= 50 ps | 158.0 | 342.0 | 279.4 | 89.3 | met |
-| headroom (own) | headroom.min_margin_mv | >= 50 mV | -5.9 | 32.4 | -18.0 | -7.7 | missed (pending) |
-| p1s_ron (own) | headroom.p1s_rdm_ohm | <= 100 ohm | 58.4 | 45.5 | 58.3 | 62.5 | met |
+| row | figure | limit | typ | slow_cold | slow_hot | fast_cold | source | status |
+|---|---|---|---|---|---|---|---|---|
+| sfdr | sfdr.sfdr_db | >= 50 dB | 80.29 | 67.55 | 66.39 | 89.87 | schematic | met |
+| sfdr_typ_stretch | sfdr.sfdr_db | >= 60 dB | 80.29 | - | - | - | schematic | stretch, met |
+| settle | settle.err_mv | <= 2.3 mV | 0.075 | 0.633 | 0.819 | 0.232 | schematic | met |
+| inl | ramp.inl_mv | <= 1 mV | 0.065 | 0.216 | 0.281 | 0.040 | schematic | met |
+| pm_dm | loop.pm_dm_deg | >= 55 deg | 75.95 | 77.06 | 74.69 | 76.83 | schematic | met |
+| pm_cm1 | loop.pm_cm1_deg | >= 55 deg | 55.00 | 56.09 | 57.68 | 51.99 | schematic | missed at fast_cold (pending) |
+| pm_cm2 | loop.pm_cm2_deg | >= 55 deg | 60.73 | 62.59 | 63.29 | 57.63 | schematic | met |
+| offset | offset.vos_mv, sigma | <= 2 mV | 1.42 | 1.74 | 1.42 | 1.52 | schematic | met |
+| noise | noise.vn_in_uv | <= 300 uV rms | 273.7 | - | - | - | schematic | met (estimate) |
+| power | power.p_mw | <= 10 mW | 6.34 | - | - | - | schematic | met |
+| function_typ | function.err_mv | <= 4.7 mV | 0.762 | - | - | - | schematic | met |
+| function | function.err_mv | <= 4.7 mV | 0.762 | 1.450 | 1.785 | 0.680 | schematic | met |
+| startup | startup.err_mv | <= 4.7 mV | 0.530 | 0.969 | 1.195 | 0.446 | schematic | met |
+| model_sfdr | model.sfdr_delta_db | <= 3 dB | - | - | - | - | none | no model bench yet (pending) |
+| model_sndr_stretch | model.sndr_db | >= 42 dB | - | - | - | - | none | stretch, not measured: no model bench yet |
+| early_gap (own) | function.early_gap_ps | >= 50 ps | 299.8 | 408.2 | 447.1 | 214.9 | schematic | met |
+| nonoverlap (own) | function.nonoverlap_ps | >= 50 ps | 158.0 | 342.0 | 279.4 | 89.3 | schematic | met |
+| headroom (own) | headroom.min_margin_mv | >= 50 mV | -5.9 | 32.4 | -18.0 | -7.7 | schematic | missed (pending) |
+| p1s_ron (own) | headroom.p1s_rdm_ohm | <= 100 ohm | 58.4 | 45.5 | 58.3 | 62.5 | schematic | met |
 
-Rows marked "-" are stated at typical only. The startup bench's t = 0 operating point (supply at
+In the rows sfdr_typ_stretch, noise, power and function_typ, "-" is a corner that the
+specification does not state; the two model rows have no figure at any corner yet. The startup bench's t = 0 operating point (supply at
 0 V, bench supply up) is found by ngspice's transient fallback, which `signoff` notes; the other
 transient benches converge by gmin stepping. Not built yet, and listed in `signoff/pending`: the
 behavioural model and its bench, the drawn core (DRC, LVS, extraction, area), the three planted
