@@ -14,17 +14,7 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
 XRIG outp outn vcm ibias vddl rig
-* Bench-only DC path for the summing nodes (noiseless, as in the hold benches): the run's
-* operating point is taken in hold, where the summing nodes touch only capacitors, off switches and
-* gates, and without it they come out near 0.9 V with the input pair cut off. 10 Mohm against the
-* 1.1 pF on each summing node is an 11 us time constant, against 5 ns holds.
-RDP xdut.xcore.sump xdut.vcmi 10meg noisy=0
-RDN xdut.xcore.sumn xdut.vcmi 10meg noisy=0
-* A first guess for the hold operating point (a guess only: ngspice solves from it and keeps
-* nothing of it). Without it, at slow_cold gmin and source stepping fail and the transient
-* fallback leaves the summing nodes unsettled, or fails.
-.nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
-+ v(outp)=0.6 v(outn)=0.6 v(xdut.xcore.o1p)={vdd-0.75} v(xdut.xcore.o1n)={vdd-0.75}
+.include lib/opstart.spice
 * clk high 0-5, 10-15, 20-25, 65-70 ns and from 110 ns; stretched holds 25-65 and 70-110 ns (the
 * last rising edge ends the second one, so that its end is known)
 Vck ck0 0 pwl(0 0 0.05n {vdd} 4.95n {vdd} 5n 0 9.95n 0 10n {vdd} 14.95n {vdd} 15n 0 19.95n 0 20n {vdd}

@@ -10,11 +10,11 @@
 *        g  gate of the main device and of the bootstrapped devices
 *        z  gate of the boosting PMOS (vdd off, V(bp) on)
 *        n2 between the two gate pull-down devices
-* Stress: gates, drains and sources stay within vdd of each other in both phases. The node g
+* Stress, the aim: gates, drains and sources within vdd of each other in both phases. The node g
 * reaches V(a) + 0.9 vdd; it meets vss (the bulk) at xmn, xmi, xmk2 (gate to bulk: their channel
 * is inverted then, so the oxide sees V(g) - V(channel)) and at xmg1 (junction to bulk). The PMOS on t (xmp, xmc) have their n-well on t, the highest node of the cell.
-* The clock edges leave transients of a few tens of mV beyond vdd (benches/blocks/bootsw.sp
-* prints the worst as vmax_stress_v).
+* Not met yet at turn-off: while g falls, xmg1 sees up to 1.38 V for a few tens of ps at typical
+* (benches/blocks/bootsw.sp prints the worst as vmax_stress_v); see the design notes.
 .subckt trecho_bootsw a b phi phib vdd vss
 * Main device. 32 um gives Ron of about 50 ohm at the slow corners for a at 0.9 V (the worst
 * level: body effect); a wider one would add gate charge onto the 0.8 pF sampling capacitors.

@@ -1,9 +1,9 @@
 * trecho_ota1: telescopic first stage of Trecho, PMOS input.
 * Wiring (architecture, feedback sign): the device gated by sp drains into o1n, the one gated by sn
 * into o1p, so o1n = -A1 sp and o1p = -A1 sn.
-* Stack from vdd: tail (Vsd = V_T = 0.24 V, set by the bias replica through vcmi), input pair
-* (Vsd = V_D = 0.26 V, set by vbcp), PMOS cascode, o1 (at vcm1 = vdd - Vsg2), NMOS cascode, NMOS load
-* (Vds = V_L = 0.22 V, set by vbcn). The tail is a fixed 700 uA from vbtp; the NMOS loads are a fixed
+* Stack from vdd: tail (Vsd = V_T = 0.22 V, set by the bias replica through vcmi), input pair
+* (Vsd = V_D = 0.21 V, set by vbcp), PMOS cascode, o1 (at vcm1 = vdd - Vsg2), NMOS cascode, NMOS load
+* (Vds = V_L = 0.20 V, set by vbcn). The tail is a fixed 700 uA from vbtp; the NMOS loads are a fixed
 * 267 uA a side from vbnl and 83 uA a side steered by cmfb1 through vcmc1.
 * gm1 about 5 mS a side at 350 uA (gm/Id about 14, moderate inversion).
 .subckt trecho_ota1 sp sn o1p o1n vbtp vbcp vbcn vbnl vcmc1 vdd vss
@@ -43,7 +43,8 @@ XMP1B12 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B13 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B14 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B15 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
-* PMOS cascodes: same density as the pair, bulk at vdd (the bias replica has the same)
+* PMOS cascodes: same density as the pair, bulk at source (lower Vsg, so that the pair keeps its
+* Vsd at slow corners; the bias replica XMPR2 has the same)
 XMPC1 o1n vbcp dpn dpn sg13_lv_pmos w=156u l=0.13u ng=24
 XMPC2 o1p vbcp dpp dpp sg13_lv_pmos w=156u l=0.13u ng=24
 * NMOS cascodes: 12 fingers of 5 um, 5.8 uA/um (low Vdsat)
