@@ -39,7 +39,7 @@ IR2 vddl rt2 769n
 XR2 rt2 rt2 rs2 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
-save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(rts) v(xdut.xcore.xp1cp.g) v(rtc) v(xdut.xcore.xp2p.g) v(rt2)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(rts) v(xdut.xcore.gcp) v(rtc) v(xdut.xcore.g2p) v(rt2)
 tran 5p 180n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
@@ -50,8 +50,8 @@ wrdata tran.txt clk vid vod
 * gate minus (source + threshold): P1s (gate p1e, source vcmi), P1c (boosted gate, source inp),
 * P2 (boosted gate, source outp)
 let ons = v(xdut.p1e) - v(rts)
-let onc = v(xdut.xcore.xp1cp.g) - v(rtc)
-let on2 = v(xdut.xcore.xp2p.g) - v(rt2)
+let onc = v(xdut.xcore.gcp) - v(rtc)
+let on2 = v(xdut.xcore.g2p) - v(rt2)
 meas tran ts0 when ons=0 fall=1 td=3n
 meas tran tc0 when onc=0 fall=1 td=3n
 meas tran t20 when on2=0 rise=1 td=3n

@@ -17,21 +17,21 @@ XH vdd vddl outp outn outp outn o1p o1n o1p o1n sump sumn vcmi hold
 RDP sump vcmi 10meg noisy=0
 RDN sumn vcmi 10meg noisy=0
 VPIN vpin 0 {vdd + 0.6}
-RGP xh.xp2p.g vpin 10meg noisy=0
-RGN xh.xp2n.g vpin 10meg noisy=0
+RGP xh.xcore.g2p vpin 10meg noisy=0
+RGN xh.xcore.g2n vpin 10meg noisy=0
 
 * bootstrapped switch, on each of three levels (bench-only copies of trecho_bootsw)
 VPHI phi 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 VPHIB phib 0 pulse({vdd} 0 1n 50p 50p 4.95n 10n)
 VA3 a3 0 0.3
 VB3 b3 0 0.29
-XS3 a3 b3 phi phib vdd 0 trecho_bootsw
+XS3 a3 b3 g3 phi phib vdd 0 trecho_bootsw
 VA6 a6 0 0.6
 VB6 b6 0 0.59
-XS6 a6 b6 phi phib vdd 0 trecho_bootsw
+XS6 a6 b6 g6 phi phib vdd 0 trecho_bootsw
 VA9 a9 0 0.9
 VB9 b9 0 0.89
-XS9 a9 b9 phi phib vdd 0 trecho_bootsw
+XS9 a9 b9 g9 phi phib vdd 0 trecho_bootsw
 * P1s at vcmi with p1e high (bench-only copy of trecho_sampnet)
 ESCM scm 0 vcmi 0 1
 VSP xsp scm 5m
@@ -41,7 +41,7 @@ RBQ bq 0 1meg
 
 .control
 op
-print v(vcmi) v(sump) v(outp) v(o1p) v(xh.vcm1) v(xh.vcmc1) v(xh.vcmc2)
+print v(vcmi) v(sump) v(outp) v(o1p) v(xh.vcm1) v(xh.xcore.vcmc1) v(xh.xcore.vcmc2)
 * the current leaves xsp through the switches and returns at xsn: i(vsp) = i(vsn) = -i
 let p1s_rdm_ohm = -10m / ((i(vsp) + i(vsn)) / 2)
 print p1s_rdm_ohm

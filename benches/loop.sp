@@ -1,16 +1,13 @@
-Trecho loop: phase margins of the differential loop and both common-mode loops in hold, full load
-* Trecho's cells wired as in hold (lib/hold.spice) with the flash load on each output.
-* DC paths the hold circuit lacks (bench-only, noiseless): the summing nodes to vcmi and P2's
-* boosted gates to vdd + 0.6 V, through 10 Mohm each.
-* The operating point is printed; the bench prints no margin (and says why) if a summing node is
-* more than 10 mV off vcmi or a first-stage device is out of saturation (Vds below Vdsat).
-* Tian's injection at each break (a voltage source in series, a current source into the driven
-* side), two runs a loop: the differential loop and the second stage's common-mode loop at the
-* second stage's drains (antisymmetric and symmetric injection on the two sides), and the first
-* stage's common-mode loop at the first stage's drains (symmetric). A common-mode break at a stage's
-* output takes in every common-mode path around that node: the CMFB and the path through the
-* feedback capacitors, the input pair's common mode and the tail's output conductance. The post forms the return ratio, checks its low-frequency sign
-* (negative feedback) and prints the phase margins.
+Trecho loop: phase margins in hold
+* Core and bias in hold (lib/hold.spice), trecho_core's loop-break pins apart, the flash load on
+* each output. Bench-only DC paths (noiseless, 10 Mohm): the summing nodes to vcmi and P2's boosted
+* gates to vdd + 0.6 V. No margin is printed (and the log says why) if a summing node is more than
+* 10 mV off vcmi, P2 is open, or the outputs or o1 are off their common mode; device saturation is
+* the headroom bench's, on the schematic.
+* Tian's injection at each break, two runs a loop: the differential and second-stage common-mode
+* loops at the second stage's drains (yp/outp), the first-stage common-mode loop at the first
+* stage's drains (x1p/o1p). The post forms the return ratio, checks its low-frequency sign and
+* prints the margins.
 .include lib/hold.spice
 
 Vdd vdd 0 {vdd}
@@ -19,8 +16,8 @@ XH vdd vddl yp yn outp outn x1p x1n o1p o1n sump sumn vcmi hold
 RDP sump vcmi 10meg noisy=0
 RDN sumn vcmi 10meg noisy=0
 VPIN vpin 0 {vdd + 0.6}
-RGP xh.xp2p.g vpin 10meg noisy=0
-RGN xh.xp2n.g vpin 10meg noisy=0
+RGP xh.xcore.g2p vpin 10meg noisy=0
+RGN xh.xcore.g2n vpin 10meg noisy=0
 * probes at the second stage's outputs: V(xb) = V(xf) + a, current b into xf (xf = the drains)
 VOP outp yp dc 0 ac 0
 VON outn yn dc 0 ac 0
@@ -34,7 +31,8 @@ I1N 0 x1n dc 0 ac 0
 
 .control
 op
-print v(vcmi) v(sump) v(sumn) v(outp) v(outn) v(o1p) v(o1n) v(xh.vcm1) v(xh.vcmc1) v(xh.vcmc2)
+print v(vcmi) v(sump) v(sumn) v(outp) v(outn) v(o1p) v(o1n) v(xh.vcm1) v(xh.xcore.vcmc1) v(xh.xcore.vcmc2)
+print v(xh.xcore.g2p) v(xh.xcore.g2n) v(xh.xcore.bp) v(xh.xcore.bn)
 set ok = 1
 if abs(v(sump) - v(vcmi)) > 10m
   echo "loop: sump is more than 10 mV off vcmi"
@@ -44,48 +42,34 @@ if abs(v(sumn) - v(vcmi)) > 10m
   echo "loop: sumn is more than 10 mV off vcmi"
   set ok = 0
 end
-if abs(@n.xh.xa1.xmt1.nsg13_lv_pmos[vds]) < abs(@n.xh.xa1.xmt1.nsg13_lv_pmos[vdss])
-  echo "loop: first-stage device xmt1 is out of saturation"
+* P2 on: its boosted gate above the output, and the flipped plate at the output
+if v(xh.xcore.g2p) - v(outp) < 0.4
+  echo "loop: P2's gate g2p is not boosted above outp"
   set ok = 0
 end
-if abs(@n.xh.xa1.xmp1a00.nsg13_lv_pmos[vds]) < abs(@n.xh.xa1.xmp1a00.nsg13_lv_pmos[vdss])
-  echo "loop: first-stage device xmp1a00 is out of saturation"
+if v(xh.xcore.g2n) - v(outn) < 0.4
+  echo "loop: P2's gate g2n is not boosted above outn"
   set ok = 0
 end
-if abs(@n.xh.xa1.xmp1b00.nsg13_lv_pmos[vds]) < abs(@n.xh.xa1.xmp1b00.nsg13_lv_pmos[vdss])
-  echo "loop: first-stage device xmp1b00 is out of saturation"
+if abs(v(xh.xcore.bp) - v(outp)) > 1m
+  echo "loop: the plate bp is not at outp (P2 open)"
   set ok = 0
 end
-if abs(@n.xh.xa1.xmpc1.nsg13_lv_pmos[vds]) < abs(@n.xh.xa1.xmpc1.nsg13_lv_pmos[vdss])
-  echo "loop: first-stage device xmpc1 is out of saturation"
+if abs(v(xh.xcore.bn) - v(outn)) > 1m
+  echo "loop: the plate bn is not at outn (P2 open)"
   set ok = 0
 end
-if abs(@n.xh.xa1.xmpc2.nsg13_lv_pmos[vds]) < abs(@n.xh.xa1.xmpc2.nsg13_lv_pmos[vdss])
-  echo "loop: first-stage device xmpc2 is out of saturation"
+* outputs at their common mode, first-stage outputs at vcm1
+if abs((v(outp) + v(outn)) / 2 - 0.6) > 50m
+  echo "loop: the outputs' common mode is more than 50 mV off 0.6 V"
   set ok = 0
 end
-if abs(@n.xh.xa1.xmnc1.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnc1.nsg13_lv_nmos[vdss])
-  echo "loop: first-stage device xmnc1 is out of saturation"
+if abs(v(outp) - v(outn)) > 10m
+  echo "loop: the outputs are more than 10 mV apart"
   set ok = 0
 end
-if abs(@n.xh.xa1.xmnc2.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnc2.nsg13_lv_nmos[vdss])
-  echo "loop: first-stage device xmnc2 is out of saturation"
-  set ok = 0
-end
-if abs(@n.xh.xa1.xmnl1.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnl1.nsg13_lv_nmos[vdss])
-  echo "loop: first-stage device xmnl1 is out of saturation"
-  set ok = 0
-end
-if abs(@n.xh.xa1.xmnl2.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnl2.nsg13_lv_nmos[vdss])
-  echo "loop: first-stage device xmnl2 is out of saturation"
-  set ok = 0
-end
-if abs(@n.xh.xa1.xmnl3.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnl3.nsg13_lv_nmos[vdss])
-  echo "loop: first-stage device xmnl3 is out of saturation"
-  set ok = 0
-end
-if abs(@n.xh.xa1.xmnl4.nsg13_lv_nmos[vds]) < abs(@n.xh.xa1.xmnl4.nsg13_lv_nmos[vdss])
-  echo "loop: first-stage device xmnl4 is out of saturation"
+if abs((v(o1p) + v(o1n)) / 2 - v(xh.vcm1)) > 50m
+  echo "loop: o1's common mode is more than 50 mV off vcm1"
   set ok = 0
 end
 set wr_singlescale

@@ -21,8 +21,8 @@ XH vdd vddl outp outn outp outn o1p o1n o1p o1n sump sumn vcmi hold
 RDP sump vcmi 10meg noisy=0
 RDN sumn vcmi 10meg noisy=0
 VPIN vpin 0 {vdd + 0.6}
-RGP xh.xp2p.g vpin 10meg noisy=0
-RGN xh.xp2n.g vpin 10meg noisy=0
+RGP xh.xcore.g2p vpin 10meg noisy=0
+RGN xh.xcore.g2n vpin 10meg noisy=0
 * .noise needs an input source; this one is a dummy on a node with no gain to the output
 VDUM dum 0 dc 0 ac 0
 RDUM dum 0 1k noisy=0
@@ -31,8 +31,8 @@ RDUM dum 0 1k noisy=0
 XK vdd vddl kyp kyn kop kon k1p k1n k1p k1n ksp ksn kcmi hold
 RKP ksp kcmi 10meg noisy=0
 RKN ksn kcmi 10meg noisy=0
-RKGP xk.xp2p.g vpin 10meg noisy=0
-RKGN xk.xp2n.g vpin 10meg noisy=0
+RKGP xk.xcore.g2p vpin 10meg noisy=0
+RKGN xk.xcore.g2n vpin 10meg noisy=0
 VKOP kop 0 0.6
 VKON kon 0 0.6
 RKYP kyp 0 1meg noisy=0

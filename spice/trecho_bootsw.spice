@@ -15,7 +15,7 @@
 * is inverted then, so the oxide sees V(g) - V(channel)) and at xmg1 (junction to bulk). The PMOS on t (xmp, xmc) have their n-well on t, the highest node of the cell.
 * Not met yet at turn-off: while g falls, xmg1 sees up to 1.38 V for a few tens of ps at typical
 * (benches/blocks/bootsw.sp prints the worst as vmax_stress_v); see the design notes.
-.subckt trecho_bootsw a b phi phib vdd vss
+.subckt trecho_bootsw a b g phi phib vdd vss
 * Main device. 32 um gives Ron of about 50 ohm at the slow corners for a at 0.9 V (the worst
 * level: body effect); a wider one would add gate charge onto the 0.8 pF sampling capacitors.
 xmn    a    g    b    vss sg13_lv_nmos w=32u l=0.13u ng=8

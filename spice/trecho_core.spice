@@ -1,27 +1,40 @@
-* trecho_core: the drawn block of Trecho: sampling network, switches, amplifier and both CMFB loops.
-* Instances and wire-load estimates only.
-* Sampling (p1, p1e high): P1c tracks inp/inn onto the bottom plates bp/bn; P1s holds the summing
-* nodes at vcmi; the resets short outp-outn and o1p-o1n. p1e falls first (P1s opens, bottom-plate
-* sampling), then p1 (P1c opens), then p2 rises: P2 flips the inp side's Cs (bp) onto outp.
+* trecho_core: Trecho's drawn block
 .include trecho_bootsw.spice
 .include trecho_sampnet.spice
-.include trecho_amp.spice
-.subckt trecho_core inp inn outp outn vcm vcmi vcm1 vbtp vbnl vbcp vbcn vbn p1 p1b p1e p2 p2b vdd vss
-XP1CP inp bp p1 p1b vdd vss trecho_bootsw                   ; P1c, input side
-XP1CN inn bn p1 p1b vdd vss trecho_bootsw
-XP2P outp bp p2 p2b vdd vss trecho_bootsw                   ; P2: Cs of the inp side to outp
-XP2N outn bn p2 p2b vdd vss trecho_bootsw
-XRSO outp outn p1 p1b vdd vss trecho_bootsw                 ; output reset
-XRS1 o1p o1n p1 p1b vdd vss trecho_bootsw                   ; first-stage reset
+.include trecho_ota1.spice
+.include trecho_ota2.spice
+.include trecho_cmfb1.spice
+.include trecho_cmfb2.spice
+.subckt trecho_core inp inn outp outn yp yn o1p o1n x1p x1n sump sumn vcm vcmi vcm1 vbtp vbnl vbcp
++ vbcn vbn p1 p1b p1e p2 p2b vdd vss
+* input switches P1c, boosted gates gcp and gcn
+XP1CP inp bp gcp p1 p1b vdd vss trecho_bootsw
+XP1CN inn bn gcn p1 p1b vdd vss trecho_bootsw
+* flip-around switches P2: the inp side's Cs (bp) onto outp
+XP2P outp bp g2p p2 p2b vdd vss trecho_bootsw
+XP2N outn bn g2n p2 p2b vdd vss trecho_bootsw
+* output and first-stage resets
+XRSO outp outn gro p1 p1b vdd vss trecho_bootsw
+XRS1 o1p o1n gr1 p1 p1b vdd vss trecho_bootsw
+* sampling capacitors and P1s
 XS bp bn sump sumn vcmi p1e vss trecho_sampnet
-XA sump sumn o1p o1n outp outn vcm vcm1 vbtp vbnl vbcp vbcn vbn vdd vss trecho_amp
+* first stage: sump gates the device that drains into x1n
+XA1 sump sumn x1p x1n vbtp vbcp vbcn vbnl vcmc1 vdd vss trecho_ota1
+XC1 o1p o1n vcm1 vcmc1 vbtp vbcn vdd vss trecho_cmfb1
+* second stage: o1n drives yn, so outn follows sump
+XA2 o1p o1n yp yn vbn vcmc2 vdd vss trecho_ota2
+XC2 outp outn vcm vcmc2 vbtp vdd vss trecho_cmfb2
+* wire-load estimates, until the core is drawn
 CWSP sump vss 10f                                           ; wire load estimate
 CWSN sumn vss 10f                                           ; wire load estimate
 CWOP outp vss 30f                                           ; wire load estimate
 CWON outn vss 30f                                           ; wire load estimate
-CWP1 p1 vss 20f                                             ; wire load estimate
-CWP1B p1b vss 20f                                           ; wire load estimate
-CWP1E p1e vss 20f                                           ; wire load estimate
-CWP2 p2 vss 20f                                             ; wire load estimate
-CWP2B p2b vss 20f                                           ; wire load estimate
+CWO1P o1p vss 10f                                           ; wire load estimate
+CWO1N o1n vss 10f                                           ; wire load estimate
+CWGCP gcp vss 5f                                            ; wire load estimate
+CWGCN gcn vss 5f                                            ; wire load estimate
+CWG2P g2p vss 5f                                            ; wire load estimate
+CWG2N g2n vss 5f                                            ; wire load estimate
+CWGRO gro vss 5f                                            ; wire load estimate
+CWGR1 gr1 vss 5f                                            ; wire load estimate
 .ends trecho_core

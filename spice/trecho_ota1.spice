@@ -56,8 +56,8 @@ XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
 * at 100 uA). The fixed part tracks the tail through the bias replica, so the steered part only
 * covers the spread; keeping it small keeps the first stage's common-mode loop gain (and its
 * crossing) down, for phase margin with the Miller resistor sized for the differential loop.
-XMNL1 dln vbnl vss vss sg13_lv_nmos w=128u l=0.5u ng=32
-XMNL2 dlp vbnl vss vss sg13_lv_nmos w=128u l=0.5u ng=32
-XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
-XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
+XMNL1 dln vbnl vss vss sg13_lv_nmos w=148u l=0.5u ng=37
+XMNL2 dlp vbnl vss vss sg13_lv_nmos w=148u l=0.5u ng=37
+XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5
+XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5
 .ends trecho_ota1

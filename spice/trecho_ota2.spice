@@ -11,8 +11,8 @@
 .subckt trecho_ota2 o1p o1n outp outn vbn vcmc2 vdd vss
 * M2 at 20 uA/um: o1 sits near 0.54 V at typical (headroom bench), which leaves the first stage's
 * PMOS tail, pair and cascode about 0.66 V and its NMOS cascode and load about 0.54 V
-XMP2A outp o1p vdd vdd sg13_lv_pmos w=75u l=0.13u ng=30     ; 1.5 mA: 30 fingers of 2.5 um, the vcm1 replica is one
-XMP2B outn o1n vdd vdd sg13_lv_pmos w=75u l=0.13u ng=30
+XMP2A outp o1p vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40     ; 1.5 mA: 30 fingers of 2.5 um, the vcm1 replica is one
+XMP2B outn o1n vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40
 XMN2A outp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20      ; 1.0 mA: 20 of the bias's 4 um fingers
 XMN2B outn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 XMN3A outp vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10     ; 0.5 mA at balance, gate from cmfb2's high-impedance output

@@ -24,43 +24,43 @@ vhalf half 0 {vdd/2}
 * ---- Ron: one switch at each level, b held 10 mV below a; Ron = 10 mV / I(b) ----
 va1  a1  0 0.30
 vb1  b1  0 0.29
-x1   a1  b1  phi phib vdd 0 trecho_bootsw
+x1   a1  b1 g1 phi phib vdd 0 trecho_bootsw
 va2  a2  0 0.35
 vb2  b2  0 0.34
-x2   a2  b2  phi phib vdd 0 trecho_bootsw
+x2   a2  b2 g2 phi phib vdd 0 trecho_bootsw
 va3  a3  0 0.40
 vb3  b3  0 0.39
-x3   a3  b3  phi phib vdd 0 trecho_bootsw
+x3   a3  b3 g3 phi phib vdd 0 trecho_bootsw
 va4  a4  0 0.45
 vb4  b4  0 0.44
-x4   a4  b4  phi phib vdd 0 trecho_bootsw
+x4   a4  b4 g4 phi phib vdd 0 trecho_bootsw
 va5  a5  0 0.50
 vb5  b5  0 0.49
-x5   a5  b5  phi phib vdd 0 trecho_bootsw
+x5   a5  b5 g5 phi phib vdd 0 trecho_bootsw
 va6  a6  0 0.55
 vb6  b6  0 0.54
-x6   a6  b6  phi phib vdd 0 trecho_bootsw
+x6   a6  b6 g6 phi phib vdd 0 trecho_bootsw
 va7  a7  0 0.60
 vb7  b7  0 0.59
-x7   a7  b7  phi phib vdd 0 trecho_bootsw
+x7   a7  b7 g7 phi phib vdd 0 trecho_bootsw
 va8  a8  0 0.65
 vb8  b8  0 0.64
-x8   a8  b8  phi phib vdd 0 trecho_bootsw
+x8   a8  b8 g8 phi phib vdd 0 trecho_bootsw
 va9  a9  0 0.70
 vb9  b9  0 0.69
-x9   a9  b9  phi phib vdd 0 trecho_bootsw
+x9   a9  b9 g9 phi phib vdd 0 trecho_bootsw
 va10 a10 0 0.75
 vb10 b10 0 0.74
-x10  a10 b10 phi phib vdd 0 trecho_bootsw
+x10  a10 b10 g10 phi phib vdd 0 trecho_bootsw
 va11 a11 0 0.80
 vb11 b11 0 0.79
-x11  a11 b11 phi phib vdd 0 trecho_bootsw
+x11  a11 b11 g11 phi phib vdd 0 trecho_bootsw
 va12 a12 0 0.85
 vb12 b12 0 0.84
-x12  a12 b12 phi phib vdd 0 trecho_bootsw
+x12  a12 b12 g12 phi phib vdd 0 trecho_bootsw
 va13 a13 0 0.90
 vb13 b13 0 0.89
-x13  a13 b13 phi phib vdd 0 trecho_bootsw
+x13  a13 b13 g13 phi phib vdd 0 trecho_bootsw
 
 * ---- Threshold replica at a source of 0.9 V: diode-connected 1u/0.13u fed 100 nA x W/L ----
 vrs  rs  0 0.90
@@ -71,7 +71,7 @@ xrep rg rg rs 0 sg13_lv_nmos w=1u l=0.13u
 * the off phases), so that the switch turns on with b 0.6 V below a (11 ns) and 0.6 V above a
 * (21 ns). a = 0.9 V from 8.5 to 17.5 ns.
 vsa  sa  0 pulse(0.3 0.9 7.5n 1n 1n 9n 20n)
-xs   sa  sb  phi phib vdd 0 trecho_bootsw
+xs   sa  sb  gs phi phib vdd 0 trecho_bootsw
 xcl  sb  0   cap_cmim w=23.1u l=23.1u
 
 .tran 2p 28n
@@ -110,22 +110,22 @@ xcl  sb  0   cap_cmim w=23.1u l=23.1u
 * Turn-on and turn-off of the switch at 0.9 V, second cycle
 .meas tran tphi_r when v(phi)=v(half) rise=2
 .meas tran tphi_f when v(phi)=v(half) fall=2
-.meas tran tg_on  when v(x13.g)=v(rg) rise=2
-.meas tran tg_off when v(x13.g)=v(rg) fall=2
+.meas tran tg_on  when v(g13)=v(rg) rise=2
+.meas tran tg_off when v(g13)=v(rg) fall=2
 .meas tran t_on_ps  param='(tg_on-tphi_r)*1e12'
 .meas tran t_off_ps param='(tg_off-tphi_f)*1e12'
 
 * Stress of switch xs: every pair of terminals of every device (d g s b), as node pairs,
-* largest over the whole run. v(xs.g) - v(vss) is left to vgmax_v.
+* largest over the whole run. v(gs) - v(vss) is left to vgmax_v.
 * xmn (a g b vss)
-.meas tran s_a_g   max par('abs(v(sa)-v(xs.g))')
+.meas tran s_a_g   max par('abs(v(sa)-v(gs))')
 .meas tran s_a_b   max par('abs(v(sa)-v(sb))')
-.meas tran s_g_b   max par('abs(v(xs.g)-v(sb))')
+.meas tran s_g_b   max par('abs(v(gs)-v(sb))')
 .meas tran s_a     max par('abs(v(sa))')
 .meas tran s_b     max par('abs(v(sb))')
 .meas tran st_mn   param='max(max(max(s_a_g,s_a_b),max(s_g_b,s_a)),s_b)'
 * xmi (bp g a vss)
-.meas tran s_bp_g  max par('abs(v(xs.bp)-v(xs.g))')
+.meas tran s_bp_g  max par('abs(v(xs.bp)-v(gs))')
 .meas tran s_bp_a  max par('abs(v(xs.bp)-v(sa))')
 .meas tran s_bp    max par('abs(v(xs.bp))')
 .meas tran st_mi   param='max(max(max(s_bp_g,s_bp_a),max(s_bp,s_a_g)),s_a)'
@@ -136,16 +136,16 @@ xcl  sb  0   cap_cmim w=23.1u l=23.1u
 .meas tran s_pb    max par('abs(v(phib))')
 .meas tran st_mb   param='max(max(s_bp_pb,s_pb),s_bp)'
 * xmc (t g vdd t)
-.meas tran s_t_g   max par('abs(v(xs.t)-v(xs.g))')
+.meas tran s_t_g   max par('abs(v(xs.t)-v(gs))')
 .meas tran s_t_vdd max par('abs(v(xs.t)-v(vdd))')
-.meas tran s_g_vdd max par('abs(v(xs.g)-v(vdd))')
+.meas tran s_g_vdd max par('abs(v(gs)-v(vdd))')
 .meas tran st_mc   param='max(max(s_t_g,s_t_vdd),s_g_vdd)'
 * xmp (g z t t)
-.meas tran s_g_z   max par('abs(v(xs.g)-v(xs.z))')
+.meas tran s_g_z   max par('abs(v(gs)-v(xs.z))')
 .meas tran s_z_t   max par('abs(v(xs.z)-v(xs.t))')
 .meas tran st_mp   param='max(max(s_g_z,s_z_t),s_t_g)'
 * xmg1 (g vdd n2 vss)
-.meas tran s_g_n2  max par('abs(v(xs.g)-v(xs.n2))')
+.meas tran s_g_n2  max par('abs(v(gs)-v(xs.n2))')
 .meas tran s_vdd_n2 max par('abs(v(vdd)-v(xs.n2))')
 .meas tran s_n2    max par('abs(v(xs.n2))')
 .meas tran s_vdd   max par('abs(v(vdd))')
@@ -175,7 +175,7 @@ xcl  sb  0   cap_cmim w=23.1u l=23.1u
 .meas tran s_phi_n2 max par('abs(v(phi)-v(xs.n2))')
 .meas tran st_mkk  param='max(max(max(s_phi_vdd,s_vdd_n2),max(s_phi_n2,s_vdd)),max(s_phi,s_n2))'
 .meas tran vmax_stress_v param='max(max(max(max(st_mn,st_mi),max(s_t_bp,st_mb)),max(max(st_mc,st_mp),max(st_mg1,st_mg2))),max(max(max(st_mz,st_mk1),max(st_mk1p,st_mk2)),st_mkk))'
-.meas tran vgmax_v max v(xs.g)
+.meas tran vgmax_v max v(gs)
 * Turn-off step on b: phi falls at 16.025 ns
 .meas tran vb_on  find v(sb) at=15.925n
 .meas tran vb_off find v(sb) at=17.025n
