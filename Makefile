@@ -1,20 +1,18 @@
 # Trecho: the sample-and-hold's jobs. Every simulation goes through the project's sign-off command
 # (`signoff`), which supplies the kit's models, the corners and the cells.
-# Simulated time a run (each bench states it too): function 180 ns, sfdr 1.37 us, ramp 1.30 us,
-# settle 111 ns, offset 40 ns (x30 mismatch samples), power 100 ns, startup 420 ns, headroom 20 ns,
-# loop and noise AC only.
 
-CONFIG  := signoff/trecho.toml
-CORNER  ?= typ
-PYTHON  ?= python3
-BENCHES := function sfdr settle ramp loop offset noise power startup headroom
-BLOCKS  := clkgen bootsw flash_load
-SIMDIR   = build/signoff/trecho.sim.$@/spec/$@/$(CORNER)
+CONFIG     := signoff/trecho.toml
+CONFIGS    := signoff/trecho.toml signoff/trecho_core.toml signoff/trecho_schematic.toml
+CORNER     ?= typ
+PYTHON     ?= python3
+KLAYOUT    ?= klayout
+BENCHES    := function sfdr settle ramp loop offset noise power startup
+SCHEMATIC  := headroom clkgen bootsw flash_load
+GDS        := build/gds/trecho_core.gds
 
-.PHONY: sim test check pending $(BENCHES) $(BLOCKS)
+.PHONY: sim test layout rules check cpu pending crossings $(BENCHES) $(SCHEMATIC)
 
-# The main job: the whole circuit at the typical corner with the 63/128 tone; prints the SFDR and
-# writes the held output and its spectrum to build/plots/held_output.png.
+# Run the whole circuit at typical with the 63/128 tone; plot the held output and its spectrum
 sim:
 	signoff sim $(CONFIG) sfdr --corner typ
 	$(PYTHON) -m measure.plot build/signoff/trecho.sim.sfdr/spec/sfdr/typ/tran.txt build/plots/held_output.png --skip 8 --count 128
@@ -22,15 +20,34 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# What CI runs: the tests, then the whole sign-off, then the open items.
+# Draw the core from its script
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/trecho_core.py
+
+# Check the project's own two kit rules on the drawn core
+rules: layout
+	$(PYTHON) layout/rule_check.py $(GDS) trecho_core
+
+# What CI runs: tests, layout and own rules, every configuration, CPU times, open items
 check: test
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory cpu; $(MAKE) --no-print-directory pending; exit $$status
+
+cpu:
+	$(PYTHON) -m measure.cpu $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
 pending:
 	@echo "signoff/pending (figures not met yet and parts not built yet):"
 	@cat signoff/pending
 
-# One bench at one corner while designing: make function CORNER=slow_cold
-$(BENCHES) $(BLOCKS):
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	signoff run crossings/trecho_crossings.toml
+
+# Run one bench at one corner while designing: make function CORNER=slow_cold
+$(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+$(SCHEMATIC):
+	signoff sim signoff/trecho_schematic.toml $@ --corner $(CORNER)

@@ -8,7 +8,7 @@ Trecho function: 16-level staircase, held differential output against the sample
 *   vid = -0.28125 + 0.0375 k V (k = 0..15), rising.
 * Figures: err_mv (post: largest |held - sampled| over cycles 2..17, read 4 ns after clk falls),
 * early_gap_ps and nonoverlap_ps (worst of cycle 0 and cycle 17, the top level).
-* Simulated time: 180 ns.
+* Simulated time: 180 ns. Output step 50 ps, which keeps the gap readings within a few ps of a 5 ps step.
 .include ../spice/trecho.spice
 .include lib/rig.spice
 .include lib/clkdrv.spice
@@ -39,8 +39,8 @@ IR2 vddl rt2 769n
 XR2 rt2 rt2 rs2 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
-save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(rts) v(xdut.xcore.gcp) v(rtc) v(xdut.xcore.g2p) v(rt2)
-tran 5p 180n
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(xdut.vcmi) v(rts) v(xdut.xcore.gcp) v(rtc) v(xdut.xcore.g2p) v(rt2)
+tran 50p 180n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
@@ -52,6 +52,10 @@ wrdata tran.txt clk vid vod
 let ons = v(xdut.p1e) - v(rts)
 let onc = v(xdut.xcore.gcp) - v(rtc)
 let on2 = v(xdut.xcore.g2p) - v(rt2)
+* vcmi at P1s's turn-off and turn-on, for the post's vcmi kick
+let p1s_on = ons
+let vcmi = v(xdut.vcmi)
+wrdata vcmi.txt p1s_on vcmi
 meas tran ts0 when ons=0 fall=1 td=3n
 meas tran tc0 when onc=0 fall=1 td=3n
 meas tran t20 when on2=0 rise=1 td=3n
@@ -68,5 +72,7 @@ if t217 - tc17 < t20 - tc0
   let nonoverlap_ps = 1e12 * (t217 - tc17)
 end
 print early_gap_ps nonoverlap_ps
+* CPU time of this run, for the CI's table
+rusage time
 .endc
 .end

@@ -56,5 +56,7 @@ let ron03_ohm = 10m / i3
 let ron06_ohm = 10m / i6
 let ron09_ohm = 10m / i9
 print ron03_ohm ron06_ohm ron09_ohm
+* CPU time of this run, for the CI's table
+rusage time
 .endc
 .end

@@ -158,5 +158,7 @@ let i2_im = imag((i(v1p) + i(v1n)) / 2)
 if $ok = 1
   wrdata loop_cm1.txt vf1_re vf1_im vb1_re vb1_im i1_re i1_im vf2_re vf2_im vb2_re vb2_im i2_re i2_im
 end
+* CPU time of this run, for the CI's table
+rusage time
 .endc
 .end

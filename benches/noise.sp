@@ -69,5 +69,7 @@ let vn_ktc_uv = 1e6 * sqrt(2 * kt / (beta * cs_ff * 1e-15))
 let vn_amp_uv = noise2.vn_amp_uv
 let vn_in_uv = sqrt(vn_amp_uv^2 + vn_ktc_uv^2)
 print cs_ff cp_ff beta vn_ktc_uv vn_amp_uv vn_in_uv
+* CPU time of this run, for the CI's table
+rusage time
 .endc
 .end

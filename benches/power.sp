@@ -3,7 +3,7 @@ Trecho power: average supply power of the IP while converting a full-scale tone
 * load, the clock driver and the bias source run from the bench supply vddl, so i(Vdd) is the IP's
 * current alone; the 50 uA of ibias is added, since the IP takes it too.
 * p_mw = vdd x (average IP supply current over cycles 3..10 + 50 uA), in mW.
-* Simulated time: 100 ns.
+* Simulated time: 100 ns. Output step 100 ps: ngspice's error control sets the step; 5 ps forced a point every 5 ps and gave the same figures (design notes, CI time).
 .include ../spice/trecho.spice
 .include lib/rig.spice
 .include lib/clkdrv.spice
@@ -22,10 +22,12 @@ Rsn sn inn 50
 
 .control
 save v(vdd) i(Vdd)
-tran 5p 100n
+tran 100p 100n
 meas tran idd_avg avg i(Vdd) from=20n to=100n
 meas tran vdd_v avg v(vdd) from=20n to=100n
 let p_mw = 1e3 * vdd_v * (-idd_avg + 50e-6)
 print p_mw
+* CPU time of this run, for the CI's table
+rusage time
 .endc
 .end

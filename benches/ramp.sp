@@ -3,7 +3,7 @@ Trecho ramp: slow full-scale ramp over 128 holds, held values against their best
 * vid ramps from -0.3 V at the third sampling instant to +0.3 V at the 130th (0.6 V over 1270 ns),
 * common mode 0.6 V, from 50 ohm a side. 2 settling holds, then 128 held values; the post fits
 * held = a + b x sampled input and prints the largest residual.
-* Simulated time: 1.30 us.
+* Simulated time: 1.30 us. Output step 100 ps: ngspice's error control sets the step; 5 ps forced a point every 5 ps and gave the same figures (design notes, CI time).
 .include ../spice/trecho.spice
 .include lib/rig.spice
 .include lib/clkdrv.spice
@@ -23,12 +23,14 @@ Rsn sn inn 50
 
 .control
 save v(clk) v(inp) v(inn) v(outp) v(outn)
-tran 5p 1300n
+tran 100p 1300n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata tran.txt clk vid vod
+* CPU time of this run, for the CI's table
+rusage time
 .endc
 .end

@@ -3,7 +3,7 @@ Trecho sfdr: 0.6 Vpp differential coherent tone at 63/128 of the clock, 128 held
 * Tone: 49.21875 MHz (63/128 x 100 MHz), 0.15 V peak a side (0.6 Vpp differential) at 0.6 V common
 * mode, from 50 ohm a side. 8 settling cycles, then 128 holds; the post takes the held values 4 ns
 * after each clk falling edge and computes the spectrum with no window.
-* Simulated time: 1.37 us.
+* Simulated time: 1.37 us. Output step 100 ps: ngspice's error control sets the step; 5 ps forced a point every 5 ps and gave the same figures (design notes, CI time).
 .include ../spice/trecho.spice
 .include lib/rig.spice
 .include lib/clkdrv.spice
@@ -22,12 +22,14 @@ Rsn sn inn 50
 
 .control
 save v(clk) v(inp) v(inn) v(outp) v(outn)
-tran 5p 1370n
+tran 100p 1370n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata tran.txt clk vid vod
+* CPU time of this run, for the CI's table
+rusage time
 .endc
 .end

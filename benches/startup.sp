@@ -4,7 +4,7 @@ Trecho startup: supply ramp with the clock running, held output at the 20th hold
 * of +0.25 V (0.725 / 0.475 V) is applied all along, so a circuit that never started (outputs
 * shorted by the reset every cycle, or a dead bias) reads about 250 mV of error, not zero.
 * The post prints |held - 0.25 V| at the 20th hold that begins after the ramp ends.
-* Simulated time: 420 ns.
+* Simulated time: 420 ns. Output step 100 ps: ngspice's error control sets the step; 5 ps forced a point every 5 ps and gave the same figures (design notes, CI time).
 .include ../spice/trecho.spice
 .include lib/rig.spice
 .include lib/clkdrv.spice
@@ -22,12 +22,14 @@ Rsn sn inn 50
 
 .control
 save v(clk) v(inp) v(inn) v(outp) v(outn)
-tran 5p 420n
+tran 100p 420n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata tran.txt clk vid vod
+* CPU time of this run, for the CI's table
+rusage time
 .endc
 .end

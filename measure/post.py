@@ -23,7 +23,7 @@ from measure.fit import inl
 from measure.headroom import headroom
 from measure.loop import loop_figures
 from measure.spectrum import sfdr
-from measure.wave import Transient, find_holds, held_values, need_holds, sampled_values
+from measure.wave import Transient, find_holds, held_values, need_holds, sampled_values, sampling_kick
 
 LOOPS = ("dm", "cm1", "cm2")
 SETTLE_END_MARGIN = 0.5e-9  # the final value of a long hold is read this long before the clock rises
@@ -76,7 +76,11 @@ def function(args):
     need_holds(holds, args.min_holds, f"function after skipping {args.skip}")
     error = held_values(wave, holds) - sampled_values(wave, holds)
     worst = int(np.argmax(np.abs(error)))
-    return {"err_mv": abs(error[worst]) * 1e3, "err_signed_mv": error[worst] * 1e3, "holds": len(holds)}
+    figures = {"err_mv": abs(error[worst]) * 1e3, "err_signed_mv": error[worst] * 1e3, "holds": len(holds)}
+    if args.kick:
+        kick = sampling_kick(_folder(args) / args.kick, holds)
+        figures.update({"vcmi_kick_mv": kick["kick_mv"], "vcmi_kick_signed_mv": kick["kick_signed_mv"]})
+    return figures
 
 
 def sfdr_kind(args):
@@ -175,6 +179,7 @@ def parser():
     sub = kind("function", function)
     sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
     sub.add_argument("--min-holds", type=int, default=16, help="fewest holds after the skip (default 16, one a level)")
+    sub.add_argument("--kick", help="file of p1s_on and vcmi in the run folder: also print vcmi's error at each sampling instant")
     sub = kind("sfdr", sfdr_kind)
     sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
     sub.add_argument("--count", type=int, default=128, help="holds in the record (default 128)")

@@ -157,3 +157,33 @@ def need_holds(holds, count, what):
     """Fail unless there are at least count holds."""
     if len(holds) < count:
         raise MeasureError(f"too few holds: {what} needs {count}, the run has {len(holds)}")
+
+
+def sampling_kick(path, holds):
+    """vcmi at each sampling instant against its hold value, for the given holds:
+    {"kick_mv": largest |difference|, "kick_signed_mv": its sign}.
+
+    The file has columns time, p1s_on and vcmi, where p1s_on is P1s's gate minus (its source vcmi
+    plus the corner's threshold): the sampling instant is where p1s_on falls through 0 (P1s off),
+    and the hold value is vcmi where p1s_on last rose through 0 before it (P1s on, the end of the
+    hold before). Each hold must have one such falling crossing between 0.2 ns before and 1.5 ns
+    after it begins, and a rising crossing before that.
+    """
+    table = read_table(path, ["time", "p1s_on", "vcmi"])
+    time, p1s_on, vcmi = table["time"], table["p1s_on"], table["vcmi"]
+    falls = crossings(time, p1s_on, 0.0, falling=True)
+    rises = crossings(time, p1s_on, 0.0, falling=False)
+    differences = []
+    for begin in holds.begin:
+        near = falls[(falls >= begin - 0.2e-9) & (falls <= begin + 1.5e-9)]
+        if len(near) != 1:
+            raise MeasureError(f"{path}: {len(near)} P1s turn-off instants near the hold at {begin:.6g} s, not one")
+        before = rises[rises < near[0]]
+        if not len(before):
+            raise MeasureError(f"{path}: no P1s turn-on before the sampling instant at {near[0]:.6g} s")
+        differences.append(np.interp(near[0], time, vcmi) - np.interp(before[-1], time, vcmi))
+    if not differences:
+        raise MeasureError(f"{path}: no hold to read")
+    differences = np.array(differences)
+    worst = int(np.argmax(np.abs(differences)))
+    return {"kick_mv": abs(differences[worst]) * 1e3, "kick_signed_mv": differences[worst] * 1e3}

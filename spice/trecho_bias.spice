@@ -12,9 +12,9 @@ XMCB5 vbnl vbcn k5 vss sg13_lv_nmos w=10u l=0.13u ng=2     ; cascode replica, th
 XMNB5 k5 vbnl vss vss sg13_lv_nmos w=24u l=0.5u ng=6       ; six 4 um fingers at 50 uA, the loads' 2.1 uA/um
 * vcmi = vdd - Vsg of an input-pair-type diode at 10x the pair's density: the tail keeps
 * Vsd = Vsg(10x) - Vsg1, which follows the overdrive over process and temperature
-XMPR1 vcmi vcmi vdd vdd sg13_lv_pmos w=1.5u l=0.13u        ; 33 uA/um against the pair's 3.4
-XMNB2 vcmi ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
-XCD1 vcmi vss cap_cmim w=36u l=36u                         ; 1.95 pF: holds vcmi against the P1s kick
+XMPR1 vcmi vcmi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    ; 33 uA/um against the pair's 3.4; 100 uA for a low source impedance
+XMNB2 vcmi ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=2    ; 100 uA sink
+XCD1 vcmi vss cap_cmim w=45u l=45u                         ; 3.0 pF: holds vcmi against the P1s kick
 * vbcp = vdd - Vsg of a cascode-type diode at 37x the cascode's density: the tail and the pair
 * share Vsg(37x) - Vsg(cascode), about two overdrives
 XMPR2 vbcp vbcp vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; 83 uA/um against the cascode's 2.2

@@ -1,17 +1,4 @@
-* trecho_clkgen: Trecho's clock generator. From clk (high = sample) it makes the sampling phase p1,
-* the early sampling phase p1e, the hold phase p2 and their complements, non-overlapping.
-* Cross-coupled NOR pair: n1 = NOR(ckb, p2), n2 = NOR(ck, p1), so that
-*   p1 (and p1e) rise only once p2 has fallen, and p2 rises only once p1 has fallen.
-* p1e is tapped two stages after n1, p1b five and p1 six, so that at the sampling instant
-*   p1e falls (P1s opens) three stages before p1b rises (P1c's gate pull-down, xmg2, turns on)
-*   and p1 falls one stage after p1b rises; p1 is fed back, so P2 turns on after P1c is off.
-* In each pair the complement leads its phase by one small stage: the bootstrapped switches start
-* turning off on phib rising and on on phi rising, and the lagging phi (fed back) is the safe one.
-* p1eb is made for completeness (no switch uses it) by a minimum inverter.
-* All devices sg13_lv at L = 0.13 um; PMOS 2.5 x the NMOS for about equal edges, 4 x in the NOR's
-* series stack. Loads (switch gates plus 20 fF of wire each, trecho_core): p1 about 110 fF
-* (four switches' phi), p1b about 50 fF, p1e about 100 fF (P1s: 60 um of gate), p2 about 60 fF,
-* p2b about 35 fF. Drivers are sized for edges of about 60 ps into those at the typical corner.
+* trecho_clkgen: non-overlapping clock generator
 .subckt trecho_clkgen clk p1 p1b p1e p1eb p2 p2b vdd vss
 * input buffer: about 7 um of gate on the clk pin (well under its 50 fF)
 XMI0N ckb clk vss vss sg13_lv_nmos w=2u l=0.13u

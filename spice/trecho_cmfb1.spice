@@ -1,16 +1,4 @@
-* trecho_cmfb1: common-mode feedback of Trecho's first stage, a differential-difference pair.
-* Two PMOS pairs, each comparing one first-stage output with vcm1. The reference devices' drains
-* meet in the NMOS diode at vcmc1, which gates the steered part of the first stage's NMOS loads
-* (10 fingers a side against this diode's 12: 83 uA a side at balance). The o1-gated devices' drains
-* go to a dummy diode of the same size, so that both devices of each pair see the same Vds (at
-* L = 0.13 um, 0.5 V of Vds difference is about 20 mV of offset).
-* o1 common mode up -> o1-gated devices carry less, reference devices more -> vcmc1 up -> loads
-* pull harder -> o1 down: negative feedback, through one internal node only (the diode).
-* A PMOS pair's source follows its lower gate, here the fixed reference, so the tails keep their
-* room whatever o1 does. A differential swing moves the two pairs oppositely; each pair's odd
-* current cancels in the sum and leaves the common mode alone.
-* The pairs sit directly on o1 (= vdd - Vsg2) in weak inversion: their source is vcm1 + Vsg3, so the
-* tail keeps Vsd = Vsg2 - Vsg3, which follows supply and corner since both are PMOS thresholds.
+* trecho_cmfb1: first-stage common-mode feedback
 .subckt trecho_cmfb1 o1p o1n vcm1 vcmc1 vbtp vbcn vdd vss
 XMT3A sa vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12       ; 100 uA tail, 12 of the vbtp fingers
 XMT3B sb vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12
@@ -21,7 +9,7 @@ XM3B2 vcmc1 vcm1 sb sb sg13_lv_pmos w=80u l=0.13u ng=16
 * diode, cascoded by one NMOS cascode finger at vbcn so that it works at Vds = V_L as the loads
 * do (at L = 0.5 um, 0.3 V more Vds is about 20 % more current)
 XMC3 vcmc1 vbcn kd vss sg13_lv_nmos w=15u l=0.13u ng=3     ; cascode, three 5 um fingers at 100 uA as the stage's
-XMD3 kd vcmc1 vss vss sg13_lv_nmos w=52u l=0.5u ng=13      ; 100 uA at balance, the loads' 2.1 uA/um
+XMD3 kd vcmc1 vss vss sg13_lv_nmos w=52u l=0.5u ng=13      ; 100 uA at balance, near the loads' 2.1 uA/um; 13 fingers centre o1 on vcm1
 * dummy: the same, so that both devices of each pair see the same Vds
 XMCO3 ndo vbcn ko vss sg13_lv_nmos w=15u l=0.13u ng=3
 XMDO3 ko ndo vss vss sg13_lv_nmos w=52u l=0.5u ng=13

@@ -1,11 +1,4 @@
-* trecho_ota1: telescopic first stage of Trecho, PMOS input.
-* Wiring (architecture, feedback sign): the device gated by sp drains into o1n, the one gated by sn
-* into o1p, so o1n = -A1 sp and o1p = -A1 sn.
-* Stack from vdd: tail (Vsd = V_T = 0.22 V, set by the bias replica through vcmi), input pair
-* (Vsd = V_D = 0.21 V, set by vbcp), PMOS cascode, o1 (at vcm1 = vdd - Vsg2), NMOS cascode, NMOS load
-* (Vds = V_L = 0.20 V, set by vbcn). The tail is a fixed 700 uA from vbtp; the NMOS loads are a fixed
-* 267 uA a side from vbnl and 83 uA a side steered by cmfb1 through vcmc1.
-* gm1 about 5 mS a side at 350 uA (gm/Id about 14, moderate inversion).
+* trecho_ota1: telescopic first stage
 .subckt trecho_ota1 sp sn o1p o1n vbtp vbcp vbcn vbnl vcmc1 vdd vss
 * tail: 700 uA, 84 fingers of 4 um as the bias diode's (6 at 50 uA: low Vdsat), L = 0.3 um
 XMT1 ts vbtp vdd vdd sg13_lv_pmos w=336u l=0.3u ng=84
@@ -43,19 +36,18 @@ XMP1B12 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B13 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B14 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B15 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
-* PMOS cascodes: same density as the pair, bulk at source (lower Vsg, so that the pair keeps its
-* Vsd at slow corners; the bias replica XMPR2 has the same)
+* PMOS cascodes: bulk at source (lower Vsg, so that the pair keeps its Vsd at slow corners), as
+* the bias diode XMPR2 that sets their gate
 XMPC1 o1n vbcp dpn dpn sg13_lv_pmos w=156u l=0.13u ng=24
 XMPC2 o1p vbcp dpp dpp sg13_lv_pmos w=156u l=0.13u ng=24
 * NMOS cascodes: 12 fingers of 5 um, 5.8 uA/um (low Vdsat)
 XMNC1 o1n vbcn dln vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
-* NMOS loads, L = 0.5 um for output resistance and matching, all at 2.1 uA/um so that their Vdsat
-* fits under V_L at slow and hot: a fixed part, 267 uA a side in 32 fingers of 4 um at the vbnl
-* density (6 at 50 uA), and a part steered by cmfb1, 83 uA a side in 10 fingers (cmfb1's diode: 12
-* at 100 uA). The fixed part tracks the tail through the bias replica, so the steered part only
-* covers the spread; keeping it small keeps the first stage's common-mode loop gain (and its
-* crossing) down, for phase margin with the Miller resistor sized for the differential loop.
+* NMOS loads, L = 0.5 um, all at 2.1 uA/um (low Vdsat): a fixed part of 37 fingers of 4 um at the
+* vbnl density (308 uA), which tracks the tail through the bias replica, and a part of 5 fingers
+* steered by cmfb1 (about 38 uA at balance, against cmfb1's diode of 13 at 100 uA). The steered
+* share sets the first stage's common-mode loop gain: 5 fingers keep its crossing near 20 MHz, under
+* the phase of the second stage's common-mode loop, with range for the spread over corners.
 XMNL1 dln vbnl vss vss sg13_lv_nmos w=148u l=0.5u ng=37
 XMNL2 dlp vbnl vss vss sg13_lv_nmos w=148u l=0.5u ng=37
 XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5

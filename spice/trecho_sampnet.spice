@@ -1,11 +1,4 @@
-* trecho_sampnet: Trecho's flip-around sampling capacitors and bottom-plate switches P1s.
-* Cs: 8 unit cap_cmim of about 100 fF a side (8.1u x 8.1u), separate instances for a 4x4
-* common-centroid array; top plate (PLUS) on the summing node, bottom plate on bp/bn (input side
-* in sampling, output side in hold).
-* P1s (gate p1e, opens first): one across switch between the summing nodes, which carries the
-* differential tracking current and is sized for about 100 ohm at the worst corner, and one to vcmi
-* a side, which only sets the common mode. Both ends sit at vcmi when p1e falls, so their charge is
-* common mode and signal-independent.
+* trecho_sampnet: sampling capacitors and bottom-plate switches
 .subckt trecho_sampnet bp bn sump sumn vcmi p1e vss
 XCP0 sump bp cap_cmim w=8.1u l=8.1u
 XCP1 sump bp cap_cmim w=8.1u l=8.1u

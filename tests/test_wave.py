@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.wave import Transient, crossings, find_holds, held_values, read_table, sampled_values
+from measure.wave import Holds, Transient, crossings, find_holds, held_values, read_table, sampled_values, sampling_kick
 
 HEADER = " time              clk               vid               vod\n"
 
@@ -110,3 +110,40 @@ def test_reading_outside_the_run_fails():
     wave = clocked([(0, 0), (5e-9, 0)], [(0, 0), (5e-9, 0)], [(0, 0), (5e-9, 0)])
     with pytest.raises(MeasureError, match="outside"):
         wave.at(wave.vod, [6e-9])
+
+
+def kick_file(path, kicks, late=0.3e-9):
+    """p1s_on and vcmi over len(kicks) cycles of 10 ns: p1s_on rises through 0 at 0.5 ns and falls through
+    0 `late` after the hold begins at 5.2 ns; vcmi is 0.3 V in hold and 0.3 V + kicks[k] from 0.7 ns to
+    the sampling instant."""
+    rows, begins = [], []
+    for k, kick in enumerate(kicks):
+        start = 10e-9 * k
+        fall = start + 5.2e-9 + late
+        begins.append(start + 5.2e-9)
+        for t, p1s_on, vcmi in ((start, -0.5, 0.3), (start + 0.5e-9, -0.5, 0.3), (start + 0.55e-9, 0.5, 0.3),
+                             (start + 0.7e-9, 0.5, 0.3 + kick),
+                             (fall - 0.1e-9, 0.5, 0.3 + kick), (fall + 0.1e-9, -0.5, 0.3 + kick),
+                             (start + 9e-9, -0.5, 0.3)):
+            rows.append(f"{t:.12e} {p1s_on:.12e} {vcmi:.12e}")
+    write(path, " time p1s_on vcmi\n" + "\n".join(rows) + "\n")
+    return Holds(np.array(begins), np.array(begins) + 5e-9, np.array(begins) + 4e-9)
+
+
+@pytest.mark.parametrize("kicks, worst", [([2e-3, -7e-3], -7.0), ([-7e-3, 2e-3], -7.0), ([0.5e-3, 3e-3], 3.0)])
+def test_kick_is_the_largest_change_at_the_sampling_instant(tmp_path, kicks, worst):
+    holds = kick_file(tmp_path / "vcmi.txt", kicks)
+    kick = sampling_kick(tmp_path / "vcmi.txt", holds)
+    assert kick["kick_signed_mv"] == pytest.approx(worst, abs=1e-6)
+    assert kick["kick_mv"] == pytest.approx(abs(worst), abs=1e-6)
+
+
+def test_kick_needs_a_sampling_edge_at_each_hold(tmp_path):
+    holds = kick_file(tmp_path / "vcmi.txt", [1e-3, 1e-3], late=2e-9)
+    with pytest.raises(MeasureError, match="turn-off instants"):
+        sampling_kick(tmp_path / "vcmi.txt", holds)
+
+
+def test_kick_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        sampling_kick(tmp_path / "vcmi.txt", Holds(np.array([5e-9]), np.array([10e-9]), np.array([9e-9])))

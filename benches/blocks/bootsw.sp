@@ -1,17 +1,22 @@
-trecho_bootsw block bench: on-resistance, turn-on and turn-off times, and device stress
-* Sign-off supplies the models, the temperature and the parameter vdd; the default below is
-* only for a run by hand. Figures printed (name = number):
+trecho_bootsw block bench
+* Figures printed (name = number):
 *   ron_max_ohm, ron_min_ohm  largest and least Ron over a = 0.30..0.90 V in 50 mV steps, switch
 *                             on, 3 ns into the second on phase (the bootstrap has settled)
 *   t_on_ps, t_off_ps         phi at vdd/2 to the gate-to-channel voltage of the main device
 *                             crossing the threshold of the replica, a = 0.9 V (the slowest level)
-*   vmax_stress_v             largest voltage between any two terminals of any device of the
-*                             cell in a clocked transient, over every pair except those between
-*                             the boosted gate node g and vss (see vgmax_v)
-*   vgmax_v                   largest V(g) - V(vss): gate to bulk of xmn, xmi, xmk2, junction to
-*                             bulk of xmg1 and xmkick
+*   vmax_stress_v             largest voltage across two terminals of any device of switch xs over
+*                             the whole run (both phases, both edges): gate-drain, gate-source,
+*                             drain-source, the capacitor's plates, and gate-bulk while the channel
+*                             is not inverted (gate not above the lower of drain and source for an
+*                             NMOS, not below the higher for a PMOS)
+*   stress_margin_mv          vdd - vmax_stress_v, in mV; >= 0 passes
+*   vjunction_max_v           largest drain or source to bulk voltage (junctions, not in the
+*                             stress figure: g and t reach V(a) + V(cap) against vss by design)
+*   vgmax_v                   largest V(g) - V(vss)
 *   inj_mv                    change of b (0.8 pF, a = 0.9 V) from 0.1 ns before phi falls to
 *                             1 ns after: charge injection and clock feedthrough at turn-off
+* Sign-off supplies the models, the temperature and the parameter vdd; the default below is
+* only for a run by hand.
 .param vdd=1.2
 .include ../../spice/trecho_bootsw.spice
 
@@ -115,66 +120,111 @@ xcl  sb  0   cap_cmim w=23.1u l=23.1u
 .meas tran t_on_ps  param='(tg_on-tphi_r)*1e12'
 .meas tran t_off_ps param='(tg_off-tphi_f)*1e12'
 
-* Stress of switch xs: every pair of terminals of every device (d g s b), as node pairs,
-* largest over the whole run. v(gs) - v(vss) is left to vgmax_v.
+* Stress of switch xs: every pair of terminals of every device, largest over the whole run.
+* A misspelt node leaves a floating node that stops the run, so no pair can read zero.
 * xmn (a g b vss)
-.meas tran s_a_g   max par('abs(v(sa)-v(gs))')
-.meas tran s_a_b   max par('abs(v(sa)-v(sb))')
-.meas tran s_g_b   max par('abs(v(gs)-v(sb))')
-.meas tran s_a     max par('abs(v(sa))')
-.meas tran s_b     max par('abs(v(sb))')
-.meas tran st_mn   param='max(max(max(s_a_g,s_a_b),max(s_g_b,s_a)),s_b)'
+.meas tran xmn_gate_drain max par('abs(v(gs)-v(sa))')
+.meas tran xmn_gate_source max par('abs(v(gs)-v(sb))')
+.meas tran xmn_drain_source max par('abs(v(sa)-v(sb))')
+.meas tran xmn_gate_bulk max par('v(gs) > min(v(sa),v(sb)) ? 0 : abs(v(gs)-0)')
+.meas tran xmn_drain_bulk max par('abs(v(sa)-0)')
+.meas tran xmn_source_bulk max par('abs(v(sb)-0)')
+.meas tran worst_xmn param='max(max(xmn_gate_drain,xmn_gate_source),max(xmn_drain_source,xmn_gate_bulk))'
 * xmi (bp g a vss)
-.meas tran s_bp_g  max par('abs(v(xs.bp)-v(gs))')
-.meas tran s_bp_a  max par('abs(v(xs.bp)-v(sa))')
-.meas tran s_bp    max par('abs(v(xs.bp))')
-.meas tran st_mi   param='max(max(max(s_bp_g,s_bp_a),max(s_bp,s_a_g)),s_a)'
-* xcb (t bp)
-.meas tran s_t_bp  max par('abs(v(xs.t)-v(xs.bp))')
+.meas tran xmi_gate_drain max par('abs(v(gs)-v(xs.bp))')
+.meas tran xmi_gate_source max par('abs(v(gs)-v(sa))')
+.meas tran xmi_drain_source max par('abs(v(xs.bp)-v(sa))')
+.meas tran xmi_gate_bulk max par('v(gs) > min(v(xs.bp),v(sa)) ? 0 : abs(v(gs)-0)')
+.meas tran xmi_drain_bulk max par('abs(v(xs.bp)-0)')
+.meas tran xmi_source_bulk max par('abs(v(sa)-0)')
+.meas tran worst_xmi param='max(max(xmi_gate_drain,xmi_gate_source),max(xmi_drain_source,xmi_gate_bulk))'
 * xmb (bp phib vss vss)
-.meas tran s_bp_pb max par('abs(v(xs.bp)-v(phib))')
-.meas tran s_pb    max par('abs(v(phib))')
-.meas tran st_mb   param='max(max(s_bp_pb,s_pb),s_bp)'
+.meas tran xmb_gate_drain max par('abs(v(phib)-v(xs.bp))')
+.meas tran xmb_gate_source max par('abs(v(phib)-0)')
+.meas tran xmb_drain_source max par('abs(v(xs.bp)-0)')
+.meas tran xmb_drain_bulk max par('abs(v(xs.bp)-0)')
+.meas tran worst_xmb param='max(max(xmb_gate_drain,xmb_gate_source),xmb_drain_source)'
 * xmc (t g vdd t)
-.meas tran s_t_g   max par('abs(v(xs.t)-v(gs))')
-.meas tran s_t_vdd max par('abs(v(xs.t)-v(vdd))')
-.meas tran s_g_vdd max par('abs(v(gs)-v(vdd))')
-.meas tran st_mc   param='max(max(s_t_g,s_t_vdd),s_g_vdd)'
+.meas tran xmc_gate_drain max par('abs(v(gs)-v(xs.t))')
+.meas tran xmc_gate_source max par('abs(v(gs)-v(vdd))')
+.meas tran xmc_drain_source max par('abs(v(xs.t)-v(vdd))')
+.meas tran xmc_source_bulk max par('abs(v(vdd)-v(xs.t))')
+.meas tran worst_xmc param='max(max(xmc_gate_drain,xmc_gate_source),xmc_drain_source)'
 * xmp (g z t t)
-.meas tran s_g_z   max par('abs(v(gs)-v(xs.z))')
-.meas tran s_z_t   max par('abs(v(xs.z)-v(xs.t))')
-.meas tran st_mp   param='max(max(s_g_z,s_z_t),s_t_g)'
-* xmg1 (g vdd n2 vss)
-.meas tran s_g_n2  max par('abs(v(gs)-v(xs.n2))')
-.meas tran s_vdd_n2 max par('abs(v(vdd)-v(xs.n2))')
-.meas tran s_n2    max par('abs(v(xs.n2))')
-.meas tran s_vdd   max par('abs(v(vdd))')
-.meas tran st_mg1  param='max(max(max(s_g_vdd,s_g_n2),max(s_vdd_n2,s_n2)),s_vdd)'
-* xmg2 (n2 phib vss vss)
-.meas tran s_n2_pb max par('abs(v(xs.n2)-v(phib))')
-.meas tran st_mg2  param='max(max(s_n2_pb,s_n2),s_pb)'
+.meas tran xmp_gate_drain max par('abs(v(xs.z)-v(gs))')
+.meas tran xmp_gate_source max par('abs(v(xs.z)-v(xs.t))')
+.meas tran xmp_drain_source max par('abs(v(gs)-v(xs.t))')
+.meas tran xmp_drain_bulk max par('abs(v(gs)-v(xs.t))')
+.meas tran worst_xmp param='max(max(xmp_gate_drain,xmp_gate_source),xmp_drain_source)'
+* xmg1 (g t n2 vss)
+.meas tran xmg1_gate_drain max par('abs(v(xs.t)-v(gs))')
+.meas tran xmg1_gate_source max par('abs(v(xs.t)-v(xs.n2))')
+.meas tran xmg1_drain_source max par('abs(v(gs)-v(xs.n2))')
+.meas tran xmg1_gate_bulk max par('v(xs.t) > min(v(gs),v(xs.n2)) ? 0 : abs(v(xs.t)-0)')
+.meas tran xmg1_drain_bulk max par('abs(v(gs)-0)')
+.meas tran xmg1_source_bulk max par('abs(v(xs.n2)-0)')
+.meas tran worst_xmg1 param='max(max(xmg1_gate_drain,xmg1_gate_source),max(xmg1_drain_source,xmg1_gate_bulk))'
+* xmg3 (n2 vdd n3 vss)
+.meas tran xmg3_gate_drain max par('abs(v(vdd)-v(xs.n2))')
+.meas tran xmg3_gate_source max par('abs(v(vdd)-v(xs.n3))')
+.meas tran xmg3_drain_source max par('abs(v(xs.n2)-v(xs.n3))')
+.meas tran xmg3_gate_bulk max par('v(vdd) > min(v(xs.n2),v(xs.n3)) ? 0 : abs(v(vdd)-0)')
+.meas tran xmg3_drain_bulk max par('abs(v(xs.n2)-0)')
+.meas tran xmg3_source_bulk max par('abs(v(xs.n3)-0)')
+.meas tran worst_xmg3 param='max(max(xmg3_gate_drain,xmg3_gate_source),max(xmg3_drain_source,xmg3_gate_bulk))'
+* xmg2 (n3 phib vss vss)
+.meas tran xmg2_gate_drain max par('abs(v(phib)-v(xs.n3))')
+.meas tran xmg2_gate_source max par('abs(v(phib)-0)')
+.meas tran xmg2_drain_source max par('abs(v(xs.n3)-0)')
+.meas tran xmg2_drain_bulk max par('abs(v(xs.n3)-0)')
+.meas tran worst_xmg2 param='max(max(xmg2_gate_drain,xmg2_gate_source),xmg2_drain_source)'
+* xmkick (vdd phi n3 vss)
+.meas tran xmkick_gate_drain max par('abs(v(phi)-v(vdd))')
+.meas tran xmkick_gate_source max par('abs(v(phi)-v(xs.n3))')
+.meas tran xmkick_drain_source max par('abs(v(vdd)-v(xs.n3))')
+.meas tran xmkick_gate_bulk max par('v(phi) > min(v(vdd),v(xs.n3)) ? 0 : abs(v(phi)-0)')
+.meas tran xmkick_drain_bulk max par('abs(v(vdd)-0)')
+.meas tran xmkick_source_bulk max par('abs(v(xs.n3)-0)')
+.meas tran worst_xmkick param='max(max(xmkick_gate_drain,xmkick_gate_source),max(xmkick_drain_source,xmkick_gate_bulk))'
 * xmz (z phi vdd vdd)
-.meas tran s_z_phi max par('abs(v(xs.z)-v(phi))')
-.meas tran s_z_vdd max par('abs(v(xs.z)-v(vdd))')
-.meas tran s_phi_vdd max par('abs(v(phi)-v(vdd))')
-.meas tran st_mz   param='max(max(s_z_phi,s_z_vdd),s_phi_vdd)'
+.meas tran xmz_gate_drain max par('abs(v(phi)-v(xs.z))')
+.meas tran xmz_gate_source max par('abs(v(phi)-v(vdd))')
+.meas tran xmz_drain_source max par('abs(v(xs.z)-v(vdd))')
+.meas tran xmz_drain_bulk max par('abs(v(xs.z)-v(vdd))')
+.meas tran worst_xmz param='max(max(xmz_gate_drain,xmz_gate_source),xmz_drain_source)'
 * xmk1 (z phi bp vss)
-.meas tran s_z_bp  max par('abs(v(xs.z)-v(xs.bp))')
-.meas tran s_z     max par('abs(v(xs.z))')
-.meas tran s_phi_bp max par('abs(v(phi)-v(xs.bp))')
-.meas tran s_phi   max par('abs(v(phi))')
-.meas tran st_mk1  param='max(max(max(s_z_phi,s_z_bp),max(s_z,s_phi_bp)),max(s_phi,s_bp))'
+.meas tran xmk1_gate_drain max par('abs(v(phi)-v(xs.z))')
+.meas tran xmk1_gate_source max par('abs(v(phi)-v(xs.bp))')
+.meas tran xmk1_drain_source max par('abs(v(xs.z)-v(xs.bp))')
+.meas tran xmk1_gate_bulk max par('v(phi) > min(v(xs.z),v(xs.bp)) ? 0 : abs(v(phi)-0)')
+.meas tran xmk1_drain_bulk max par('abs(v(xs.z)-0)')
+.meas tran xmk1_source_bulk max par('abs(v(xs.bp)-0)')
+.meas tran worst_xmk1 param='max(max(xmk1_gate_drain,xmk1_gate_source),max(xmk1_drain_source,xmk1_gate_bulk))'
 * xmk1p (z phib bp vdd)
-.meas tran s_z_pb  max par('abs(v(xs.z)-v(phib))')
-.meas tran s_pb_vdd max par('abs(v(phib)-v(vdd))')
-.meas tran s_bp_vdd max par('abs(v(xs.bp)-v(vdd))')
-.meas tran st_mk1p param='max(max(max(s_z_pb,s_z_bp),max(s_z_vdd,s_bp_pb)),max(s_pb_vdd,s_bp_vdd))'
+.meas tran xmk1p_gate_drain max par('abs(v(phib)-v(xs.z))')
+.meas tran xmk1p_gate_source max par('abs(v(phib)-v(xs.bp))')
+.meas tran xmk1p_drain_source max par('abs(v(xs.z)-v(xs.bp))')
+.meas tran xmk1p_gate_bulk max par('v(phib) < max(v(xs.z),v(xs.bp)) ? 0 : abs(v(phib)-v(vdd))')
+.meas tran xmk1p_drain_bulk max par('abs(v(xs.z)-v(vdd))')
+.meas tran xmk1p_source_bulk max par('abs(v(xs.bp)-v(vdd))')
+.meas tran worst_xmk1p param='max(max(xmk1p_gate_drain,xmk1p_gate_source),max(xmk1p_drain_source,xmk1p_gate_bulk))'
 * xmk2 (z g bp vss)
-.meas tran st_mk2  param='max(max(max(s_g_z,s_z_bp),max(s_z,s_bp_g)),s_bp)'
-* xmkick (vdd phi n2 vss)
-.meas tran s_phi_n2 max par('abs(v(phi)-v(xs.n2))')
-.meas tran st_mkk  param='max(max(max(s_phi_vdd,s_vdd_n2),max(s_phi_n2,s_vdd)),max(s_phi,s_n2))'
-.meas tran vmax_stress_v param='max(max(max(max(st_mn,st_mi),max(s_t_bp,st_mb)),max(max(st_mc,st_mp),max(st_mg1,st_mg2))),max(max(max(st_mz,st_mk1),max(st_mk1p,st_mk2)),st_mkk))'
+.meas tran xmk2_gate_drain max par('abs(v(gs)-v(xs.z))')
+.meas tran xmk2_gate_source max par('abs(v(gs)-v(xs.bp))')
+.meas tran xmk2_drain_source max par('abs(v(xs.z)-v(xs.bp))')
+.meas tran xmk2_gate_bulk max par('v(gs) > min(v(xs.z),v(xs.bp)) ? 0 : abs(v(gs)-0)')
+.meas tran xmk2_drain_bulk max par('abs(v(xs.z)-0)')
+.meas tran xmk2_source_bulk max par('abs(v(xs.bp)-0)')
+.meas tran worst_xmk2 param='max(max(xmk2_gate_drain,xmk2_gate_source),max(xmk2_drain_source,xmk2_gate_bulk))'
+* xcb (t bp)
+.meas tran xcb_plates max par('abs(v(xs.t)-v(xs.bp))')
+.meas tran vmax_stress_v param='max(max(max(max(worst_xmn,worst_xmi),max(worst_xmb,worst_xmc)),max(max(worst_xmp,worst_xmg1),max(worst_xmg3,worst_xmg2))),max(max(max(worst_xmkick,worst_xmz),max(worst_xmk1,worst_xmk1p)),max(worst_xmk2,xcb_plates)))'
+.meas tran vjunction_max_v param='max(max(max(max(max(xmn_drain_bulk,xmn_source_bulk),max(xmi_drain_bulk,xmi_source_bulk)),max(max(xmb_drain_bulk,xmc_source_bulk),max(xmp_drain_bulk,xmg1_drain_bulk))),max(max(max(xmg1_source_bulk,xmg3_drain_bulk),max(xmg3_source_bulk,xmg2_drain_bulk)),max(max(xmkick_drain_bulk,xmkick_source_bulk),max(xmz_drain_bulk,xmk1_drain_bulk)))),max(max(max(xmk1_source_bulk,xmk1p_drain_bulk),max(xmk1p_source_bulk,xmk2_drain_bulk)),xmk2_source_bulk))'
+* Read the supply, for the margin. The worst pair is z to bp of xmk1, xmk1p and xmk2 at a rising
+* phi edge (z above vdd, bp below vss) at typ, slow_hot and fast_cold, and phi to bp of xmk1 at
+* slow_cold, where bp falls 80 mV below vss while t charges g before xmi conducts (a = 0.3 V).
+.meas tran supply_v find v(vdd) at=1n
+.meas tran stress_margin_mv param='(supply_v-vmax_stress_v)*1e3'
 .meas tran vgmax_v max v(gs)
 * Turn-off step on b: phi falls at 16.025 ns
 .meas tran vb_on  find v(sb) at=15.925n

@@ -4,6 +4,60 @@ Each design failure met while building the first circuit, with its cause and its
 from `signoff sim signoff/trecho.toml BENCH --corner CORNER` runs of the schematic on 2026-12-25
 unless another run is named. Loop margins are listed typical, slow_cold, fast_cold, slow_hot.
 
+## How the blocks work
+
+Moved here from the cells' headers; the sizes and their reasons stay beside the devices.
+
+**trecho_clkgen.** A cross-coupled NOR pair (n1 = NOR(ckb, p2), n2 = NOR(ck, p1)) makes p1 and
+p2 non-overlapping: p1 (and p1e) rise only once p2 has fallen, and p2 only once p1 has fallen.
+p1e is tapped two stages after n1, p1b five and p1 six, so at the sampling instant p1e falls (P1s
+opens) three stages before p1b rises (P1c's gate pull-down turns on), and p1 falls one stage after;
+p1 is fed back, so P2 turns on after P1c is off. Each complement leads its phase by one small stage.
+p1eb is made by a minimum inverter and drives nothing. Drivers give edges of about 60 ps into the
+switch gates and 20 fF of wire at typical.
+
+**trecho_bootsw.** The driven side a is the input for P1c and the amplifier output for P2 and the
+resets. With phi high the gate g sits at V(a) plus the bootstrap capacitor's charge (about 0.85
+to 0.9 vdd after charge sharing), so Ron hardly depends on the signal; with phi low g is at vss and
+the capacitor recharges to vdd. The boosted PMOS devices have their n-well on the capacitor's top
+plate t, the cell's highest node. g is a port, so that each switch's boosted gate is a named net of
+trecho_core.
+
+**trecho_sampnet.** 8 cap_cmim units a side (top plate on the summing node, bottom plate on bp/bn)
+for one 4x4 common-centroid array. P1s is one across switch between the summing nodes, which
+carries the differential tracking current, and one to vcmi a side, which only sets the common
+mode. Both ends sit at vcmi when p1e falls, so their charge is common mode and signal-independent.
+
+**trecho_ota1.** PMOS-input telescopic stage. The device gated by sp drains into o1n, the one gated
+by sn into o1p (o1n = -A1 sp). Stack from vdd: tail, input pair, PMOS cascode, o1 (held at
+vcm1 = vdd - Vsg2 by cmfb1), NMOS cascode, NMOS load. gm1 is about 5 mS a side at 350 uA.
+
+**trecho_bias.** Every Vds that a bias sets comes from a diode-connected device of the same kind
+as the device it protects, run at a higher current density (the wide-swing cascode bias): the
+difference of two gate-source voltages follows the overdrive over process, temperature and supply,
+and no resistor enters it. vcmi = vdd - Vsg of an input-pair-type diode at 10 times the pair's
+density, so the tail keeps Vsg(10x) - Vsg1; vbcp = vdd - Vsg of a cascode-type diode at 37 times
+the cascode's density, which leaves tail and pair about two overdrives together; vbcn = Vgs of a
+cascode-type diode at 9 times the NMOS cascode's density, so the loads keep Vgs(9x) - Vgs(cascode).
+The fixed part of the first-stage loads comes from a replica of the tail in the tail's own
+conditions (Vsd set by an input-pair replica at vcmi), cascoded at vbcn as the loads are. vcm1 is
+a replica of the second stage at its density, four of its fingers at 150 uA.
+
+**trecho_cmfb1.** Two PMOS differential-difference pairs, each comparing one first-stage output
+with vcm1, in weak inversion directly on o1. The reference devices' drains meet in a cascoded NMOS
+diode at vcmc1, which gates the steered part of the first-stage loads; the o1-gated devices drain
+into a dummy diode of the same size, so both devices of a pair see the same Vds. o1 common mode up:
+the o1-gated devices carry less, the reference devices more, vcmc1 rises, the loads pull harder and
+o1 falls. A pair's source follows its lower gate, the fixed reference, so the tails keep their room
+whatever o1 does; a differential swing moves the two pairs oppositely and cancels in the sum.
+
+**trecho_ota2 and trecho_cmfb2.** A PMOS common source a side (o1p drives outp), with fixed NMOS
+loads from vbn and a part steered by cmfb2, Miller Cc through Rz (Rz gm2 about 1.4). cmfb2 senses
+each output and vcm through equal R-C attenuators (ratio 0.5, flat in frequency), so its PMOS pairs
+see about 0.3 V; a mirror-loaded DDA whose high-impedance output vcmc2 is the loop's dominant pole
+gates the steered loads. The second stage's output resistance is about 700 ohm, so a diode-loaded
+pair there left a loop gain near 1.
+
 ## Devices and the kit
 
 **Wide single fingers moved the threshold.** A 240 um single-finger PMOS tail showed a threshold of
