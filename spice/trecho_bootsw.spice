@@ -24,6 +24,10 @@ xmp    g    z    t    t   sg13_lv_pmos w=12u l=0.13u ng=2
 * a threshold below t in the on phase, so that xmg1 sees about Vt and xmg3 (gate vdd) takes
 * the rest; in the off phase all three are on.
 xmg1   g    t    n2   vss sg13_lv_nmos w=16u l=0.13u ng=2
+* Keeper of the pull-down: with the bootstrap capacitor discharged (t low while g is high, as at a
+* DC operating point) xmg1 stays off and xmc cannot recharge t; this weak device with its gate at
+* vdd pulls g down in the off phase whatever t is, so the cell cannot lock off
+xmg4   g    vdd  n2   vss sg13_lv_nmos w=0.5u l=0.13u
 xmg3   n2   vdd  n3   vss sg13_lv_nmos w=16u l=0.13u ng=2
 * Bottom of the pull-down: narrow, so that n3 falls slowly at turn-off and xmg3 cascodes.
 xmg2   n3   phib vss  vss sg13_lv_nmos w=3u l=0.13u

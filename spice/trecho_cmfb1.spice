@@ -9,8 +9,12 @@ XM3B2 vcmc1 vcm1 sb sb sg13_lv_pmos w=80u l=0.13u ng=16
 * diode, cascoded by one NMOS cascode finger at vbcn so that it works at Vds = V_L as the loads
 * do (at L = 0.5 um, 0.3 V more Vds is about 20 % more current)
 XMC3 vcmc1 vbcn kd vss sg13_lv_nmos w=15u l=0.13u ng=3     ; cascode, three 5 um fingers at 100 uA as the stage's
-XMD3 kd vcmc1 vss vss sg13_lv_nmos w=52u l=0.5u ng=13      ; 100 uA at balance, near the loads' 2.1 uA/um; 13 fingers centre o1 on vcm1
+XMD3 kd vcmc1 vss vss sg13_lv_nmos w=48u l=0.5u ng=12      ; 100 uA at balance, the loads' 2.1 uA/um
 * dummy: the same, so that both devices of each pair see the same Vds
 XMCO3 ndo vbcn ko vss sg13_lv_nmos w=15u l=0.13u ng=3
-XMDO3 ko ndo vss vss sg13_lv_nmos w=52u l=0.5u ng=13
+XMDO3 ko ndo vss vss sg13_lv_nmos w=48u l=0.5u ng=12
+* feed-forward from o1 to the control node: a zero near the loop's crossing, which takes back the
+* phase of the second stage's common-mode loop; for a differential swing the two cancel at vcmc1
+XCFA o1p vcmc1 cap_cmim w=25.8u l=25.8u                     ; 1 pF
+XCFB o1n vcmc1 cap_cmim w=25.8u l=25.8u                     ; 1 pF
 .ends trecho_cmfb1

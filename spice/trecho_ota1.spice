@@ -43,13 +43,13 @@ XMPC2 o1p vbcp dpp dpp sg13_lv_pmos w=156u l=0.13u ng=24
 * NMOS cascodes: 12 fingers of 5 um, 5.8 uA/um (low Vdsat)
 XMNC1 o1n vbcn dln vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
-* NMOS loads, L = 0.5 um, all at 2.1 uA/um (low Vdsat): a fixed part of 37 fingers of 4 um at the
-* vbnl density (308 uA), which tracks the tail through the bias replica, and a part of 5 fingers
-* steered by cmfb1 (about 38 uA at balance, against cmfb1's diode of 13 at 100 uA). The steered
-* share sets the first stage's common-mode loop gain: 5 fingers keep its crossing near 20 MHz, under
-* the phase of the second stage's common-mode loop, with range for the spread over corners.
-XMNL1 dln vbnl vss vss sg13_lv_nmos w=148u l=0.5u ng=37
-XMNL2 dlp vbnl vss vss sg13_lv_nmos w=148u l=0.5u ng=37
-XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5
-XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=20u l=0.5u ng=5
+* NMOS loads, L = 0.5 um, all at 2.1 uA/um (low Vdsat): a fixed part of 32 fingers of 4 um at the
+* vbnl density (267 uA), which tracks the tail through the bias replica, and a part of 10 fingers
+* steered by cmfb1 (83 uA at balance, against cmfb1's diode of 12 at 100 uA). The steered share
+* sets the first-stage common-mode loop's DC gain, which holds o1 within about 10 mV of vcm1: the
+* second stage's current moves by about 20 uA for each mV of o1.
+XMNL1 dln vbnl vss vss sg13_lv_nmos w=128u l=0.5u ng=32
+XMNL2 dlp vbnl vss vss sg13_lv_nmos w=128u l=0.5u ng=32
+XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
+XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 .ends trecho_ota1

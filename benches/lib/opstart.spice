@@ -1,7 +1,6 @@
-* opstart: the t = 0 operating point of the transient benches that run the whole circuit from a
-* clock starting low (function, sfdr, settle, ramp, offset, power). Bench-only, not part of the IP;
-* included at the top level after XDUT (the trecho instance). Not used by startup, which ramps the
-* supply from 0 V.
+* opstart: operating-point aids of the transient benches
+* Included after XDUT by function, sfdr, settle, ramp, offset and power; bench-only, not part of
+* the IP. The clock starts low, so the operating point is taken in hold.
 * Bench-only DC path for the summing nodes (noiseless, as in the hold benches): the run's
 * operating point is taken in hold, where the summing nodes touch only capacitors, off switches and
 * gates, and without it they come out near 0.9 V with the input pair cut off. 10 Mohm against the
@@ -13,3 +12,7 @@ RDN xdut.sumn xdut.vcmi 10meg noisy=0
 * fallback leaves the summing nodes unsettled, or fails.
 .nodeset v(xdut.p1)=0 v(xdut.p1e)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
 + v(outp)=0.6 v(outn)=0.6 v(xdut.o1p)={vdd-0.75} v(xdut.o1n)={vdd-0.75}
+* Outputs held at their common mode while the operating point is found (released at t = 0): in hold
+* the amplifier has no DC feedback, and with a mismatch sample its offset rails the outputs, from
+* which the common-mode loops take several cycles to recover.
+.ic v(outp)=0.6 v(outn)=0.6
