@@ -10,7 +10,7 @@ BENCHES    := function sfdr settle ramp loop offset noise power startup
 SCHEMATIC  := headroom clkgen bootsw flash_load
 GDS        := build/gds/trecho_core.gds
 
-.PHONY: sim test layout rules check cpu pending crossings $(BENCHES) $(SCHEMATIC)
+.PHONY: sim test layout picture rules check cpu pending crossings $(BENCHES) $(SCHEMATIC)
 
 # Run the whole circuit at typical with the 63/128 tone; plot the held output and its spectrum
 sim:
@@ -25,12 +25,16 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/trecho_core.py
 
+# Draw the layout's picture for the documents (doc/trecho_core_layout.png, committed)
+picture: layout
+	$(KLAYOUT) -zz -r layout/picture.py
+
 # Check the project's own two kit rules on the drawn core
 rules: layout
 	$(PYTHON) layout/rule_check.py $(GDS) trecho_core
 
 # What CI runs: tests, layout and own rules, every configuration, CPU times, open items
-check: test
+check: test rules
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory cpu; $(MAKE) --no-print-directory pending; exit $$status
 

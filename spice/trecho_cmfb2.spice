@@ -13,14 +13,14 @@ XRTR vcm ar vss rppd w=1u l=77.5u
 XRBR ar vss vss rppd w=1u l=77.5u
 XCTR vcm ar cap_cmim w=8.9u l=8.9u
 XCBR ar vss cap_cmim w=8.9u l=8.9u
-* differential-difference pairs, 25 uA a device in weak inversion
-XMT4A sa vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6        ; 50 uA tail, 6 of the vbtp fingers
-XMT4B sb vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6
-XM4A1 nd2 ap sa sa sg13_lv_pmos w=40u l=0.13u ng=8          ; 25 uA at 0.6 uA/um
+* differential-difference pairs, 50 uA a device in weak inversion: the loop crosses near 60 MHz, above the first stage's common-mode loop
+XMT4A sa vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12      ; 100 uA tail, 12 of the vbtp fingers
+XMT4B sb vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12
+XM4A1 nd2 ap sa sa sg13_lv_pmos w=40u l=0.13u ng=8          ; 50 uA at 1.2 uA/um
 XM4A2 vcmc2 ar sa sa sg13_lv_pmos w=40u l=0.13u ng=8
 XM4B1 nd2 an sb sb sg13_lv_pmos w=40u l=0.13u ng=8
 XM4B2 vcmc2 ar sb sb sg13_lv_pmos w=40u l=0.13u ng=8
 * mirror load, L = 0.3 um: output resistance with Vdsat small enough for vcmc2's range
-XMD4 nd2 nd2 vss vss sg13_lv_nmos w=8u l=0.3u ng=2            ; 50 uA at balance
-XMM4 vcmc2 nd2 vss vss sg13_lv_nmos w=8u l=0.3u ng=2          ; 1:1 onto vcmc2
+XMD4 nd2 nd2 vss vss sg13_lv_nmos w=16u l=0.3u ng=4          ; 100 uA at balance
+XMM4 vcmc2 nd2 vss vss sg13_lv_nmos w=16u l=0.3u ng=4          ; 1:1 onto vcmc2
 .ends trecho_cmfb2

@@ -24,17 +24,4 @@ XC1 o1p o1n vcm1 vcmc1 vbtp vbcn vdd vss trecho_cmfb1
 * second stage: o1n drives yn, so outn follows sump
 XA2 o1p o1n yp yn vbn vcmc2 vdd vss trecho_ota2
 XC2 outp outn vcm vcmc2 vbtp vdd vss trecho_cmfb2
-* wire-load estimates, until the core is drawn
-CWSP sump vss 10f                                           ; wire load estimate
-CWSN sumn vss 10f                                           ; wire load estimate
-CWOP outp vss 30f                                           ; wire load estimate
-CWON outn vss 30f                                           ; wire load estimate
-CWO1P o1p vss 10f                                           ; wire load estimate
-CWO1N o1n vss 10f                                           ; wire load estimate
-CWGCP gcp vss 5f                                            ; wire load estimate
-CWGCN gcn vss 5f                                            ; wire load estimate
-CWG2P g2p vss 5f                                            ; wire load estimate
-CWG2N g2n vss 5f                                            ; wire load estimate
-CWGRO gro vss 5f                                            ; wire load estimate
-CWGR1 gr1 vss 5f                                            ; wire load estimate
 .ends trecho_core
