@@ -10,10 +10,10 @@ BENCHES    := function sfdr settle ramp loop offset noise power startup
 SCHEMATIC  := headroom clkgen bootsw flash_load
 GDS        := build/gds/trecho_core.gds
 
-.PHONY: sim test layout picture rules check cpu pending crossings $(BENCHES) $(SCHEMATIC)
+.PHONY: sim test layout picture extract rules check cpu pending crossings $(BENCHES) $(SCHEMATIC)
 
 # Run the whole circuit at typical with the 63/128 tone; plot the held output and its spectrum
-sim:
+sim: extract
 	signoff sim $(CONFIG) sfdr --corner typ
 	$(PYTHON) -m measure.plot build/signoff/trecho.sim.sfdr/spec/sfdr/typ/tran.txt build/plots/held_output.png --skip 8 --count 128
 
@@ -29,12 +29,18 @@ layout:
 picture: layout
 	$(KLAYOUT) -zz -r layout/picture.py
 
+# Extract the core with Magic (through signoff) and merge each instance's fingers into one device
+extract: layout
+	signoff extract -D merged= signoff/trecho_core.toml trecho_core --to build/magic
+	mkdir -p build/extracted
+	$(PYTHON) layout/merge_fingers.py build/magic/trecho_core.spice spice build/extracted/trecho_core_merged.spice
+
 # Check the project's own two kit rules on the drawn core
 rules: layout
 	$(PYTHON) layout/rule_check.py $(GDS) trecho_core
 
 # What CI runs: tests, layout and own rules, every configuration, CPU times, open items
-check: test rules
+check: test rules extract
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory cpu; $(MAKE) --no-print-directory pending; exit $$status
 
@@ -50,7 +56,7 @@ crossings:
 	signoff run crossings/trecho_crossings.toml
 
 # Run one bench at one corner while designing: make function CORNER=slow_cold
-$(BENCHES):
+$(BENCHES): extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 $(SCHEMATIC):

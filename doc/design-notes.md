@@ -1,9 +1,10 @@
 # Trecho design notes
 
-Each design failure met while building the first circuit, with its cause and its fix. Figures are
-from `signoff sim signoff/trecho.toml BENCH --corner CORNER` runs of the schematic on 2026-12-25
-unless another run is named. Loop margins are listed typical, slow_cold, fast_cold, slow_hot.
-
+You find here how each block works, then each design failure met while building Trecho, with its
+cause and its fix. Figures are from `signoff sim CONFIG BENCH --corner CORNER` runs on 2026-12-25,
+schematic unless marked extracted, and from hand runs of the decks that `signoff` writes into its
+run folders, edited and run by ngspice directly (named as such). Loop margins are listed typical,
+slow_cold, slow_hot, fast_cold unless another order is named.
 ## How the blocks work
 
 Moved here from the cells' headers; the sizes and their reasons stay beside the devices.
@@ -105,9 +106,23 @@ through Cc). Attempts, each run in the loop bench at the four corners:
    nodes near 0 V in hold: offset 19 mV in that sample, sigma 3.9 mV; settle 6.8 mV at slow_cold.
    A try with the steered loads cut from 10 to 9 fingers, to centre the loop at typical, took the
    CMFB out of range at slow_cold and slow_hot. Withdrawn.
-Kept: plain pairs with CMFB2 at its first currents. The first-stage loop misses 55 degrees at
-fast_cold (52.0) and stays pending. The way on is a CMFB whose gain and bandwidth are set apart,
-for example a switched-capacitor CMFB for the first stage, with a wider steering range.
+Kept then: plain pairs with CMFB2 at its first currents (pm_cm1 52.0 at fast_cold, pending).
+5. The steered share cut from 10 to 5 of 42 load fingers (and the fixed part from 32 to 37): the
+   loop crossed near 20 MHz and read 64.8, 62.9, 71.2 and 63.8 degrees. But the DC gain fell to
+   18..25 dB, and with mismatch (offset bench, two samples of `--seed 27` at slow_cold) o1 sat
+   39 mV above vcm1: the second stage's current moves by about 20 uA a mV of o1, fell below its
+   fixed sinks, CMFB2 ran out of range (vcmc2 at 7 mV), the outputs' common mode fell to 0.38 V and
+   the summing nodes to 0.08 V; offset 27.6 mV in that sample. Withdrawn.
+6. A lag network at the control node (100 kohm in series, 33 kohm and 2 or 3 pF to vss): with the
+   steered loads' gate capacitance the 33 kohm made a pole near 16 MHz, and the margin fell to
+   27..44 degrees. Withdrawn.
+7. Fix: 1 pF MIM from o1p and from o1n to the control node vcmc1. For a common-mode move the
+   capacitors feed the same sign as the DDA, a left-half-plane zero near the crossing that takes
+   back the phase of the second stage's common-mode loop; for a differential swing they cancel at
+   vcmc1. The steered share stays at 10 fingers (DC gain 30 dB). Schematic: first-stage loop 68.0,
+   66.8, 70.0, 65.0 degrees; the differential loop gave up about 12 degrees (67.3, 67.4, 66.0,
+   68.5), as the capacitors load o1. With 2 pF the first-stage loop read 75..77 and the
+   differential loop 61..63 degrees.
 
 **A start state of the benches, not of the circuit.** ngspice takes a transient bench's t = 0
 operating point in hold (the clock starts low), where the summing nodes have no DC path: they came
@@ -132,12 +147,25 @@ at every corner and in all 30 offset samples at slow_cold (offset sigma 1.7 mV, 
 there). Start-up from the supply ramp, with no such path, stays the startup bench's (+0.25 V
 input).
 
-**vcmi kick (open).** At slow_cold each sampling phase raises vcmi by about 18 mV (0.278 V in
-hold, 0.296 V at the end of sampling; a hand run of the settle deck), and it comes back only over
-the next hold: the summing nodes' common mode moves in hold (as low as 0.14 V at slow_cold, as the
-outputs' common mode and the flipped plates move), and P1s shares that charge with vcmi's 1.95 pF
-of decoupling. The architecture's budget is a kick under 0.2 mV: vcmi needs a lower source
-impedance or more MIM, and the summing nodes' common-mode excursion in hold wants a look.
+**Start state with mismatch.** With a mismatch sample the amplifier, open at DC in hold, rails its
+outputs at the t = 0 operating point (outp 0.07 V, outn 0.87 V at slow_cold), and the common-mode
+loops take two or three cycles to come back. Bench-only resistors from the outputs to the summing
+nodes (a DC path for the feedback) made gmin and source stepping fail at slow_cold. Fix: `.ic` of
+both outputs at 0.6 V in benches/lib/opstart.spice, which holds them while the operating point is
+found and lets go at t = 0.
+
+**vcmi kick.** At slow_cold each sampling phase raised vcmi by about 18 mV when it sat under a
+4.4 kohm drop with 1.95 pF. vcmi now comes from a diode to vdd (no resistor) at 100 uA with 3 pF,
+and the function bench prints vcmi at P1s's turn-off (gate minus source through the corner's
+threshold) against its value at P1s's turn-on, the end of the hold before (function.vcmi_kick_mv).
+That figure is 1.9 to 2.2 mV: the summing nodes' common mode comes back to vcmi in each sampling
+phase (+2 to +5 mV on vcmi, which decays with 1.25 kohm and 3 pF), and the falling p1e couples
+through P1s (-4 mV) before P1s opens. 200 uA in the diode made it worse (3.4 mV at slow_cold, the
+two parts no longer cancel). What the kick reaches is common mode: P1s's across switch ties the
+summing nodes together until the same instant. A mismatch sample shows it: offset bench at typ,
+two samples of `--seed 27`, run as drawn and again with vcmi held by a bench-only 1 uF (hand runs):
+-1.0156 against -1.0223 mV, and 1.02664 against 1.02677 mV. The sampled difference does not see
+the kick; no row holds it, and the README prints it at every corner.
 
 ## Second stage and its common-mode feedback (trecho_ota2, trecho_cmfb2)
 
@@ -172,11 +200,31 @@ keeps its Vsd at slow corners), and the vbcp sink at low density (four fingers f
 diode) so that it works with vbcp near 0.15 V. Every first-stage device is then in saturation at
 all four corners.
 
+**Fixed I x R bias drops did not track.** V_T, V_D and V_L were 50 uA through rppd: they fell with
+best-case resistors while the Vdsat they protect rose at ss and hot, and the tail and the NMOS
+loads left saturation at ss, 105 C, 1.08 V with bcs passives (the loop bench refused to run
+there). Fix: every drop is the difference of two gate-source voltages of one kind of device at two
+current densities (trecho_bias, How the blocks work). Crossing slow_hot_bcs now equals slow_hot.
+
 **The 50 mV headroom row cannot close at slow_hot with this stack.** At slow_hot the five devices
-from vdd to vss have Vdsat of 0.187, 0.181, 0.169, 0.165 and 0.163 V (headroom bench): 0.87 V, and
-with 50 mV each 1.12 V against a 1.08 V supply. o1 = vdd - Vsg2 follows the supply while the
-resistor drops V_T, V_D and V_L do not, so the spare voltage also lands unevenly across corners.
+from vdd to vss have Vdsat of 0.187, 0.181, 0.170, 0.165 and 0.163 V (headroom bench): 0.866 V of a
+1.08 V supply, which leaves 0.214 V, 43 mV a device if it were shared out exactly; 50 mV each needs
+1.12 V. Recorded attempts (headroom bench and loop bench, hand runs of the decks with the bias
+edited; margins of tail, pair, PMOS cascode, NMOS cascode, NMOS load at slow_hot):
+1. Tracking diodes for vcmi, vbcp and vbcn at 1.85, 0.6 and 1.4 um: 13, 62, 74, 70, -5 mV.
+2. Resized to 1.5, 0.6 and 1.0 um, and the second stage at 15 uA/um (o1 about 25 mV higher):
+   41, 31, 48, 53, 40 mV, least 31 mV in the stack; at typical 53, 67, 45, 211, 70 mV.
+3. The second stage at 13.3 uA/um (o1 another 22 mV higher): the PMOS cascodes fell to 24..27 mV
+   at slow_hot, typical and fast_cold. Withdrawn.
+Kept: attempt 2. Outside the stack, the row's least device at slow_hot is a diode's cascode (the
+vbnl replica's XMCB5 and cmfb1's XMC3, which work at Vgs(diode) - V_L, about Vdsat): -29.7 mV.
 The row stays pending with its best figure.
+
+**fast_hot_low: the PMOS cascodes out of saturation.** At ff, 105 C, 1.08 V the second stage's Vsg2
+is about 0.54 V, and o1 = vdd - Vsg2 leaves the PMOS tail, pair and cascode less than their three
+Vdsat and margins: the cascodes sit about 100 mV into triode (crossings run). The function bench
+still holds there (1.47 mV). A level shift between the stages, or a second stage whose gate level
+does not follow the PMOS threshold, would be needed; listed in signoff/pending.
 
 ## Switches and clocks
 
@@ -185,6 +233,66 @@ o1 rises with the supply while the pair's source was tied to a fixed vcmi. Fix: 
 replica, vcmi = vdd - V_T - Vsg1, so the tail always has V_T; it runs 0.28 V (slow_cold) to 0.63
 V (fast_cold). P1s across switch 40 um: 46..62 ohm over the corners (headroom bench, at most 100).
 
-**Bootstrap stress at turn-off.** In the block bench the gate pull-down xmg1 sees up to 1.38 V
-from drain to source for a few tens of ps as g falls (typical); no device may see more than vdd.
-Open: the pull-down path needs a slower n2 or a second series device.
+**Bootstrap stress at turn-off.** The gate pull-down xmg1, gate at vdd, conducts only once its
+source is below vdd - Vt, so as the top of the stack it saw V(a) + V(cap) - vdd + Vt: 1.17 V in the
+on phase and 1.43 V at turn-off at slow_cold (block bench). Fix: xmg1's gate on t, which follows g
+while the switch is on and is back at vdd in the off phase, and a cascode xmg3 (gate vdd) below
+it; xmb 3 to 6 um, xmz 0.5 to 1 um and xmk2 1 to 0.5 um, so that xmp turns off sooner at turn-off
+and bp no longer falls 30 mV below vss. The block bench now takes every device and terminal pair
+(gate-drain, gate-source, drain-source, the capacitor's plates, gate-bulk while the channel is not
+inverted; junctions printed apart) and prints stress_margin_mv. Worst pair before and after:
+1.377 to 1.222 V (typ), 1.427 to 1.160 V (slow_cold), 1.351 to 1.105 V (slow_hot), 1.360 to
+1.339 V (fast_cold); Ron and turn-off no worse, turn-on 7..8 % slower. Still open (own row
+bootsw_stress, pending): bp dips about 80 mV below vss at turn-on with a = 0.3 V at slow_cold
+(the kick lifts g only to vdd - Vt, so t charges g before xmi conducts), and each rising phi edge
+couples 10..30 mV above vdd into z. Tried without success: a wider xmi, a slower fall of z, a
+narrower xmp, a phi-gated device from bp to a (t_on 259 ps), no xmk1 (t_on 1.4 ns). Gate-to-bulk
+is counted only where the channel is not inverted: in the depletion window the oxide sees about
+0.5 V, not V(g) - V(vss).
+
+**A switch that locked off.** With xmg1's gate on t, a discharged bootstrap capacitor (t low while
+g is high, as at a transient's DC operating point) kept xmg1 off, so g never fell and the charge
+device xmc never recharged t: in an offset sample at slow_cold P2 on the n side stayed off, the
+loop was open and the offset read 270 mV. Fix: a weak keeper xmg4 (0.5 um, gate vdd) beside xmg1,
+which pulls g down in the off phase whatever t is; stress, Ron and timing unchanged (block bench).
+
+## The drawn core
+
+**How it is drawn.** layout/trecho_core.py places the kit's PCells one at a time. The Cs array is
+one 6 x 6 grid of 8.1 um cap_cmim units, a 4 x 4 checkerboard core (which mirrors onto itself with
+the sides exchanged, so both sides share the centroid) and 20 dummies with both plates on vss; top
+plates reach TopMetal1 tracks in the column gaps over grounded Metal5, with a grounded shield
+between the two tracks on the axis. The input pair is two rows of 16 + 2 dummies, ABBA and BAAB, on
+one n-well at the tail node with an N+ ring on ts and a P+ ring outside. The other blocks are drawn
+from their cells' device lists as rows, like devices paired and mirrored about the block's axis,
+each net on one Metal3 track a side and Metal4 straps where a net is used on both sides; the blocks
+meet across a Metal4 channel. Clock lines run at the top of the channel, away from the summing
+nodes. Area 487 x 347 um (signoff figure 1.72e5 um2).
+
+**Failures met while drawing.** Via arrays over 3 x 3 need 0.29 um space (V3.b1, V4.b1). Single
+pmos PCells at 1.2 um pitch left 0.03 um pSD gaps: one pSD rectangle a row. A gate riser's via past
+the end of its bus (M2.c1): buses extended. `klayout -zz -r` exits 0 on a SystemExit with text:
+the script writes to stderr and exits 1. Top-level LVS found 115 nets for 85: the switch's guard
+ring drew pSD past the track ends and the core met the tracks at the cell's box; each block now
+records where its tracks end. sump coupled 9 fF to p1e after mirroring (XS1P right of the axis,
+the array's sump exit left): XS1P moved left. Supplies drawn 0.4 um wide gave an estimated 250 mV
+drop along the channel: 3 um supply lines, 1 um source and drain lines on devices of 60 um or more.
+
+**What extraction cost.** Wiring on the summing nodes is about 122 fF against the 10 fF estimate,
+o1 about 149 fF against 10 fF, the outputs about 123 fF against 30 fF. Cp rose from 321 to 370 fF
+and beta fell from 0.71 to 0.68 (noise bench, typical); noise 271.4 uV at typical. The common-mode
+loops lost 8..12 degrees: pm_cm2 53.9 degrees at fast_cold on the extraction. Fix: CMFB2's DDA at
+twice its current (100 uA tails): extracted margins at the four corners 62.6/62.4/61.4/63.5 (dm),
+68.7/66.7/70.3/66.2 (cm1), 73.9/73.5/76.0/71.8 (cm2) degrees. Halving it instead gave 39.7 degrees.
+
+## CI time
+
+A `tran 5p` forces a point every 5 ps. The benches now give the output step their measurement
+needs and let ngspice's error control set the rest (100 ps; 50 ps for the function bench's gap
+readings). Each pair below is the same circuit at typical, 5 ps against the step used (CPU seconds
+with the machine loaded): sfdr 77.996 against 78.009 dB (985 s, 330 s; 50 ps gave 77.918 dB),
+ramp INL 0.0846 against 0.0849 mV (1098 s, 369 s), startup 0.659 against 0.639 mV (362 s, 102 s).
+The function bench at 20 and 50 ps gave 0.962 and 0.956 mV with the same gaps (309.0 ps), in 73 and
+59 s (129 s at 5 ps on the circuit of an hour before).
+reltol 1e-3 halved the function bench's time again, but 1e-3 of 0.6 V is 0.6 mV against sub-mV
+figures: kept at 1e-4. CI prints each bench's ngspice CPU time (measure/cpu.py).
