@@ -13,8 +13,4 @@ XMD3 kd vcmc1 vss vss sg13_lv_nmos w=48u l=0.5u ng=12      ; 100 uA at balance, 
 * dummy: the same, so that both devices of each pair see the same Vds
 XMCO3 ndo vbcn ko vss sg13_lv_nmos w=15u l=0.13u ng=3
 XMDO3 ko ndo vss vss sg13_lv_nmos w=48u l=0.5u ng=12
-* feed-forward from o1 to the control node: a zero near the loop's crossing, which takes back the
-* phase of the second stage's common-mode loop; for a differential swing the two cancel at vcmc1
-XCFA o1p vcmc1 cap_cmim w=25.8u l=25.8u                     ; 1 pF
-XCFB o1n vcmc1 cap_cmim w=25.8u l=25.8u                     ; 1 pF
 .ends trecho_cmfb1

@@ -13,7 +13,8 @@ XRTR vcm ar vss rppd w=1u l=77.5u
 XRBR ar vss vss rppd w=1u l=77.5u
 XCTR vcm ar cap_cmim w=8.9u l=8.9u
 XCBR ar vss cap_cmim w=8.9u l=8.9u
-* differential-difference pairs, 50 uA a device in weak inversion: the loop crosses near 60 MHz, above the first stage's common-mode loop
+* differential-difference pairs, 50 uA a device in weak inversion: at twice its first current the
+* loop crosses well above the first stage's common-mode loop, which then keeps its phase
 XMT4A sa vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12      ; 100 uA tail, 12 of the vbtp fingers
 XMT4B sb vbtp vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12
 XM4A1 nd2 ap sa sa sg13_lv_pmos w=40u l=0.13u ng=8          ; 50 uA at 1.2 uA/um

@@ -116,13 +116,19 @@ Kept then: plain pairs with CMFB2 at its first currents (pm_cm1 52.0 at fast_col
 6. A lag network at the control node (100 kohm in series, 33 kohm and 2 or 3 pF to vss): with the
    steered loads' gate capacitance the 33 kohm made a pole near 16 MHz, and the margin fell to
    27..44 degrees. Withdrawn.
-7. Fix: 1 pF MIM from o1p and from o1n to the control node vcmc1. For a common-mode move the
-   capacitors feed the same sign as the DDA, a left-half-plane zero near the crossing that takes
-   back the phase of the second stage's common-mode loop; for a differential swing they cancel at
-   vcmc1. The steered share stays at 10 fingers (DC gain 30 dB). Schematic: first-stage loop 68.0,
-   66.8, 70.0, 65.0 degrees; the differential loop gave up about 12 degrees (67.3, 67.4, 66.0,
-   68.5), as the capacitors load o1. With 2 pF the first-stage loop read 75..77 and the
-   differential loop 61..63 degrees.
+7. 1 pF MIM from o1p and from o1n to the control node vcmc1: for a common-mode move the
+   capacitors feed the same sign as the DDA, a left-half-plane zero near the crossing; for a
+   differential swing they cancel at vcmc1. Schematic: first-stage loop 68.0, 66.8, 70.0, 65.0
+   degrees, differential loop 67.3, 67.4, 66.0, 68.5 (the capacitors load o1). On the extraction
+   the second stage's loop then read 53.9 degrees at fast_cold (below), and with CMFB2 doubled the
+   settle bench gave 12.3 mV at slow_hot on the extraction (2.86 mV on the schematic): o1's extra
+   1 pF slows the hold's slewing and leaves a 12 mV overshoot at 4 ns. With 0.5 pF, 3.9 mV.
+   Withdrawn.
+Fix: CMFB2's DDA at twice its current (100 uA tails, mirror 1:1 at 100 uA), steered share of the
+first-stage loads at 10 fingers, no feed-forward. The second stage's common-mode loop then crosses
+well above the first stage's, whose phase it no longer takes. Schematic: first-stage loop 63.5,
+62.6, 66.3, 60.3 degrees; second stage's 75.9, 74.6, 77.8, 73.2; differential 79.8, 81.0, 78.2,
+80.9 (typical, slow_cold, slow_hot, fast_cold). The extracted figures are in the README.
 
 **A start state of the benches, not of the circuit.** ngspice takes a transient bench's t = 0
 operating point in hold (the clock starts low), where the summing nodes have no DC path: they came
@@ -280,10 +286,19 @@ drop along the channel: 3 um supply lines, 1 um source and drain lines on device
 
 **What extraction cost.** Wiring on the summing nodes is about 122 fF against the 10 fF estimate,
 o1 about 149 fF against 10 fF, the outputs about 123 fF against 30 fF. Cp rose from 321 to 370 fF
-and beta fell from 0.71 to 0.68 (noise bench, typical); noise 271.4 uV at typical. The common-mode
-loops lost 8..12 degrees: pm_cm2 53.9 degrees at fast_cold on the extraction. Fix: CMFB2's DDA at
-twice its current (100 uA tails): extracted margins at the four corners 62.6/62.4/61.4/63.5 (dm),
-68.7/66.7/70.3/66.2 (cm1), 73.9/73.5/76.0/71.8 (cm2) degrees. Halving it instead gave 39.7 degrees.
+and beta fell from 0.71 to 0.68 (noise bench, typical). The common-mode loops lost 8..12 degrees
+(pm_cm2 53.9 degrees at fast_cold with the feed-forward capacitors of attempt 7 above), which
+CMFB2 at twice its current took back. Halving CMFB2 instead gave 39.7 degrees.
+
+**Magic's extraction splits every finger.** The extracted netlist has each finger of a device as a
+device of its own (774 MOS devices for the schematic's 152), which made every transient about 2.5
+times slower (sfdr at typical over 720 s against 330 s). Fix: layout/merge_fingers.py gives each
+schematic instance its fingers back as one device (width, junction areas and perimeters summed,
+ng the count), keeps separate instances separate (each keeps its own mismatch draw), copies every
+capacitor, and fails where the finger counts differ; signoff takes it as the project's extraction
+(`extracted`), which it checks against the schematic. On the loop bench at typical the merged
+netlist reads 1 to 4 degrees more common-mode margin than the split one: a multi-finger device is
+modelled with its shared diffusions, each split finger as a lone device.
 
 ## CI time
 
