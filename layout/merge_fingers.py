@@ -1,17 +1,6 @@
 # Trecho core extraction with fingers merged
 
-"""Merge the fingers of each schematic MOS instance in Magic's extraction of trecho_core.
-
-Magic writes every finger of a multi-finger device as a device of its own (the tail's 84 fingers
-are 84 devices), which costs ngspice about 2.5 times the schematic's time in every transient.
-The schematic gives each instance its width, length and finger count. This script groups the
-extracted fingers by model, length, finger width, gate, bulk and the pair of source and drain
-nets, hands each schematic instance of that group as many fingers as it has, and writes one
-device for it: widths, junction areas and perimeters summed, ng the finger count. Separate
-schematic instances (the input pair's 16 a side) stay separate devices, so each keeps its own
-mismatch draw. Everything else (capacitors, resistors, MIM, the drawn dummies with gate, drain and
-source on one net) is copied as it is. The count of
-fingers must agree for every group, or the script fails.
+"""Give each schematic MOS instance of trecho_core its extracted fingers back as one device.
 
     python3 layout/merge_fingers.py EXTRACTED SCHEMATIC_FOLDER OUTPUT
 """
@@ -105,11 +94,15 @@ def schematic_instances(folder):
 
 
 def key(model, nets, length, finger):
+    """Fingers that may belong to one device: model, length, finger width, gate, bulk, source and drain."""
     drain, gate, source, bulk = nets
     return (model, round(length * 1e9), round(finger * 1e9), gate, bulk, tuple(sorted((drain, source))))
 
 
 def merge(extracted, folder, output):
+    """Write output: one device per schematic instance, widths, junction areas and perimeters summed,
+    ng the finger count; separate instances stay separate (each keeps its own mismatch draw); every
+    other line copied. Fails where a group's finger count differs from the schematic's."""
     instances = schematic_instances(folder)
     wanted = defaultdict(list)
     for instance in instances:
