@@ -27,18 +27,25 @@ XCK ck0 clk vddl 0 clkdrv
 XDUT clk p1 p1b p1e p1eb p2 p2b vdd 0 trecho_clkgen
 * loads as in trecho_core: four switches on p1/p1b, two on p2/p2b, the sampling network on p1e
 Va a 0 0.6
-XL1 a b1 p1 p1b vdd 0 trecho_bootsw
-XL2 a b2 p1 p1b vdd 0 trecho_bootsw
-XL3 a b3 p1 p1b vdd 0 trecho_bootsw
-XL4 a b4 p1 p1b vdd 0 trecho_bootsw
-XL5 a b5 p2 p2b vdd 0 trecho_bootsw
-XL6 a b6 p2 p2b vdd 0 trecho_bootsw
+XL1 a b1 g1 p1 p1b vdd 0 trecho_bootsw
+XL2 a b2 g2 p1 p1b vdd 0 trecho_bootsw
+XL3 a b3 g3 p1 p1b vdd 0 trecho_bootsw
+XL4 a b4 g4 p1 p1b vdd 0 trecho_bootsw
+XL5 a b5 g5 p2 p2b vdd 0 trecho_bootsw
+XL6 a b6 g6 p2 p2b vdd 0 trecho_bootsw
 CB1 b1 0 0.8p
 CB2 b2 0 0.8p
 CB3 b3 0 0.8p
 CB4 b4 0 0.8p
 CB5 b5 0 0.8p
 CB6 b6 0 0.8p
+* DC paths for the loads' far sides, which touch only capacitors and off switches in hold
+RB1 b1 a 10meg
+RB2 b2 a 10meg
+RB3 b3 a 10meg
+RB4 b4 a 10meg
+RB5 b5 a 10meg
+RB6 b6 a 10meg
 Vcmi vcmi 0 0.45
 XS b1 b2 sp sn vcmi p1e 0 trecho_sampnet
 CW1 p1 0 20f

@@ -228,7 +228,7 @@ The row stays pending with its best figure.
 
 **fast_hot_low: the PMOS cascodes out of saturation.** At ff, 105 C, 1.08 V the second stage's Vsg2
 is about 0.54 V, and o1 = vdd - Vsg2 leaves the PMOS tail, pair and cascode less than their three
-Vdsat and margins: the cascodes sit about 100 mV into triode (crossings run). The function bench
+Vdsat and margins: the cascodes' Vds is about 106 mV below their Vdsat (crossings run). The function bench
 still holds there (1.47 mV). A level shift between the stages, or a second stage whose gate level
 does not follow the PMOS threshold, would be needed; listed in signoff/pending.
 
@@ -261,6 +261,39 @@ g is high, as at a transient's DC operating point) kept xmg1 off, so g never fel
 device xmc never recharged t: in an offset sample at slow_cold P2 on the n side stayed off, the
 loop was open and the offset read 270 mV. Fix: a weak keeper xmg4 (0.5 um, gate vdd) beside xmg1,
 which pulls g down in the off phase whatever t is; stress, Ron and timing unchanged (block bench).
+
+## Crossings
+
+`make crossings` (crossings/trecho_crossings.toml, outside CI) runs each block's shortest bench on
+the schematic, leaf cells as written (no wire-load estimates), at the crossings the ranges allow:
+slow and cold (ss, 1.08 V, -40 C, wcs); fast and hot at the low supply (ff, 1.08 V,
+105 C, bcs); slow transistors with best-case passives (ss, 1.08 V, 105 C, bcs); fast transistors
+with worst-case passives (ff, 1.32 V, -40 C, wcs). Run of 2026-12-25 on the circuit of this
+README (the clock generator's block bench rerun after its loads took the switch's new port):
+
+| row | typ | slow_cold | fast_hot_low | slow_hot_bcs | fast_cold_wcs |
+|---|---|---|---|---|---|
+| function (mV) | 0.878 | 1.841 | 1.720 | 1.034 | 0.864 |
+| early_gap (ps) | 308.3 | 430.3 | 314.8 | 447.8 | 224.6 |
+| nonoverlap (ps) | 165.6 | 340.7 | 155.1 | 302.5 | 91.5 |
+| pm_dm (deg) | 79.8 | 81.0 | 76.1 | 71.9 | 88.7 |
+| pm_cm1 (deg) | 63.5 | 62.6 | 66.4 | 62.1 | 65.8 |
+| pm_cm2 (deg) | 75.9 | 74.6 | 77.4 | 69.5 | 84.4 |
+| headroom (mV) | -7.9 | 38.3 | -130.8 | -29.7 | -4.7 |
+| p1s_ron (ohm) | 58.0 | 50.5 | 68.2 | 55.1 | 66.0 |
+| bootsw_stress (mV) | -22.3 | -79.8 | -16.6 | -25.5 | -19.3 |
+| clkgen early (ps) | 162.4 | none | 164.0 | 259.4 | 106.6 |
+| clkgen nonoverlap2 (ps) | 177.6 | none | 178.5 | 278.8 | 119.3 |
+| clkgen p2 window (ns) | 4.67 | none | 4.68 | 4.49 | 4.79 |
+
+Every loop, function and switch row holds at every crossing. Not met there, and listed in
+signoff/pending: headroom at fast_hot_low (-130.8 mV at cmfb1's diode cascode, -106 mV at the PMOS
+cascodes; see the headroom notes),
+the bootstrap stress (its own row), and the clock generator's block bench at slow_cold, which
+finds no operating point (gmin and source stepping and ngspice's transient fallback fail with its
+six switch loads; the function bench's gaps at slow_cold on the whole circuit are met). Rz gm2
+(R11) was not computed; the differential margin at slow_hot_bcs, the crossing R11 names, is 71.9
+degrees.
 
 ## The drawn core
 
