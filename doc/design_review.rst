@@ -1,0 +1,234 @@
+Trecho design review record
+===========================
+
+You find here every finding of the design reviews of Trecho's plan and circuit, with its failing
+case, its severity, the fix (or the reason for none), the test or run that shows it, and what that
+run gave. The findings come from the first review of the plan (R1 to R13), a second reading (S1 and
+S2), and the review of the first circuit and of the drawn core's plan (R14 to R20, D1 to D8).
+Runs named ``schematic`` and ``extracted`` are the ``signoff run`` of each configuration on
+2026-12-25 whose figures stand in the README (schematic: the core's schematic with wire-load
+estimates; extracted: the drawn core's C-only extraction); other runs are named where they appear.
+Severity: high, a fault that stops the circuit doing its job or voids a row; medium, a row at risk
+or a figure read wrongly; low, a loss of margin or of record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 22 7 22 16 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - R1
+     - Feedback sign of the flip-around
+     - wired as first drawn, each side is two inverting stages and the loop is positive: the outputs latch at the first hold
+     - high
+     - sump gates the first-stage device that drains into o1n, o1n drives outn, the inp side's Cs flips to outp (trecho_ota1, trecho_core)
+     - function row (signed error); the loop post fails on a positive low-frequency return ratio (measure/loop.py, tests/test_loop.py)
+     - function met at every corner, extracted (1.50, 2.40, 2.95, 1.30 mV at typ, slow_cold, slow_hot, fast_cold); the loop post printed margins at every corner, so each return ratio had the sign of negative feedback
+   * - R2
+     - Plain switches dead near 0.6 V at slow_cold
+     - a 10/20 um transmission gate at 0.6 V is 16.4 kohm at ss, -40 C, 1.08 V; P2 and the output reset open the loop
+     - high
+     - P2 and both resets are trecho_bootsw; only P1s is plain, at vcmi
+     - headroom bench's switch Ron (trecho_schematic); function at every corner
+     - bootstrapped switch Ron 23..47 ohm over 0.3..0.9 V and the four corners (block bench, schematic); P1s 50.5..66.0 ohm (own row p1s_ron); function met at every corner
+   * - R3
+     - Headroom of pairs and stack at slow_cold
+     - an NMOS pair needs a gate near 0.8 V; the first stage stack needs about 1.2 V with an NMOS second stage
+     - high
+     - PMOS-input telescopic stage, PMOS common-source second stage, cmfb2 behind R-C attenuators, cmfb1 in weak inversion
+     - headroom bench, own row headroom (trecho_schematic)
+     - every stack device saturated at the four corners; the own row headroom is unmet (-7.9, 38.3, -29.7, -4.7 mV schematic, least at slow_hot) and pending after three recorded attempts (design notes)
+   * - R4
+     - Hold benches without a DC operating point
+     - with static clocks the summing nodes and the boosted gates touch only capacitors and off switches
+     - medium
+     - bench-only noiseless 10 Mohm paths to vcmi and on P2's gates; the loop bench prints its operating point and refuses to print margins when it is wrong
+     - loop and noise benches
+     - the loop and noise benches printed their operating points and margins at every corner on the extraction; the transient benches converge by gmin stepping with the outputs held at 0.6 V while the operating point is found
+   * - R5
+     - Stage 1 open-loop during sampling
+     - A1 Vos rails o1; holds start about 0.1 V apart with a random sign
+     - medium
+     - o1 reset switch across o1p/o1n during p1
+     - settle run with the worst sample of the offset run
+     - settle at slow_cold on the extraction with the offset run's worst sample (slow_cold sample 19, offset -4.72 mV; a hand run of the settle deck with that sample's mismatch libraries and seed): 2.22 mV against 2.3; not run at the other corners
+   * - R6
+     - beta of 0.8 out of reach with 0.5 pF
+     - a PMOS pair for 5 mS puts 0.2 to 0.45 pF on each summing node
+     - high
+     - Cs 0.8 pF a side; beta measured from the netlist
+     - noise bench (Cs, Cp, beta); settle at every corner
+     - extracted at typical: Cs 797.7 fF, Cp 369.4 fF, beta 0.683; settle met at every corner (0.13..1.79 mV extracted)
+   * - R7
+     - Offset misses per-instance dL and dW
+     - at L = 0.13 um the pair alone gives about 1.4 mV
+     - medium
+     - 16 separate input-pair instances a side; loads of L = 0.5 um
+     - offset row, 30 fixed-seed samples at every corner
+     - offset sigma of 30 samples 1.52, 1.98, 1.58, 1.65 mV extracted (typ, slow_cold, slow_hot, fast_cold), 1.59, 1.78, 1.51, 1.74 mV schematic
+   * - R8
+     - CI time
+     - startup, 120 offset runs and a fault on the long tone make 40 to 50 minutes
+     - medium
+     - simulated time a bench kept short; startup ramp 0.2 us; offset 2 + 2 cycles; the fault aimed at the function bench
+     - CI prints its wall time and each bench's CPU time
+     - CI prints its wall time and each bench's ngspice CPU time (README)
+   * - R9
+     - Power counts the bench
+     - flash_load and the clock drivers on the IP's supply add 6 to 12 mW
+     - medium
+     - bench cells on their own supply vddl
+     - power bench
+     - 7.17 mW at typical, extracted (limit 10)
+   * - R10
+     - Early gap read at vdd/2
+     - at fast_cold with a top-of-range input a printed 60 ps is 20 to 35 ps
+     - medium
+     - off instants where each gate-to-channel voltage crosses the corner's threshold
+     - own rows early_gap and nonoverlap; planted fault clkgen_p1_p1e_swapped
+     - early gap 327.5..749.1 ps and non-overlap 105.5..429.5 ps extracted over the four corners; the planted fault clkgen_nor_fed_from_p1e is caught by nonoverlap
+   * - R11
+     - Rz tracking
+     - with bcs resistors at ss and hot, Rz gm2 near 0.7 and a right-half-plane zero
+     - medium
+     - Rz about 1.5/gm2
+     - loop bench at the crossings (crossings/trecho_crossings.toml)
+     - loop bench at the crossings (crossings run of 2026-12-25, design notes): pm_dm 71.9 deg at slow_hot_bcs (ss, 1.08 V, 105 C, bcs passives) and 76.1 at fast_hot_low; Rz gm2 was not computed
+   * - R12
+     - cmfb2 bandwidth against its load
+     - each output's common-mode load is CL + Cc, about 3 pF
+     - low
+     - cmfb2 sized against CL + Cc
+     - loop row pm_cm2
+     - pm_cm2 65.4..71.8 deg extracted
+   * - R13
+     - Common-mode loop measurement
+     - voltage-only injection misreads near crossover
+     - low
+     - Tian's injection for every loop
+     - loop bench
+     - in use for every loop
+   * - S1
+     - Fixed vcmi starves the telescopic stage
+     - at fast_cold the pair's source sits below its own output
+     - high
+     - vcmi from a replica of the input pair that follows supply and corner; P1s sized for the highest vcmi
+     - own row p1s_ron; headroom bench
+     - vcmi 0.295..0.639 V over the four corners (schematic); P1s 50.5..66.0 ohm
+   * - S2
+     - The start-up bench could pass a dead circuit
+     - with inputs at common mode a circuit that never started reads 0 mV
+     - medium
+     - constant +0.25 V differential input through the start-up bench
+     - startup row
+     - startup 1.36, 1.96, 2.42, 1.22 mV extracted at the four corners; a dead circuit reads about 250 mV
+   * - R14
+     - First-stage common-mode loop at the limit
+     - pm_cm1 55.00 deg at typ and 51.99 at fast_cold
+     - high
+     - the steered share of the first-stage loads cut from 10 to 5 of 42 fingers, which brings the loop's crossing from 40 to about 20 MHz, under the second stage's common-mode phase; plain DDA pairs kept for static accuracy
+     - loop row at every corner and at the crossings
+     - pm_cm1 61.2, 60.1, 63.6, 58.5 deg extracted, 63.7, 62.8, 66.5, 60.5 deg schematic (typ, slow_cold, slow_hot, fast_cold)
+   * - R15
+     - Bias drops are fixed I x R on rppd
+     - headroom -18.0 mV at slow_hot; at ss, hot, bcs the tail and the loads leave saturation
+     - high
+     - every bias drop from a diode-connected device of the protected kind at a higher density (wide-swing bias); no resistor in any drop
+     - headroom row; crossings run
+     - no resistor in any bias drop; headroom -7.9, 38.3, -29.7, -4.7 mV at the four corners (schematic), pending after three recorded attempts; at slow_hot_bcs as at slow_hot (crossings run)
+   * - R16
+     - Bootstrap switch overstressed at turn-off
+     - 1.43 V across xmg1 at slow_cold on a 1.08 V supply
+     - medium
+     - pull-down gated from the capacitor's top plate with a cascode below it; larger off-phase devices
+     - own row bootsw_stress (block bench) at every corner
+     - worst terminal pair 1.43 V before, 1.22, 1.16, 1.11, 1.34 V at typ, slow_cold, slow_hot, fast_cold (margins -22, -80, -25, -19 mV) after (block bench); own row bootsw_stress unmet and pending, with the attempts in the design notes
+   * - R17
+     - vcmi kicked by every sampling phase
+     - +18 mV a cycle at slow_cold
+     - medium
+     - vcmi from a diode to vdd with 100 uA and 3 pF (no resistor in series); the figure is printed at every corner
+     - own row vcmi_kick (function bench); offset sample with vcmi held ideal
+     - vcmi kick 2.34, 1.83, 1.42, 4.05 mV extracted at P1s's turn-off; two typ mismatch samples with vcmi held ideal moved the offset by 6.7 and 0.13 uV (design notes): the sampled difference does not see it
+   * - R18
+     - Benches would never see the drawn core
+     - the loop, noise and headroom benches wired the leaf cells anew
+     - high
+     - loop-break pins on trecho_core (yp/yn, x1p/x1n) joined in trecho; benches/lib/hold.spice instantiates trecho_core and trecho_bias
+     - loop and noise rows on trecho_core
+     - loop and noise run on the extracted trecho_core (core_pm_dm 73.7..76.2 deg)
+   * - R19
+     - CI time on a small machine
+     - about 11,200 s of ngspice CPU on the schematic
+     - medium
+     - time steps set from what each measurement needs; CPU time a bench printed by CI
+     - CI's table of CPU time (measure/cpu.py)
+     - ngspice CPU time of the whole run on the extracted core: 73.7 core-minutes (README)
+   * - R20
+     - The review record
+     - doc/design_review.rst named by the specification did not exist
+     - low
+     - this table, with severities
+     - this file
+     - this file
+   * - D1
+     - Boosted gates unreachable after extraction
+     - xcore.xp2p.g becomes xcore.xp2p_g when extracted; P2 stays off and the loop is read open
+     - high
+     - g is a port of trecho_bootsw: gcp, gcn, g2p, g2n, gro, gr1 are nets of trecho_core
+     - the loop bench checks P2's gate, the flipped plates and the outputs; function probes xcore.gcp and xcore.g2p
+     - the loop bench's checks held at every corner on the extraction; function read its gaps from xcore.gcp and xcore.g2p on both netlists
+   * - D2
+     - Device probes exist only in the schematic
+     - headroom's vds and vdsat name devices that extraction renumbers
+     - medium
+     - headroom and p1s_ron in signoff/trecho_schematic.toml, kind models, leaf cells as schematics
+     - headroom and p1s_ron rows
+     - headroom and p1s_ron run in signoff/trecho_schematic.toml
+   * - D3
+     - A dominant pole at cmfb1's control node is not enough
+     - o1's common-mode pole near a few MHz plus a second dominant pole leaves about 13 deg
+     - high
+     - no second dominant pole: the control node stays a diode and the loop's crossing is set by the steered share; a lag network at the control node was tried and lost (design notes)
+     - loop row pm_cm1 with cmfb2's loop closed
+     - the feed-forward zero was built and withdrawn for the settling it cost (design notes); pm_cm1 61.2, 60.1, 63.6, 58.5 deg extracted
+   * - D4
+     - Planted circuit faults in drawn cells reach no row
+     - a patch to a child of trecho_core changes only the schematic
+     - medium
+     - the circuit fault patches the clock generator, a schematic cell
+     - [[fault]] in signoff/trecho.toml
+     - the planted circuit fault in trecho_clkgen is caught by nonoverlap at every corner; the p1/p1e swap the plan named moved the early gap to 65..112 ps, inside its limit (design notes)
+   * - D5
+     - CI budget
+     - as R19
+     - medium
+     - as R19
+     - as R19
+     - ngspice CPU time of the whole run on the extracted core: 73.7 core-minutes (README)
+   * - D6
+     - Split pins
+     - loop-break pairs joined only in the schematic top level
+     - low
+     - each pair's pins side by side on the core's edge, joined at trecho
+     - LVS of trecho_core
+     - LVS of trecho_core matched with the pins side by side on its right edge
+   * - D7
+     - P1s resistance highest hot
+     - at slow_hot the mobility is about half its cold value
+     - low
+     - P1s sized for the highest vcmi
+     - p1s_ron row; crossings run
+     - p1s_ron 50.5..66.0 ohm at the four corners, most at fast_cold; 50.5..68.2 ohm at the crossings
+   * - D8
+     - Offset becomes an extracted figure
+     - the locked offset row runs on the extracted core once drawn
+     - low
+     - the datasheet labels it extracted and reports the schematic figure too
+     - datasheet
+     - the offset row runs on the extraction; both figures are in the README

@@ -5,21 +5,22 @@ flash ADC, on IHP SG13G2 (sg13_lv devices, cap_cmim capacitors, rppd resistors),
 1.32 V supply and -40 to 105 C. It samples while clk is high and holds while it is low; the held
 differential output is valid from 4 ns after the clk edge that starts the hold.
 
-This is the first circuit on transistors: every block is a hand-written SPICE subcircuit, the
-whole circuit does its job at the typical corner, and every row of the specification has its
-bench. Nothing is drawn yet; every figure below is from the schematic (with estimated wire loads
-and junction areas). What is not met or not built yet is listed in `signoff/pending`.
+The core (sampling network, six bootstrapped switches, both amplifier stages and both
+common-mode loops) is drawn: DRC clean, LVS matched, and every bench simulates its C-only
+extraction. The clock generator and the bias stay schematic cells. What is not met or not built
+yet is listed in `signoff/pending`.
 
 ## Circuit
 
 ```
-            50 ohm a side, CM 0.6 V                                        2 x flash_load (1.2 pF a side)
- inp --[P1c boot]--+-- Cs 0.8p --+-- sump --+   +------------+ o1n +------------+ outn --+--> outn
-                   |             |          +-->|  ota1      |---->|  ota2      |--------+
-                   +--[P2 boot]--> outp     |   | telescopic | o1p | PMOS CS,   | outp --+--> outp
- inn --[P1c boot]--+-- Cs 0.8p --+-- sumn --+   | + cmfb1    |---->| Rz, Cc     |        |
-                   +--[P2 boot]--> outn         +--[o1 reset]+     | + cmfb2    |--[out reset]
+            50 ohm a side, CM 0.6 V                                      2 x flash_load (1.2 pF a side)
+ inp --[P1c boot]--+-- Cs 0.8p --+-- sump --+   +------------+ x1/o1 +------------+ y/out --+--> outp
+                   |             |          +-->|  ota1      |------>|  ota2      |---------+
+                   +--[P2 boot]--> outp     |   | telescopic |       | PMOS CS,   |         |
+ inn --[P1c boot]--+-- Cs 0.8p --+-- sumn --+   | + cmfb1    |------>| Rz, Cc     |---------+--> outn
+                   +--[P2 boot]--> outn         +--[o1 reset]+       | + cmfb2    |--[out reset]
                    P1s (plain, on p1e) to vcmi and across             +------------+
+  \______________________________ trecho_core (drawn) ______________________________/
  clk   --> trecho_clkgen --> p1 (P1c, resets), p1e (P1s, falls first), p2 (P2), complements
  ibias --> trecho_bias   --> tail, cascode and load biases; vcm1 (o1 reference); vcmi (summing nodes)
  vcm   --> trecho_cmfb2 (0.6 V reference, attenuator load only)
@@ -32,93 +33,156 @@ and junction areas). What is not met or not built yet is listed in `signoff/pend
 - Hold (clk low): P2 flips each Cs onto the output of its own side (the inp side's Cs onto outp),
   so outp - outn follows the sampled inp - inn with a gain of +1.
 
+## Results
+
+Each cell reads extracted / schematic. Extracted: the drawn core's C-only extraction, fingers
+merged (layout/merge_fingers.py), with the clock generator and the bias as schematics, from
+`signoff run` of signoff/trecho.toml and signoff/trecho_core.toml on 2026-12-25. Schematic: the
+last run on the schematic, the same day, the core's schematic with the architecture's wire-load
+estimates. The own rows headroom, p1s_ron and bootsw_stress read device operating points and exist
+on the schematic only (signoff/trecho_schematic.toml, leaf cells as written). Offset is the sigma
+of 30 fixed-seed mismatch samples at each corner; noise is an estimate from .noise in hold plus the
+sampled kT/C (ngspice has no periodic noise analysis). "-" is a corner that the specification
+does not state for that row.
+
+| row | limit | typ | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|
+| sfdr | >= 50 dB | 75.44 / 79.87 | 61.13 / 65.94 | 60.39 / 65.01 | 85.78 / 92.67 | met |
+| sfdr_typ_stretch | >= 60 dB, stretch | 75.44 / 79.87 | - | - | - | stretch, met |
+| settle | <= 2.3 mV | 0.129 / 0.0704 | 1.736 / 1.074 | 1.790 / 1.579 | 0.198 / 0.214 | met |
+| inl | <= 1 mV | 0.0950 / 0.0742 | 0.587 / 0.323 | 0.689 / 0.390 | 0.0549 / 0.0177 | met |
+| pm_dm | >= 55 deg | 75.17 / 79.37 | 76.07 / 80.53 | 73.69 / 77.84 | 76.24 / 80.48 | met |
+| pm_cm1 | >= 55 deg | 61.20 / 63.66 | 60.09 / 62.79 | 63.64 / 66.51 | 58.52 / 60.50 | met |
+| pm_cm2 | >= 55 deg | 68.72 / 76.10 | 68.79 / 74.77 | 71.82 / 78.02 | 65.41 / 73.44 | met |
+| core_pm_dm | >= 55 deg, core alone | 75.17 / - | 76.07 / - | 73.69 / - | 76.24 / - | met |
+| offset | <= 2 mV, sigma of 30 | 1.524 / 1.592 | 1.981 / 1.776 | 1.581 / 1.511 | 1.645 / 1.744 | met |
+| noise | <= 300 uV rms, estimate | 266.3 / 274.9 | - | - | - | met |
+| power | <= 10 mW | 7.165 / 6.943 | - | - | - | met |
+| function_typ | <= 4.7 mV | 1.504 / 0.886 | - | - | - | met |
+| function | <= 4.7 mV | 1.504 / 0.886 | 2.396 / 1.863 | 2.954 / 2.583 | 1.296 / 0.620 | met |
+| startup | <= 4.7 mV | 1.362 / 0.547 | 1.956 / 1.086 | 2.416 / 1.579 | 1.215 / 0.363 | met |
+| early_gap | >= 50 ps, own | 485.5 / 309.3 | 711.8 / 431.0 | 749.1 / 460.3 | 327.5 / 219.7 | met |
+| nonoverlap | >= 50 ps, own | 180.3 / 166.7 | 429.5 / 344.6 | 326.9 / 292.5 | 105.5 / 97.30 | met |
+| headroom | >= 50 mV, own | -7.917 (schematic) | 38.34 (schematic) | -29.65 (schematic) | -4.721 (schematic) | missed, pending |
+| p1s_ron | <= 100 ohm, own | 57.97 (schematic) | 50.49 (schematic) | 55.10 (schematic) | 65.97 (schematic) | met |
+| bootsw_stress | >= 0 mV, own | -22.35 (schematic) | -79.83 (schematic) | -25.31 (schematic) | -19.40 (schematic) | missed, pending |
+| model_sfdr | <= 3 dB | - | - | - | - | no model bench yet, pending |
+| model_sndr_stretch | >= 42 dB, stretch | - | - | - | - | not measured: no model bench yet |
+
+Other figures of the same runs:
+
+| figure | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.34 / 2.43 | 1.83 / 1.92 | 1.42 / 1.61 | 4.05 / 3.86 |
+| Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 369.4 / 322.2 fF, beta 0.683 / 0.712 | - | - | - |
+| vcmi, V (loop bench) | 0.480 | 0.295 | 0.327 | 0.639 |
+
+The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout deck, one thread),
+LVS matched, C-only extraction, area 162,350 um2 (487 x 333 um); the project's own check of LU.b and
+of the space beside wide lines (layout/rule_check.py) passes; the planted layout fault
+(tests/faults/cs_unit_bottom_plate_swapped.patch) is caught by LVS, and the planted circuit fault
+(tests/faults/clkgen_nor_fed_from_p1e.patch) by the nonoverlap row. The crossings run (outside CI)
+is recorded in the design notes.
+
+CI (`.ci/run` on a clean clone of main, 2026-12-25) printed its verdicts and this CPU time of
+ngspice (`Total analysis time` of each run, summed by bench), in CI_WALL s of wall time on 8 cores:
+
+CPU
+
+## Ports
+
+Ports of `trecho`, the top level:
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, one supply |
+| inp, inn | in | analog input, common mode 0.6 V, full scale 0.6 Vpp differential (one LSB 4.7 mV) |
+| outp, outn | out | held output, common mode 0.6 V, valid from 4 ns after clk falls to the end of hold |
+| clk | in | 100 MHz, 50 % duty: sample while high, hold while low |
+| ibias | in | 50 uA from the user into a diode-connected NMOS |
+| vcm | in | 0.6 V reference (the ladder's midpoint), attenuator load only |
+
+Ports of `trecho_core`, the drawn block, in order:
+
+| port | meaning |
+|---|---|
+| inp, inn | analog inputs |
+| outp, outn | outputs: P2, the output reset, cmfb2's attenuators, the load |
+| yp, yn | the second stage's drains with its Miller branch; joined to outp, outn in trecho |
+| o1p, o1n | first-stage outputs as the second stage, cmfb1 and the o1 reset see them |
+| x1p, x1n | the first stage's drains; joined to o1p, o1n in trecho |
+| sump, sumn | summing nodes |
+| vcm, vcmi, vcm1, vbtp, vbnl, vbcp, vbcn, vbn | references and biases from trecho_bias (vbn is ibias) |
+| p1, p1b, p1e, p2, p2b | clock phases from trecho_clkgen |
+| vdd, vss | supply |
+
+Each loop-break pair (yp beside outp, x1p beside o1p) sits side by side on the core's right edge.
+Each switch's boosted gate is a net of the core (gcp, gcn, g2p, g2n, gro, gr1).
+
+## Files
+
 | file | block |
 |---|---|
 | spice/trecho_clkgen.spice | non-overlapping clock generator (cross-coupled NOR pair), p1, p1e, p2 and complements |
-| spice/trecho_bootsw.spice | clock-bootstrapped NMOS switch (P1c, P2, both resets) |
+| spice/trecho_bootsw.spice | clock-bootstrapped NMOS switch (P1c, P2, both resets), boosted gate as a port |
 | spice/trecho_sampnet.spice | Cs (8 cap_cmim units a side) and the plain P1s switches |
-| spice/trecho_bias.spice | biases from ibias; vcmi from a replica of the input pair, vcm1 from a replica of the second stage |
+| spice/trecho_bias.spice | biases from ibias, each Vds from a diode of the protected kind at a higher density; vcmi, vcm1 |
 | spice/trecho_ota1.spice | telescopic first stage, PMOS input pair of 16 instances a side |
 | spice/trecho_ota2.spice | PMOS common-source second stage, Miller Cc through Rz |
-| spice/trecho_cmfb1.spice | first-stage common-mode feedback (degenerated differential-difference pairs) |
+| spice/trecho_cmfb1.spice | first-stage common-mode feedback (DDA pairs, cascoded diode, 1 pF feed-forward to the control node) |
 | spice/trecho_cmfb2.spice | second-stage common-mode feedback (attenuators into a mirror-loaded DDA) |
-| spice/trecho_amp.spice, trecho_core.spice, trecho.spice | levels: instances and wire-load estimates |
+| spice/trecho_core.spice, trecho.spice | levels: instances (and clock-wire estimates at trecho) |
+| layout/trecho_core.py | the core's layout: kit PCells one at a time, straight routes; writes build/gds/trecho_core.gds |
+| layout/rule_check.py | the project's own check of two kit rules (LU.b, space beside wide lines) on the GDS |
+| layout/picture.py | draws doc/trecho_core_layout.png from the GDS (committed picture) |
 
-Ports of `trecho`: `vdd vss inp inn outp outn clk ibias vcm` (one supply; 50 uA into ibias; vcm is
-the 0.6 V reference of the flash's ladder).
+The layout: ![trecho_core](doc/trecho_core_layout.png)
+
+How each block works and each design failure met, with its cause and fix, are in
+doc/design-notes.md; every review finding, with its severity and the run that shows it, is in
+doc/design_review.rst.
 
 ## Benches and measurement
 
-`benches/` holds one plain ngspice deck per figure of the specification (sfdr, settle, ramp,
-loop, offset, noise, power, function, startup) and the headroom bench; `benches/lib/` holds the
-bench-only cells (the flash load, the clock driver, the hold-state wiring, the rig of 100 ohm
-source, 500 ohm vcm source and 50 uA bias) and `benches/blocks/` the block benches used while
-designing. `measure/` holds the post scripts (held values, spectra, line fits, settling, loop
-margins, headroom), which are product code with pytest cases in `tests/`.
+`benches/` holds one plain ngspice deck per figure (function, sfdr, settle, ramp, loop, offset,
+noise, power, startup) and the headroom bench; `benches/lib/` the bench-only cells (flash load,
+clock driver, the rig of 50 ohm a side, 500 ohm vcm source and 50 uA bias, the hold-state
+wiring of trecho_core and trecho_bias, and the transient benches' operating-point aids) and
+`benches/blocks/` the block benches. `measure/` holds the post scripts (held values, spectra,
+line fits, settling, loop margins, headroom, vcmi's kick, CPU time), which are product code with
+pytest cases in `tests/`. Planted faults are patches in `tests/faults/`.
 
-The design's faults and fixes are in docs/design-notes.md; the answers to the plan's design
-review, with the run that shows each, are in docs/design-review.md.
+Configurations: `signoff/trecho.toml` (every locked row, whole circuit, core extracted),
+`signoff/trecho_core.toml` (the core alone: DRC, LVS, extraction, its differential loop, the
+layout fault), `signoff/trecho_schematic.toml` (the rows that read device operating points, leaf
+cells as schematics) and, outside CI, `crossings/trecho_crossings.toml`.
 
 ## Tools
 
-- ngspice (45 here) and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- ngspice (45 here), KLayout (with its Python module) and the IHP SG13G2 kit under
+  `$PDK_ROOT/ihp-sg13g2`.
 - `signoff`, the machine's sign-off command, which the project needs: it supplies the kit's
-  models, the corners and the cells to every bench, and judges every figure against the
-  specification's limits (`signoff/trecho.limits.toml`, an unchanged copy of the locked one,
-  included by `signoff/trecho.toml`). Its last line is the verdict, and only `SIGNOFF PASS` is
-  signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- Python 3 with numpy, matplotlib and pytest.
+  models, the corners and the cells to every bench, runs DRC, LVS and extraction, and judges every
+  figure against the specification's limits (`signoff/trecho.limits.toml` and
+  `signoff/trecho_core.limits.toml`, unchanged copies of the locked ones). Its last line is the
+  verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
+  is listed in `signoff/pending`.
+- Python 3 with numpy, matplotlib, pytest and klayout.
 
 ## Running
 
-On a fresh machine with ngspice, the kit and `signoff` (as above), set up and run the main job
-(the whole circuit at typical with the 63/128 tone; prints the SFDR and writes the held output and
-its spectrum to build/plots/held_output.png):
+On a fresh machine with ngspice, KLayout, the kit and `signoff`, set up and run the main job (the
+whole circuit at typical with the 63/128 tone, core extracted; prints the SFDR and writes the held
+output and its spectrum to build/plots/held_output.png):
 
-    python3 -m pip install numpy matplotlib pytest && make sim
+    python3 -m pip install numpy matplotlib pytest klayout && make layout && make sim
 
-and the tests of the measurement code:
+and the tests of the measurement code and the rule script:
 
     make test
 
-`make check` is what CI runs: `make test`, then `signoff run signoff/trecho.toml` (every row at
-every corner), then the open items of `signoff/pending`. `make BENCH CORNER=NAME` runs one bench
-at one corner while designing (`signoff sim`), for example `make settle CORNER=slow_cold`. CI
-(`.ci/run`) installs what it uses, runs `make check` and prints its wall time.
-
-## Results
-
-Every figure is from the schematic (every analog block on transistors, kit devices, estimated
-wire loads), from `signoff run signoff/trecho.toml` on 2026-12-25 (23 min on 8 cores). A clean
-clone's `.ci/run` of the same circuit the same day printed the same failing figures, verdict
-SIGNOFF OPEN (every failure is in `signoff/pending`), in 1358 s of wall time. Offset is the sigma of 30 fixed-seed mismatch samples at each corner; noise is an
-estimate from .noise in hold plus the sampled kT/C (ngspice has no periodic noise analysis).
-
-| row | figure | limit | typ | slow_cold | slow_hot | fast_cold | source | status |
-|---|---|---|---|---|---|---|---|---|
-| sfdr | sfdr.sfdr_db | >= 50 dB | 80.29 | 67.55 | 66.39 | 89.87 | schematic | met |
-| sfdr_typ_stretch | sfdr.sfdr_db | >= 60 dB | 80.29 | - | - | - | schematic | stretch, met |
-| settle | settle.err_mv | <= 2.3 mV | 0.075 | 0.633 | 0.819 | 0.232 | schematic | met |
-| inl | ramp.inl_mv | <= 1 mV | 0.065 | 0.216 | 0.281 | 0.040 | schematic | met |
-| pm_dm | loop.pm_dm_deg | >= 55 deg | 75.95 | 77.06 | 74.69 | 76.83 | schematic | met |
-| pm_cm1 | loop.pm_cm1_deg | >= 55 deg | 55.00 | 56.09 | 57.68 | 51.99 | schematic | missed at fast_cold (pending) |
-| pm_cm2 | loop.pm_cm2_deg | >= 55 deg | 60.73 | 62.59 | 63.29 | 57.63 | schematic | met |
-| offset | offset.vos_mv, sigma | <= 2 mV | 1.42 | 1.74 | 1.42 | 1.52 | schematic | met |
-| noise | noise.vn_in_uv | <= 300 uV rms | 273.7 | - | - | - | schematic | met (estimate) |
-| power | power.p_mw | <= 10 mW | 6.34 | - | - | - | schematic | met |
-| function_typ | function.err_mv | <= 4.7 mV | 0.762 | - | - | - | schematic | met |
-| function | function.err_mv | <= 4.7 mV | 0.762 | 1.450 | 1.785 | 0.680 | schematic | met |
-| startup | startup.err_mv | <= 4.7 mV | 0.530 | 0.969 | 1.195 | 0.446 | schematic | met |
-| model_sfdr | model.sfdr_delta_db | <= 3 dB | - | - | - | - | none | no model bench yet (pending) |
-| model_sndr_stretch | model.sndr_db | >= 42 dB | - | - | - | - | none | stretch, not measured: no model bench yet |
-| early_gap (own) | function.early_gap_ps | >= 50 ps | 299.8 | 408.2 | 447.1 | 214.9 | schematic | met |
-| nonoverlap (own) | function.nonoverlap_ps | >= 50 ps | 158.0 | 342.0 | 279.4 | 89.3 | schematic | met |
-| headroom (own) | headroom.min_margin_mv | >= 50 mV | -5.9 | 32.4 | -18.0 | -7.7 | schematic | missed (pending) |
-| p1s_ron (own) | headroom.p1s_rdm_ohm | <= 100 ohm | 58.4 | 45.5 | 58.3 | 62.5 | schematic | met |
-
-In the rows sfdr_typ_stretch, noise, power and function_typ, "-" is a corner that the
-specification does not state; the two model rows have no figure at any corner yet. The startup bench's t = 0 operating point (supply at
-0 V, bench supply up) is found by ngspice's transient fallback, which `signoff` notes; the other
-transient benches converge by gmin stepping. Not built yet, and listed in `signoff/pending`: the
-behavioural model and its bench, the drawn core (DRC, LVS, extraction, area), the three planted
-faults and the datasheet.
+`make check` is what CI runs: `make test`, the layout and its own rule check (`make rules`), then
+`signoff run` on each configuration in signoff/, the ngspice CPU time of each bench, and the open
+items of `signoff/pending`. `make BENCH CORNER=NAME` runs one bench at one corner while designing,
+for example `make settle CORNER=slow_cold`; `make crossings` runs the crossings, and
+`make picture` draws the layout's picture again.

@@ -164,7 +164,8 @@ found and lets go at t = 0.
 4.4 kohm drop with 1.95 pF. vcmi now comes from a diode to vdd (no resistor) at 100 uA with 3 pF,
 and the function bench prints vcmi at P1s's turn-off (gate minus source through the corner's
 threshold) against its value at P1s's turn-on, the end of the hold before (function.vcmi_kick_mv).
-That figure is 1.9 to 2.2 mV: the summing nodes' common mode comes back to vcmi in each sampling
+That figure is 1.4 to 4.1 mV over the corners on the extraction (README): the summing nodes'
+common mode comes back to vcmi in each sampling
 phase (+2 to +5 mV on vcmi, which decays with 1.25 kohm and 3 pF), and the falling p1e couples
 through P1s (-4 mV) before P1s opens. 200 uA in the diode made it worse (3.4 mV at slow_cold, the
 two parts no longer cancel). What the kick reaches is common mode: P1s's across switch ties the
@@ -172,6 +173,20 @@ summing nodes together until the same instant. A mismatch sample shows it: offse
 two samples of `--seed 27`, run as drawn and again with vcmi held by a bench-only 1 uF (hand runs):
 -1.0156 against -1.0223 mV, and 1.02664 against 1.02677 mV. The sampled difference does not see
 the kick; no row holds it, and the README prints it at every corner.
+
+**Offset and the worst sample.** After these changes the offset sigma of 30 samples is 1.52, 1.98,
+1.58 and 1.65 mV on the extraction and 1.59, 1.78, 1.51 and 1.74 mV on the schematic (typical,
+slow_cold, slow_hot, fast_cold; 1.74 mV at slow_cold before them): under 2.0 mV everywhere, with
+the least room at slow_cold on the extraction. The offset run's worst sample, slow_cold sample 19
+(-4.72 mV), run through the settle deck at slow_cold on the extraction (a hand run with that
+sample's mismatch libraries and seed): 2.22 mV against 2.3, so a start from an offset-skewed reset
+still settles.
+
+**Benches on both netlists.** While the core was being finished, the loop bench ran on the
+schematic and on the extraction at the four corners (signoff sim with and without --schematic),
+with its checks of P2's gate, the flipped plates and the outputs holding on both; the function
+bench ran on the extraction first at typical and slow_cold in a copy with the planted clock fault
+(nonoverlap -66.5 and 37.6 ps there), then at every corner in the extracted run.
 
 ## Second stage and its common-mode feedback (trecho_ota2, trecho_cmfb2)
 
