@@ -332,6 +332,13 @@ records where its tracks end. sump coupled 9 fF to p1e after mirroring (XS1P rig
 the array's sump exit left): XS1P moved left. Supplies drawn 0.4 um wide gave an estimated 250 mV
 drop along the channel: 3 um supply lines, 1 um source and drain lines on devices of 60 um or more.
 
+**Open in the layout.** The two CMFB cells are each mirror-symmetric but sit left and right of
+ota1, not about the core's axis; the Cs array's sump and sumn collectors sit at different heights,
+so sumn carries about 6 fF more wiring than sump; P1s's across switch (ng = 8) puts 1.26 fF of p1e
+on sump and 1.87 fF on sumn; resistance is not extracted (C only) and the supply drop to ota2 is a
+hand estimate of about 10 mV. The layout script reads each block's devices from the cells'
+schematics when it runs, so a size changed there is drawn at the next `make layout`.
+
 **What extraction cost.** Wiring on the summing nodes is about 122 fF against the 10 fF estimate,
 o1 about 149 fF against 10 fF, the outputs about 123 fF against 30 fF. Cp rose from 321 to 370 fF
 and beta fell from 0.71 to 0.68 (noise bench, typical). The common-mode loops lost 8..12 degrees
