@@ -75,7 +75,7 @@ Other figures of the same runs:
 |---|---|---|---|---|
 | vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.34 / 2.43 | 1.83 / 1.92 | 1.42 / 1.61 | 4.05 / 3.86 |
 | Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 369.4 / 322.2 fF, beta 0.683 / 0.712 | - | - | - |
-| vcmi, V (loop bench) | 0.480 | 0.295 | 0.327 | 0.639 |
+| vcmi, V (loop bench, extracted run) | 0.480 | 0.295 | 0.327 | 0.639 |
 
 The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout deck, one thread),
 LVS matched, C-only extraction, area 162,350 um2 (487 x 333 um); the project's own check of LU.b and
@@ -85,9 +85,28 @@ of the space beside wide lines (layout/rule_check.py) passes; the planted layout
 is recorded in the design notes.
 
 CI (`.ci/run` on a clean clone of main, 2026-12-25) printed its verdicts and this CPU time of
-ngspice (`Total analysis time` of each run, summed by bench), in CI_WALL s of wall time on 8 cores:
+ngspice (`Total analysis time` of each run, summed by bench), in 709 s of wall time on 8 cores:
 
-CPU
+| configuration | bench | runs | ngspice CPU, s |
+|---|---|---|---|
+| trecho | sfdr | 4 | 1118.0 |
+| trecho | ramp | 4 | 1089.4 |
+| trecho | offset | 120 | 1380.5 |
+| trecho | startup | 4 | 331.9 |
+| trecho | function | 4 | 207.9 |
+| trecho | settle | 4 | 46.2 |
+| trecho | power | 1 | 23.0 |
+| trecho | loop | 4 | 20.1 |
+| trecho | noise | 1 | 5.0 |
+| trecho_core | loop | 4 | 22.2 |
+| trecho_schematic | bootsw | 4 | 130.1 |
+| trecho_schematic | headroom | 4 | 66.2 |
+| all | | 157 | 4440.5 (74.0 core-minutes) |
+
+The planted faults' reruns are not in this table (the clock fault reruns the function bench at
+four corners, about 3.5 core-minutes more). Verdicts: trecho SIGNOFF OPEN (every failure is in
+signoff/pending: model_sfdr), trecho_core SIGNOFF PASS, trecho_schematic SIGNOFF OPEN (headroom
+and bootsw_stress, pending); pytest 175 passed.
 
 ## Ports
 
