@@ -106,7 +106,9 @@ ngspice (`Total analysis time` of each run, summed by bench), in 709 s of wall t
 The planted faults' reruns are not in this table (the clock fault reruns the function bench at
 four corners, about 3.5 core-minutes more). Verdicts: trecho SIGNOFF OPEN (every failure is in
 signoff/pending: model_sfdr), trecho_core SIGNOFF PASS, trecho_schematic SIGNOFF OPEN (headroom
-and bootsw_stress, pending); pytest 175 passed.
+and bootsw_stress, pending); pytest 175 passed. A second clean-clone run, of the commit that wrote
+this table, printed the same figures and verdicts in 783 s, with 82.9 core-minutes of ngspice CPU
+(the CPU time of a run moves with the load of the seven beside it).
 
 ## Ports
 
