@@ -23,7 +23,7 @@ from measure.fit import inl
 from measure.headroom import headroom
 from measure.loop import loop_figures
 from measure.spectrum import sfdr
-from measure.wave import Transient, find_holds, held_values, need_holds, sampled_values, sampling_kick
+from measure.wave import Transient, find_holds, held_values, largest, need_holds, sampled_values, sampling_kick
 
 LOOPS = ("dm", "cm1", "cm2")
 SETTLE_END_MARGIN = 0.5e-9  # the final value of a long hold is read this long before the clock rises
@@ -75,8 +75,8 @@ def function(args):
     holds = _window(holds, args.skip, None, "function")
     need_holds(holds, args.min_holds, f"function after skipping {args.skip}")
     error = held_values(wave, holds) - sampled_values(wave, holds)
-    worst = int(np.argmax(np.abs(error)))
-    figures = {"err_mv": abs(error[worst]) * 1e3, "err_signed_mv": error[worst] * 1e3, "holds": len(holds)}
+    magnitude, signed = largest(error)
+    figures = {"err_mv": magnitude * 1e3, "err_signed_mv": signed * 1e3, "holds": len(holds)}
     if args.kick:
         kick = sampling_kick(_folder(args) / args.kick, holds)
         figures.update({"vcmi_kick_mv": kick["kick_mv"], "vcmi_kick_signed_mv": kick["kick_signed_mv"]})

@@ -159,6 +159,13 @@ def need_holds(holds, count, what):
         raise MeasureError(f"too few holds: {what} needs {count}, the run has {len(holds)}")
 
 
+def largest(values):
+    """The value of largest magnitude: (its magnitude, the value with its sign)."""
+    values = np.asarray(values, dtype=float)
+    worst = values[int(np.argmax(np.abs(values)))]
+    return abs(worst), worst
+
+
 def sampling_kick(path, holds):
     """vcmi at each sampling instant against its hold value, for the given holds:
     {"kick_mv": largest |difference|, "kick_signed_mv": its sign}.
@@ -184,6 +191,5 @@ def sampling_kick(path, holds):
         differences.append(np.interp(near[0], time, vcmi) - np.interp(before[-1], time, vcmi))
     if not differences:
         raise MeasureError(f"{path}: no hold to read")
-    differences = np.array(differences)
-    worst = int(np.argmax(np.abs(differences)))
-    return {"kick_mv": abs(differences[worst]) * 1e3, "kick_signed_mv": differences[worst] * 1e3}
+    magnitude, signed = largest(differences)
+    return {"kick_mv": magnitude * 1e3, "kick_signed_mv": signed * 1e3}
