@@ -1,4 +1,4 @@
-"""Spectrum of the held values of a coherent tone: SFDR and harmonics.
+"""Spectrum of the held values of a coherent tone: SFDR, SNDR and harmonics.
 
 A plain FFT with no window, as the tone is coherent (an integer number of cycles in the record).
 Powers are the mean-square values of the one-sided components, so the Nyquist bin is weighed
@@ -65,3 +65,25 @@ def sfdr(values, expected_bin):
         figures[f"hd{harmonic}_db"] = 10 * math.log10(power[where] / power[fund])
     figures["fund_vpp"] = 2 * math.sqrt(2 * power[fund])
     return figures
+
+
+def sndr(values, expected_bin):
+    """Signal to noise and distortion of a coherent tone's record (dB).
+
+    The fundamental's power over the summed power of every other bin, DC excluded.
+    Fails on a NaN or infinite value, if the largest non-DC bin is not expected_bin, or if the other bins hold no power.
+    """
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the record holds a NaN or infinite value")
+    power = one_sided_power(values)
+    fund = int(np.argmax(power[1:])) + 1
+    if fund != expected_bin:
+        raise MeasureError(f"the fundamental is at bin {fund}, not at bin {expected_bin}: a wrong clock or tone")
+    others = power.copy()
+    others[0] = 0.0
+    others[fund] = 0.0
+    noise = others.sum()
+    if noise <= 0:
+        raise MeasureError("the bins besides the fundamental and DC hold no power: the record cannot be a simulated tone")
+    return 10 * math.log10(power[fund] / noise)

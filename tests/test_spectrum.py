@@ -1,10 +1,10 @@
-"""SFDR and harmonics of a coherent tone (measure.spectrum)."""
+"""SFDR, SNDR and harmonics of a coherent tone (measure.spectrum)."""
 
 import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.spectrum import folded_bin, sfdr
+from measure.spectrum import folded_bin, sfdr, sndr
 
 N = 128
 n = np.arange(N)
@@ -59,3 +59,42 @@ def test_folding():
 def test_too_short_record_fails():
     with pytest.raises(MeasureError, match="at least 8"):
         sfdr(np.ones(4), 1)
+
+
+def test_sndr_of_a_tone_in_white_noise():
+    # 0.3 V peak at bin 1021 of 4096 in 1 mV rms of seeded noise: SNR is 10 log10(0.045 / the noise's mean square).
+    count = 4096
+    noise = np.random.default_rng(1).normal(0.0, 1e-3, count)
+    record = 0.3 * np.sin(2 * np.pi * 1021 * np.arange(count) / count) + noise
+    expected = 10 * np.log10(0.3 ** 2 / 2 / np.mean(noise ** 2))
+    assert sndr(record, 1021) == pytest.approx(expected, abs=0.2)
+    assert sndr(record, 1021) == pytest.approx(46.53, abs=0.2)
+
+
+@pytest.mark.parametrize("low, high", [(40, 50), (50, 40)])
+def test_sndr_sums_every_spur_in_either_order(low, high):
+    # Spurs at bin 10 and bin 30, -low and -high dBc: SNDR sums both, SFDR takes the larger.
+    record = tone(63, 0.3) + tone(10, 0.3 * 10 ** (-low / 20)) + tone(30, 0.3 * 10 ** (-high / 20), 0.4)
+    assert sndr(record, 63) == pytest.approx(-10 * np.log10(1e-4 + 1e-5), abs=1e-6)
+    figures = sfdr(record, 63)
+    assert figures["sfdr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["spur_bin"] == (10 if low < high else 30)
+
+
+def test_sndr_leaves_out_dc_and_weighs_nyquist_fully():
+    assert sndr(0.2 + tone(63, 0.3) + tone(5, 3e-4), 63) == pytest.approx(60.0, abs=1e-6)
+    record = tone(63, 0.3) + 0.003 * np.cos(np.pi * n)
+    assert sndr(record, 63) == pytest.approx(10 * np.log10(0.3 ** 2 / 2 / 0.003 ** 2), abs=1e-6)
+
+
+@pytest.mark.parametrize("record, expected_bin, words", [
+    (tone(61, 0.3) + tone(3, 1e-4), 63, "bin 61, not at bin 63"),
+    (tone(63, 1e-4) + tone(3, 0.3), 63, "bin 3, not at bin 63"),
+    (np.ones(4), 1, "at least 8"),
+    (np.where(n == 5, np.nan, tone(63, 0.3)), 63, "NaN or infinite"),
+    (np.where(n == 5, np.inf, tone(63, 0.3)), 63, "NaN or infinite"),
+    (np.array([0.0, 1, 0, -1, 0, 1, 0, -1]), 2, "no power"),
+])
+def test_sndr_bad_records_fail(record, expected_bin, words):
+    with pytest.raises(MeasureError, match=words):
+        sndr(record, expected_bin)

@@ -1,0 +1,1 @@
+"""Trecho's behavioural model."""

@@ -1,0 +1,162 @@
+"""Model parameters from the level bench.
+
+The level bench (benches/model/levels.sp, written by model/levels.py) holds each of its samples for
+12 ns, and each hold starts from the reset, so each is a step response of the hold loop. For each
+stretched hold this reads the sampled level v and slope s (V, V/ns) at the instant the hold begins,
+the value at the read instant (4 ns in) and the settled value (0.5 ns before the hold ends), and sets
+
+    pedestal      least squares of the settled values on 1, v, v^2, v^3, s, v s, v^2 s; the model
+                  keeps the terms other than 1 and v (the input switch's tracking is in the s terms)
+    offset, gain, least squares of the values at the read instant on the model's
+    start_fraction,   final = offset + gain v + pedestal(v, s)
+    start_delay,      start = start_fraction (v + s start_delay)
+    V_lin, K          read  = final - V_lin asinh(sinh((final - start) / V_lin) K)
+    tau           the decay time of the full-scale holds' error, 2 to 3 ns into the hold
+    slew_rate = V_lin / tau,  settle_time = -tau ln K
+
+Offset and gain are those at the read instant: they take in the loop's slow linear tail, which
+a single pole does not describe and which moves no harmonic. The model's settling depends on V_lin
+and K alone; tau only names the time scale.
+"""
+
+import math
+
+import numpy as np
+
+from measure import MeasureError
+from measure.wave import HOLD_READ, find_holds
+from model.trecho_model import Parameters, final_value, settled, start_value
+
+STRETCHED = 10e-9               # a hold longer than this is one of the bench's samples
+FINAL_MARGIN = 0.5e-9           # the settled value is read this long before the hold ends
+SLOPE_SPAN = 0.2e-9             # the slope is taken over +-this around the hold's start
+DECAY_WINDOW = (2e-9, 3e-9)     # where the full-scale error decays with the loop's time constant
+TERMS = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (1, 1), (2, 1))
+SAMPLES = 15
+FULL_SCALE = 0.3                # V, the largest level
+DELAY_LIMIT = 2e-9              # s, the most that P1c can open after the sampling instant
+UNUSED_TAU = 1e-9               # s, a time scale for the fit, which sees only V_lin and K
+
+
+def samples(wave, vdd):
+    """Level (V), slope (V/ns), read and settled values (V) of each stretched hold, and its start (s)."""
+    holds = find_holds(wave, vdd)
+    stretched = holds.select(np.isfinite(holds.end) & (holds.end - holds.begin > STRETCHED))
+    if len(stretched) != SAMPLES:
+        raise MeasureError(f"the level bench has {len(stretched)} stretched holds, {SAMPLES} expected")
+    begin = stretched.begin
+    level = wave.at(wave.vid, begin)
+    slope = (wave.at(wave.vid, begin + SLOPE_SPAN) - wave.at(wave.vid, begin - SLOPE_SPAN)) / (2 * SLOPE_SPAN * 1e9)
+    read = wave.at(wave.vod, begin + HOLD_READ)
+    final = wave.at(wave.vod, stretched.end - FINAL_MARGIN)
+    return level, slope, read, final, begin
+
+
+def polynomial(level, slope, final):
+    """Coefficients of TERMS from the settled values."""
+    basis = np.column_stack([level ** i * slope ** j for i, j in TERMS])
+    # Scale the columns so that the solve is well conditioned
+    scale = np.max(np.abs(basis), axis=0)
+    if np.any(scale == 0):
+        raise MeasureError("the level bench does not span every term of the pedestal (a column is zero)")
+    solution, _, rank, _ = np.linalg.lstsq(basis / scale, final, rcond=None)
+    if rank < len(TERMS):
+        raise MeasureError(f"the pedestal fit has rank {rank}, {len(TERMS)} needed")
+    return {term: float(value) for term, value in zip(TERMS, solution / scale)}
+
+
+def least_squares(function, start, target, rounds=200):
+    """Levenberg-Marquardt with a forward-difference Jacobian: (x, sum of squared residuals)."""
+    x = np.array(start, dtype=float)
+    residual = function(x) - target
+    cost, damping = residual @ residual, 1e-3
+    for _ in range(rounds):
+        jacobian = np.empty((len(target), len(x)))
+        for index in range(len(x)):
+            shifted = x.copy()
+            shifted[index] += 1e-7 * max(abs(x[index]), 1e-3)
+            jacobian[:, index] = (function(shifted) - function(x)) / (shifted[index] - x[index])
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ residual
+        # Raise the damping until a step lowers the cost
+        while damping < 1e12:
+            trial = x + np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial_residual = function(trial) - target
+            trial_cost = trial_residual @ trial_residual
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                x, residual, cost, damping = trial, trial_residual, trial_cost, damping / 3
+                break
+            damping *= 4
+        else:
+            break
+    return x, cost
+
+
+def logistic(value, limit):
+    """A number in (0, limit) from any real number: keeps the fit inside physical bounds."""
+    return limit / (1 + math.exp(-max(min(value, 500.0), -500.0)))
+
+
+def trial_parameters(x, pedestal):
+    """Parameters of the fit vector [offset, gain, fraction, delay, log V_lin, log K]."""
+    offset, gain, fraction, delay, log_linear, log_ratio = x
+    linear, ratio = math.exp(max(min(log_linear, 30.0), -30.0)), math.exp(max(min(log_ratio, 0.0), -60.0))
+    return Parameters(offset=offset, gain=gain, pedestal=pedestal, slew_rate=linear / UNUSED_TAU, tau=UNUSED_TAU,
+                      settle_time=max(-UNUSED_TAU * math.log(ratio), 1e-30), noise=0.0, jitter=0.0,
+                      start_fraction=logistic(fraction, 1.0), start_delay=logistic(delay, DELAY_LIMIT))
+
+
+def fit_read(level, slope, read, pedestal, offset, gain):
+    """Best fit vector over a fixed set of starting points (deterministic)."""
+
+    def model(x):
+        parameters = trial_parameters(x, pedestal)
+        return settled(parameters, final_value(parameters, level, slope), start_value(parameters, level, slope))
+
+    best = None
+    for fraction in (0.05, 0.5, 0.95):
+        for linear in (0.003, 0.03, 0.3):
+            for ratio in (1e-4, 1e-2):
+                guess = [offset, gain, math.log(fraction / (1 - fraction)), 0.0, math.log(linear), math.log(ratio)]
+                x, cost = least_squares(model, guess, read)
+                if best is None or cost < best[1]:
+                    best = (x, cost)
+    x, cost = best
+    return x, math.sqrt(cost / len(read))
+
+
+def decay_time(wave, begin, final, level):
+    """Time constant of the error of the full-scale flat holds over DECAY_WINDOW."""
+    taus = []
+    for start, settled_value, value in zip(begin, final, level):
+        if abs(abs(value) - FULL_SCALE) > 0.01:
+            continue
+        early, late = wave.at(wave.vod, start + np.array(DECAY_WINDOW)) - settled_value
+        if early * late <= 0 or abs(late) >= abs(early):
+            raise MeasureError(f"the hold at {start:.4g} s does not decay between {DECAY_WINDOW[0]:g} and {DECAY_WINDOW[1]:g} s after it begins")
+        taus.append((DECAY_WINDOW[1] - DECAY_WINDOW[0]) / math.log(early / late))
+    if not taus:
+        raise MeasureError("the level bench has no full-scale flat hold to take the decay time from")
+    return float(np.mean(taus))
+
+
+def from_levels(wave, vdd):
+    """Keyword arguments of Parameters (all but noise and jitter), and the fit's rms residual (V)."""
+    level, slope, read, final, begin = samples(wave, vdd)
+    coefficients = polynomial(level, slope, final)
+    offset, gain = coefficients.pop((0, 0)), coefficients.pop((1, 0))
+    x, residual = fit_read(level, slope, read, coefficients, offset, gain)
+    fitted = trial_parameters(x, coefficients)
+    flat = np.abs(slope) < 0.01
+    tau = decay_time(wave, begin[flat], final[flat], level[flat])
+    linear = fitted.slew_rate * fitted.tau
+    found = {
+        "offset": float(fitted.offset),
+        "gain": float(fitted.gain),
+        "pedestal": coefficients,
+        "slew_rate": linear / tau,
+        "tau": tau,
+        "settle_time": fitted.settle_time / fitted.tau * tau,
+        "start_fraction": fitted.start_fraction,
+        "start_delay": fitted.start_delay,
+    }
+    return found, float(residual)

@@ -1,0 +1,111 @@
+"""The model's parameters from a synthetic level bench (model.parameters)."""
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.wave import Transient
+from model.levels import grid
+from model.parameters import from_levels, least_squares, polynomial
+from model.trecho_model import Parameters, final_value, start_value
+
+VDD = 1.2
+EDGE = 50e-12
+SAMPLE = 5e-9
+HOLD = 12e-9
+STEP = 20e-12
+TRUTH = Parameters(offset=-0.8e-3, gain=0.998, pedestal={(2, 0): 2e-4, (3, 0): 4e-4, (0, 1): 0.105, (2, 1): -3e-3},
+                   slew_rate=0.05 / 0.4e-9, tau=0.4e-9, settle_time=3.6e-9, noise=0.0, jitter=0.0,
+                   start_fraction=0.9, start_delay=0.3e-9)
+
+
+def level_bench(truth, holds=None, flat_output=False):
+    """A level bench's transient: each hold settles as the model says, its error decaying with tau."""
+    samples = grid() if holds is None else grid()[:holds]
+    time = np.arange(0.0, len(samples) * (SAMPLE + HOLD) + SAMPLE + 2e-9, STEP)
+    clk = np.full_like(time, VDD)
+    vid = np.zeros_like(time)
+    vod = np.zeros_like(time)
+    for index, (level, slope) in enumerate(samples):
+        begin = index * (SAMPLE + HOLD) + SAMPLE
+        end = begin + HOLD
+        # Clock low through the hold, edges centred on begin and end
+        clk[(time > begin + EDGE / 2) & (time < end - EDGE / 2)] = 0.0
+        for edge, falling in ((begin, True), (end, False)):
+            near = np.abs(time - edge) <= EDGE / 2
+            ramp = 0.5 + (time[near] - edge) / EDGE
+            clk[near] = VDD * (1 - ramp if falling else ramp)
+        # Input: the sample's line around the hold's start
+        window = (time > begin - SAMPLE) & (time <= end)
+        vid[window] = level + slope * (time[window] - begin) * 1e9
+        # Output: from the start toward the final value
+        final = final_value(truth, level, slope)
+        start = start_value(truth, level, slope)
+        linear = truth.slew_rate * truth.tau
+        origin = begin + 4e-9 - truth.settle_time
+        hold = (time > begin) & (time <= end)
+        elapsed = np.maximum(time[hold] - origin, 0.0)
+        error = linear * np.arcsinh(np.sinh((final - start) / linear) * np.exp(-elapsed / truth.tau))
+        vod[hold] = final if flat_output else final - error
+    return Transient(time=time, clk=clk, vid=vid, vod=vod)
+
+
+def test_the_fit_gives_back_the_parameters():
+    found, residual = from_levels(level_bench(TRUTH), VDD)
+    assert residual < 1e-6
+    assert found["offset"] == pytest.approx(TRUTH.offset, abs=3e-6)
+    assert found["gain"] == pytest.approx(TRUTH.gain, abs=1e-5)
+    for term, value in TRUTH.pedestal.items():
+        assert found["pedestal"][term] == pytest.approx(value, rel=0.02, abs=2e-6)
+    assert found["tau"] == pytest.approx(TRUTH.tau, rel=0.01)
+    assert found["start_fraction"] == pytest.approx(TRUTH.start_fraction, rel=0.02)
+    assert found["start_delay"] == pytest.approx(TRUTH.start_delay, rel=0.05)
+    linear = found["slew_rate"] * found["tau"]
+    assert linear == pytest.approx(TRUTH.slew_rate * TRUTH.tau, rel=0.05)
+    assert math.exp(-found["settle_time"] / found["tau"]) == pytest.approx(math.exp(-TRUTH.settle_time / TRUTH.tau), rel=0.05)
+
+
+def test_a_doubled_cubic_term_is_seen():
+    doubled = Parameters(**{**TRUTH.__dict__, "pedestal": {**TRUTH.pedestal, (3, 0): 8e-4}})
+    found, _ = from_levels(level_bench(doubled), VDD)
+    assert found["pedestal"][(3, 0)] == pytest.approx(8e-4, rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_slope_term_keeps_its_sign(sign):
+    flipped = Parameters(**{**TRUTH.__dict__, "pedestal": {**TRUTH.pedestal, (0, 1): sign * 0.105}})
+    found, _ = from_levels(level_bench(flipped), VDD)
+    assert found["pedestal"][(0, 1)] == pytest.approx(sign * 0.105, rel=0.01)
+
+
+def test_polynomial_of_a_known_surface():
+    level = np.array([-0.3, -0.15, 0.0, 0.15, 0.3, -0.3, 0.0, 0.3, -0.3, 0.0, 0.3])
+    slope = np.array([0.0] * 5 + [0.09] * 3 + [-0.09] * 3)
+    final = 0.001 + 0.99 * level + 0.01 * level ** 3 + 0.1 * slope - 0.002 * level ** 2 * slope
+    found = polynomial(level, slope, final)
+    assert found[(0, 0)] == pytest.approx(0.001) and found[(1, 0)] == pytest.approx(0.99)
+    assert found[(3, 0)] == pytest.approx(0.01) and found[(0, 1)] == pytest.approx(0.1)
+    assert found[(2, 1)] == pytest.approx(-0.002) and abs(found[(2, 0)]) < 1e-12
+
+
+def test_least_squares_finds_a_line():
+    x = np.linspace(0.0, 1.0, 11)
+    found, cost = least_squares(lambda p: p[0] + p[1] * x, [0.0, 0.0], 2.0 - 3.0 * x)
+    assert found == pytest.approx([2.0, -3.0], abs=1e-6) and cost < 1e-12
+
+
+def test_a_missing_hold_fails():
+    with pytest.raises(MeasureError, match="stretched holds"):
+        from_levels(level_bench(TRUTH, holds=14), VDD)
+
+
+def test_no_slope_fails():
+    with pytest.raises(MeasureError, match="span every term"):
+        polynomial(np.array([-0.3, 0.0, 0.3] * 3), np.zeros(9), np.zeros(9))
+
+
+def test_an_output_that_does_not_settle_fails():
+    with pytest.raises(MeasureError, match="does not decay"):
+        from_levels(level_bench(TRUTH, flat_output=True), VDD)
