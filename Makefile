@@ -6,11 +6,11 @@ CONFIGS    := signoff/trecho.toml signoff/trecho_core.toml signoff/trecho_schema
 CORNER     ?= typ
 PYTHON     ?= python3
 KLAYOUT    ?= klayout
-BENCHES    := function sfdr settle ramp loop offset noise power startup
+BENCHES    := function sfdr settle ramp loop offset noise power startup model
 SCHEMATIC  := headroom clkgen bootsw flash_load
 GDS        := build/gds/trecho_core.gds
 
-.PHONY: sim test layout picture extract rules check cpu pending crossings $(BENCHES) $(SCHEMATIC)
+.PHONY: sim test layout picture extract rules check cpu pending crossings levels datasheet $(BENCHES) $(SCHEMATIC)
 
 # Run the whole circuit at typical with the 63/128 tone; plot the held output and its spectrum
 sim: extract
@@ -50,6 +50,14 @@ cpu:
 pending:
 	@echo "signoff/pending (figures not met yet and parts not built yet):"
 	@cat signoff/pending
+
+# Write the model's level bench (benches/model/levels.sp) again from its writer
+levels:
+	$(PYTHON) -m model.levels
+
+# Draw the datasheet's curves (doc/datasheet_*.png, committed) from the last `make check` run
+datasheet:
+	$(PYTHON) -m measure.datasheet build/signoff/trecho doc
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
