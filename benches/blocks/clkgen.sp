@@ -53,6 +53,15 @@ CW2 p1b 0 20f
 CW3 p1e 0 20f
 CW4 p2 0 20f
 CW5 p2b 0 20f
+* DC paths for the summing nodes, which touch only capacitors and the off P1s in hold, and a first
+* guess for the operating point in hold, where clk starts (a guess only). Without both, at
+* slow_cold gmin and source stepping and the transient fallback fail: the off switches leak too
+* little to set the summing nodes.
+RSP sp vcmi 10meg
+RSN sn vcmi 10meg
+.nodeset v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.n1)=0 v(xdut.a1)={vdd} v(p1e)=0 v(p1eb)={vdd}
++ v(xdut.a2)=0 v(xdut.a3)={vdd} v(xdut.a4)=0 v(p1b)={vdd} v(xdut.a5)={vdd} v(p1)=0
++ v(xdut.n2)={vdd} v(p2b)=0 v(xdut.b1)=0 v(p2)={vdd}
 
 .tran 2p 30n
 .meas tran tck_f  when v(clk)=v(half) fall=2

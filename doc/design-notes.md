@@ -297,16 +297,22 @@ README (the clock generator's block bench rerun after its loads took the switch'
 | headroom (mV) | -7.9 | 38.3 | -130.8 | -29.7 | -4.7 |
 | p1s_ron (ohm) | 58.0 | 50.5 | 68.2 | 55.1 | 66.0 |
 | bootsw_stress (mV) | -22.3 | -79.8 | -16.6 | -25.5 | -19.3 |
-| clkgen early (ps) | 162.4 | none | 164.0 | 259.4 | 106.6 |
-| clkgen nonoverlap2 (ps) | 177.6 | none | 178.5 | 278.8 | 119.3 |
-| clkgen p2 window (ns) | 4.67 | none | 4.68 | 4.49 | 4.79 |
+| clkgen early (ps) | 162.4 | 257.6 | 164.0 | 259.4 | 106.6 |
+| clkgen nonoverlap2 (ps) | 177.6 | 280.9 | 178.5 | 278.8 | 119.3 |
+| clkgen p2 window (ns) | 4.67 | 4.49 | 4.68 | 4.49 | 4.79 |
 
 Every loop, function and switch row holds at every crossing. Not met there, and listed in
 signoff/pending: headroom at fast_hot_low (-130.8 mV at cmfb1's diode cascode, -106 mV at the PMOS
-cascodes; see the headroom notes),
-the bootstrap stress (its own row), and the clock generator's block bench at slow_cold, which
-finds no operating point (gmin and source stepping and ngspice's transient fallback fail with its
-six switch loads; the function bench's gaps at slow_cold on the whole circuit are met). Rz gm2
+cascodes; see the headroom notes) and the bootstrap stress (its own row).
+
+**The clock generator's block bench found no operating point at slow_cold.** Gmin and source
+stepping and ngspice's transient fallback failed with its six switch loads. Cause: the sampling
+network's summing nodes touch only capacitors and the off P1s in hold, and at slow_cold the off
+switches leak too little to set them. Fix: 10 Mohm from each summing node to vcmi, as the
+whole circuit's benches have (lib/opstart.spice), and a first guess of the hold state; either
+alone still failed. The slow_cold column above is from the rerun of the clkgen bench at every
+crossing after the fix (`signoff sim crossings/trecho_crossings.toml clkgen`, 2026-12-25); the
+other columns read the same as before it. Rz gm2
 (R11) was not computed; the differential margin at slow_hot_bcs, the crossing R11 names, is 71.9
 degrees.
 
@@ -354,6 +360,71 @@ capacitor, and fails where the finger counts differ; signoff takes it as the pro
 (`extracted`), which it checks against the schematic. On the loop bench at typical the merged
 netlist reads 1 to 4 degrees more common-mode margin than the split one: a multi-finger device is
 modelled with its shared diffusions, each split finger as a lone device.
+
+## The behavioural model
+
+model/trecho_model.py holds one sample a clock: the differential input's level v and slope s at
+the sampling instant (plus a jitter draw) set the settled value, offset + gain v + pedestal(v, s);
+the hold starts from start = start_fraction (v + s start_delay) and settles toward it by
+dy/dt = SR tanh((final - y) / V_lin), V_lin = SR tau (slewing for large errors, a single pole for
+small ones), read 4 ns into the hold; then input-referred noise. The command bench model
+(model/bench.py) sets the parameters at each corner from three block benches and reruns row
+sfdr's tone on the transistors, which the parameters never see:
+
+| block bench | parameters | CPU at typ |
+|---|---|---|
+| benches/model/levels.sp, written by model/levels.py: 15 stretched holds, 9 flat levels and 3 levels with a slope of +-0.09 V/ns | pedestal (least squares of the settled values on 1, v, v^2, v^3, s, v s, v^2 s); offset, gain, start_fraction, start_delay, V_lin and the settling factor K = exp(-settle_time / tau) (least squares of the values at the read instant); tau (decay of the full-scale error 2 to 3 ns into the hold) | 44 s |
+| benches/noise.sp | noise: .noise in hold plus the sampled kT/C, the noise row's estimate | 4 s |
+| benches/model/jitter.sp | jitter: .noise of each stage of the clock path to p1e at its trip point over its slope on the edge, an upper bound (the deck's header says by how much) | 2 s |
+
+**The first model, settling from the reset, missed the slow and fast corners.** With settled()
+starting at 0 V and (V_lin, K) fitted to the settling error against the settled value, the model
+read 75.6, 55.5, 55.9 and 95.4 dB (typ, slow_cold, slow_hot, fast_cold) against the transistors'
+75.4, 61.1, 60.4 and 85.8 dB, and missed the held values at the read instant by up to 630 uV
+(hand runs of the level deck with each corner's header and netlist as signoff writes them, and of
+the fit on their records). Cause: the flip-around hold does not start from the reset. When P2 flips the
+capacitors, the output leaps toward the input that P1c left on their top plates, which is the
+input some 0.1 to 0.2 ns after the sampling instant, so a sample with a slope settles a different
+step than a flat one with the same final value: at slow_cold, 0 V with -0.09 V/ns (final
+-18 mV) left 219 uV at 4 ns, a flat -75 mV only 188 uV. The error at 4 ns also changes sign
+with level at typical (a small linear overshoot against the slewing's growth), which a settling
+from 0 V cannot make. Fix: the start term, and offset, gain, start and settling fitted to the
+values at the read instant, the pedestal to the settled values. The rms misfit fell to 11, 52, 77
+and 8 uV, and the model read 75.37, 60.20, 59.30 and 85.53 dB against 75.44, 61.13, 60.39 and
+85.78 dB (model_sfdr 0.06, 0.93, 1.09, 0.26 dB; `signoff sim signoff/trecho.toml model`,
+2026-12-25). The fit is an effective one: at fast_cold it takes start_fraction to zero, and V_lin
+comes out at 2 to 9 mV, the size at which the settling stops being linear at the read instant,
+not the amplifier's slew rate in the large.
+
+What dominates, from the same runs: HD3 sets the SFDR at every corner on the transistors and in
+the model. The settled values alone (static curve and the input switch's tracking, the pedestal's
+terms) give 100, 89, 94 and 95 dB: the spur comes from the settling at the read instant, whose
+error grows faster than the step. The transistors' HD2 at slow_cold and slow_hot (-68 and -65 dBc)
+comes from a negative step settling more slowly than a positive one; the model's settling is odd,
+and its HD2 (-65, -63 dBc) comes from the pedestal's even terms through the settling.
+
+**The tone's step.** TMAX 200 and 400 ps on the sfdr deck at typical (hand runs of the deck with
+the corner's netlist) took 288 and 287 s of CPU against 292 s at 100 ps, and read 77.01 and 75.26
+dB against 75.44 dB: ngspice's error control, not the output step, sets the time points, and an
+HD3 near -75 dBc moves by about 1.5 dB with them. The deck keeps its 100 ps.
+
+**The model with the bias fault.** tests/faults/bias_vbtp_mirror_halved.patch draws vbtp's sink
+at half width, so every PMOS source on vbtp, the first stage's tail among them, runs at half its
+current. The model bench on the patched copy (`signoff sim ... model --corner typ,slow_hot`):
+
+| figure | typ | typ, fault | slow_hot | slow_hot, fault |
+|---|---|---|---|---|
+| transistors' SFDR, dB | 75.44 | 44.94 (HD2) | 60.39 | 35.01 |
+| model's SFDR, dB | 75.37 | 45.27 | 59.30 | 35.24 |
+| model's SNDR, 7 bits, dB | 43.69 | 41.21 | 43.65 | 34.34 |
+| tau, ns | 0.39 | 0.90 | 0.50 | 1.49 |
+| gain at the read instant | 0.9983 | 1.085 | 0.9978 | 1.494 |
+| fit misfit, rms uV | 10.9 | 1621 | 77.4 | 3726 |
+
+The settle row catches the fault at every corner (19.1, 62.9, 61.5, 5.5 mV against 2.3 mV at
+typ, slow_cold, slow_hot, fast_cold). The model's parameters lose their meaning far from a settled
+hold (a gain of 1.49 at the read instant, a misfit of mV), but its SFDR still follows the
+transistors' within 0.4 dB, and its SNDR drops below the stretch row's 42 dB at slow_hot.
 
 ## CI time
 
