@@ -203,7 +203,7 @@ or a figure read wrongly; low, a loss of margin or of record.
      - medium
      - the circuit fault patches the clock generator, a schematic cell
      - [[fault]] in signoff/trecho.toml
-     - the planted circuit fault in trecho_clkgen is caught by nonoverlap at every corner; the p1/p1e swap the plan named moved the early gap to 65..112 ps, inside its limit (design notes)
+     - the planted circuit fault in trecho_clkgen is caught by nonoverlap at every corner; the p1/p1e swap the plan named moved the early gap to 65..112 ps, inside its limit (design notes); the fault that moves the model, in trecho_bias (vbtp's sink at half width), is caught by settle at every corner (19.1, 62.9, 61.5, 5.5 mV), and moved the model's SFDR at typ from 75.4 to 45.3 dB and its SNDR from 43.7 to 41.2 dB (design notes)
    * - D5
      - CI budget
      - as R19
@@ -231,4 +231,4 @@ or a figure read wrongly; low, a loss of margin or of record.
      - low
      - the datasheet labels it extracted and reports the schematic figure too
      - datasheet
-     - the offset row runs on the extraction; both figures are in the README
+     - the offset row runs on the extraction; both figures are in the README and in doc/datasheet.md

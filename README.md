@@ -7,8 +7,10 @@ differential output is valid from 4 ns after the clk edge that starts the hold.
 
 The core (sampling network, six bootstrapped switches, both amplifier stages and both
 common-mode loops) is drawn: DRC clean, LVS matched, and every bench simulates its C-only
-extraction. The clock generator and the bias stay schematic cells. What is not met or not built
-yet is listed in `signoff/pending`.
+extraction. The clock generator and the bias stay schematic cells. A behavioural model
+(model/trecho_model.py) takes its parameters from block benches at each corner and runs long
+records in seconds. doc/datasheet.md is the user's datasheet, with its curves. What is not met or
+not built yet is listed in `signoff/pending`.
 
 ## Circuit
 
@@ -37,7 +39,10 @@ yet is listed in `signoff/pending`.
 
 Each cell reads extracted / schematic. Extracted: the drawn core's C-only extraction, fingers
 merged (layout/merge_fingers.py), with the clock generator and the bias as schematics, from
-`signoff run` of signoff/trecho.toml and signoff/trecho_core.toml on 2026-12-25. Schematic: the
+`signoff run` of signoff/trecho.toml and signoff/trecho_core.toml on 2026-12-25 (the model rows
+from the `make check` run of 2026-12-25 that ended at 14:56 UTC, which read every other figure the
+same). Model: the behavioural model with its parameters from block benches at each corner, against
+the transistors' tone (extracted) for model_sfdr. Schematic: the
 last run on the schematic, the same day, the core's schematic with the architecture's wire-load
 estimates. The own rows headroom, p1s_ron and bootsw_stress read device operating points and exist
 on the schematic only (signoff/trecho_schematic.toml, leaf cells as written). Offset is the sigma
@@ -66,8 +71,8 @@ does not state for that row.
 | headroom | >= 50 mV, own | -7.917 (schematic) | 38.34 (schematic) | -29.65 (schematic) | -4.721 (schematic) | missed, pending |
 | p1s_ron | <= 100 ohm, own | 57.97 (schematic) | 50.49 (schematic) | 55.10 (schematic) | 65.97 (schematic) | met |
 | bootsw_stress | >= 0 mV, own | -22.35 (schematic) | -79.83 (schematic) | -25.31 (schematic) | -19.40 (schematic) | missed, pending |
-| model_sfdr | <= 3 dB | - | - | - | - | no model bench yet, pending |
-| model_sndr_stretch | >= 42 dB, stretch | - | - | - | - | not measured: no model bench yet |
+| model_sfdr | <= 3 dB | 0.064 (model) | 0.928 (model) | 1.090 (model) | 0.258 (model) | met |
+| model_sndr_stretch | >= 42 dB, stretch | 43.69 (model) | 43.79 (model) | 43.65 (model) | 43.63 (model) | stretch, met |
 
 Other figures of the same runs:
 
@@ -81,8 +86,10 @@ The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout de
 LVS matched, C-only extraction, area 162,350 um2 (487 x 333 um); the project's own check of LU.b and
 of the space beside wide lines (layout/rule_check.py) passes; the planted layout fault
 (tests/faults/cs_unit_bottom_plate_swapped.patch) is caught by LVS, and the planted circuit fault
-(tests/faults/clkgen_nor_fed_from_p1e.patch) by the nonoverlap row. The crossings run (outside CI)
-is recorded in the design notes.
+(tests/faults/clkgen_nor_fed_from_p1e.patch) by the nonoverlap row; the planted fault that moves
+the model (tests/faults/bias_vbtp_mirror_halved.patch, the first stage's tail at half its current)
+by the settle row, with the model's figures with and without it in the design notes. The
+crossings run (outside CI) is recorded in the design notes.
 
 CI (`.ci/run` on a clean clone of main, 2026-12-25) printed its verdicts and this CPU time of
 ngspice (`Total analysis time` of each run, summed by bench), in 709 s of wall time on 8 cores:
@@ -169,9 +176,27 @@ doc/design_review.rst.
 noise, power, startup) and the headroom bench; `benches/lib/` the bench-only cells (flash load,
 clock driver, the rig of 50 ohm a side, 500 ohm vcm source and 50 uA bias, the hold-state
 wiring of trecho_core and trecho_bias, and the transient benches' operating-point aids) and
-`benches/blocks/` the block benches. `measure/` holds the post scripts (held values, spectra,
-line fits, settling, loop margins, headroom, vcmi's kick, CPU time), which are product code with
-pytest cases in `tests/`. Planted faults are patches in `tests/faults/`.
+`benches/blocks/` the block benches; `benches/model/` the model's block benches (levels.sp, written
+by model/levels.py, and jitter.sp). `measure/` holds the post scripts (held values, spectra,
+line fits, settling, loop margins, headroom, vcmi's kick, the clock path's jitter, CPU time, the
+datasheet's curves), which are product code with pytest cases in `tests/`. Planted faults are
+patches in `tests/faults/`.
+
+## Model
+
+| file | what it does |
+|---|---|
+| model/trecho_model.py | the model: offset, gain, pedestal polynomial in level and slope, slewing then single-pole settling from the flip's start, noise, jitter; 128- and 4096-point spectra, SNDR with an ideal 7-bit quantizer |
+| model/parameters.py | its parameters from the level bench's stretched holds (least squares) |
+| model/levels.py | writes benches/model/levels.sp, the level and slope bench |
+| model/bench.py | the command bench `model`: runs levels, noise and jitter at the corner, then row sfdr's tone on the transistors, and prints model.sfdr_delta_db and model.sndr_db |
+
+Run the model on a corner's parameters from the last `make check`:
+
+    python3 -m model.trecho_model --parameters build/signoff/trecho/spec/model/typ/parameters.json
+
+or take them again at one corner with `make model CORNER=typ`. The datasheet gives the equations,
+each corner's parameters and figures.
 
 Configurations: `signoff/trecho.toml` (every locked row, whole circuit, core extracted),
 `signoff/trecho_core.toml` (the core alone: DRC, LVS, extraction, its differential loop, the

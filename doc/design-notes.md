@@ -392,9 +392,10 @@ from 0 V cannot make. Fix: the start term, and offset, gain, start and settling 
 values at the read instant, the pedestal to the settled values. The rms misfit fell to 11, 52, 77
 and 8 uV, and the model read 75.37, 60.20, 59.30 and 85.53 dB against 75.44, 61.13, 60.39 and
 85.78 dB (model_sfdr 0.06, 0.93, 1.09, 0.26 dB; `signoff sim signoff/trecho.toml model`,
-2026-12-25). The fit is an effective one: at fast_cold it takes start_fraction to zero, and V_lin
-comes out at 2 to 9 mV, the size at which the settling stops being linear at the read instant,
-not the amplifier's slew rate in the large.
+2026-12-25). The fit is an effective one: at fast_cold, where the settling at the read instant is
+linear, it takes start_fraction to zero and V_lin to 87 mV; elsewhere V_lin comes out at 2 to
+9 mV, the size at which the settling stops being linear at the read instant, not the amplifier's
+slew rate in the large.
 
 What dominates, from the same runs: HD3 sets the SFDR at every corner on the transistors and in
 the model. The settled values alone (static curve and the input switch's tracking, the pedestal's
