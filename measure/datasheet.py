@@ -18,7 +18,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, command
 from measure.post import SETTLE_END_MARGIN
 from measure.spectrum import one_sided_power, sfdr
 from measure.wave import HOLD_READ, Transient, find_holds, held_values, need_holds
@@ -206,27 +206,23 @@ def main(argv=None):
     parser.add_argument("run", help="the sign-off run's out folder, holding spec/BENCH/CORNER/")
     parser.add_argument("out", help="the folder to write the PNGs into")
     args = parser.parse_args(argv)
-    try:
+
+    def work():
         data = gather(args.run)
         print(f"datasheet: read {args.run}, typ tone SFDR {data['spectrum'][1]['sfdr_db']:.2f} dB", file=sys.stderr)
         errors = ", ".join(f"{corner} {curve['read_error'] * 1e3:+.3f} mV" for corner, curve in data["settling"].items())
         print(f"datasheet: settling error at 4 ns, {errors}", file=sys.stderr)
         images = draw(data)
         out = Path(args.out)
-        out.mkdir(parents=True, exist_ok=True)
-        for name, image in images.items():
-            (out / name).write_bytes(image)
-            print(f"datasheet: wrote {out / name}", file=sys.stderr)
-    except MeasureError as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        print(f"datasheet: {error.filename} cannot be written ({error.strerror})", file=sys.stderr)
-        return 1
-    except Exception as error:  # a crash is a failure, reported in one line like any other
-        print(f"datasheet: internal failure, {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    return 0
+        try:
+            out.mkdir(parents=True, exist_ok=True)
+            for name, image in images.items():
+                (out / name).write_bytes(image)
+                print(f"datasheet: wrote {out / name}", file=sys.stderr)
+        except OSError as error:
+            raise MeasureError(f"{error.filename} cannot be written ({error.strerror})") from None
+
+    return command("datasheet", work)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, command
 from measure.fit import inl
 from measure.headroom import headroom
 from measure.loop import loop_figures
@@ -225,17 +225,11 @@ def run(argv=None):
 
 
 def main(argv=None):
-    try:
-        figures = run(argv)
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:  # a crash is a failure, reported in one line like any other
-        print(f"measure: internal failure, {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {_format(value)}")
-    return 0
+    def work():
+        for name, value in run(argv).items():
+            print(f"{name} = {_format(value)}")
+
+    return command("measure", work)
 
 
 if __name__ == "__main__":

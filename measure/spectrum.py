@@ -18,12 +18,26 @@ def one_sided_power(values):
     count = len(values)
     if count < 8:
         raise MeasureError(f"a spectrum needs at least 8 samples, it has {count}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the record holds a NaN or infinite value")
     spectrum = np.fft.rfft(values) / count
     power = 2 * np.abs(spectrum) ** 2
     power[0] /= 2
     if count % 2 == 0:
         power[-1] /= 2
     return power
+
+
+def _tone(values, expected_bin):
+    """Power of each bin, the fundamental's bin (which must be expected_bin), and the power with DC and the fundamental taken out."""
+    power = one_sided_power(values)
+    fund = int(np.argmax(power[1:])) + 1
+    if fund != expected_bin:
+        raise MeasureError(f"the fundamental is at bin {fund}, not at bin {expected_bin}: a wrong clock or tone")
+    others = power.copy()
+    others[0] = 0.0
+    others[fund] = 0.0
+    return power, fund, others
 
 
 def folded_bin(harmonic, fundamental, count):
@@ -41,13 +55,7 @@ def sfdr(values, expected_bin):
     Fails if the largest non-DC bin is not expected_bin, or a figure would be infinite.
     """
     count = len(values)
-    power = one_sided_power(values)
-    fund = int(np.argmax(power[1:])) + 1
-    if fund != expected_bin:
-        raise MeasureError(f"the fundamental is at bin {fund}, not at bin {expected_bin}: a wrong clock or tone")
-    others = power.copy()
-    others[0] = 0.0
-    others[fund] = 0.0
+    power, fund, others = _tone(values, expected_bin)
     spur = int(np.argmax(others))
     if others[spur] <= 0:
         raise MeasureError("the spectrum has no spur above zero power: the record cannot be a simulated tone")
@@ -73,16 +81,7 @@ def sndr(values, expected_bin):
     The fundamental's power over the summed power of every other bin, DC excluded.
     Fails on a NaN or infinite value, if the largest non-DC bin is not expected_bin, or if the other bins hold no power.
     """
-    values = np.asarray(values, dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("the record holds a NaN or infinite value")
-    power = one_sided_power(values)
-    fund = int(np.argmax(power[1:])) + 1
-    if fund != expected_bin:
-        raise MeasureError(f"the fundamental is at bin {fund}, not at bin {expected_bin}: a wrong clock or tone")
-    others = power.copy()
-    others[0] = 0.0
-    others[fund] = 0.0
+    power, fund, others = _tone(values, expected_bin)
     noise = others.sum()
     if noise <= 0:
         raise MeasureError("the bins besides the fundamental and DC hold no power: the record cannot be a simulated tone")

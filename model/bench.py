@@ -23,7 +23,7 @@ import re
 import subprocess
 import sys
 
-from measure import MeasureError
+from measure import MeasureError, command
 from measure.clock import jitter
 from measure.spectrum import sfdr
 from measure.wave import Transient, find_holds, held_values
@@ -188,12 +188,7 @@ def run():
 
 
 def main():
-    try:
-        run()
-    except MeasureError as error:
-        say(str(error))
-        return 1
-    return 0
+    return command("model", run)
 
 
 if __name__ == "__main__":

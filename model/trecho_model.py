@@ -25,7 +25,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, command
 from measure.spectrum import sfdr, sndr
 
 PEAK = 0.3  # V, the 0.6 Vpp differential full scale
@@ -206,7 +206,8 @@ def main(argv=None):
     parser = _Parser(prog="model", description="Print Trecho's figures from the behavioural model, one `name = number` a line.")
     parser.add_argument("--parameters", required=True, help="JSON file of the Parameters fields, pedestal as [i, j, value] triples")
     parser.add_argument("--seed", type=int, default=1, help="seed of the noise and jitter draws")
-    try:
+
+    def work():
         args = parser.parse_args(argv)
         path = Path(args.parameters)
         if not path.is_file():
@@ -218,16 +219,10 @@ def main(argv=None):
             raise MeasureError(f"{path} cannot be read ({error.strerror})") from None
         parameters = Parameters.from_json(text)
         print(f"model: figures of the 128- and 4096-point tones, seed {args.seed}", file=sys.stderr)
-        results = figures(parameters, args.seed)
-    except MeasureError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:  # a crash is a failure, reported in one line like any other
-        print(f"model: internal failure, {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        for name, value in figures(parameters, args.seed).items():
+            print(f"{name} = {value:.6g}")
+
+    return command("model", work)
 
 
 if __name__ == "__main__":

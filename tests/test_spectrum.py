@@ -98,3 +98,10 @@ def test_sndr_leaves_out_dc_and_weighs_nyquist_fully():
 def test_sndr_bad_records_fail(record, expected_bin, words):
     with pytest.raises(MeasureError, match=words):
         sndr(record, expected_bin)
+
+
+def test_sfdr_of_a_record_with_a_nan_fails():
+    record = np.sin(2 * np.pi * 63 * np.arange(128) / 128)
+    record[5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        sfdr(record, 63)
