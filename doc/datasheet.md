@@ -6,7 +6,7 @@ differential output equals the differential input at the sampling instant with a
 is valid from 4 ns after the clk edge that starts the hold until the next rising edge.
 
 The sampling instant is set by the bottom-plate switch P1s, which opens first (on the early phase
-p1e), while the summing nodes still sit at vcmi; the bootstrapped input switches P1c open after
+p1e), while the summing nodes still sit at vcmi. The bootstrapped input switches P1c open after
 it. A telescopic first stage and a Miller-compensated common-source second stage, each with its
 own continuous-time common-mode loop, hold the sample. The circuit and each block's design are in
 the README and in the design notes.
@@ -38,14 +38,14 @@ Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passive
 
 ## Performance
 
-Every row of the specification at every corner it names. Each figure reads extracted / schematic:
+Every row of the specification at every corner it names. Each figure reads extracted / schematic,
+or carries the label model.
 
-- extracted: the `make check` run of 2026-12-25 that ended at 14:56 UTC (its `signoff run` of
-  signoff/trecho.toml), the drawn core's C-only extraction with the clock generator and the bias
-  as schematics;
-- schematic: the README's schematic run of the same circuit, the same day, with the
-  architecture's wire-load estimates;
-- model: the model bench of the same `make check` run, and labelled as such.
+| label | circuit | run |
+|---|---|---|
+| extracted | the drawn core's C-only extraction, the clock generator and the bias as schematics | the `make check` run of 2026-12-25 that ended at 14:56 UTC (its `signoff run` of signoff/trecho.toml) |
+| schematic | every block as its schematic, with the architecture's wire-load estimates | the README's schematic run of the same circuit, 2026-12-25 |
+| model | the behavioural model, its parameters from block benches on the extracted circuit | the model bench of the same `make check` run |
 
 "-" is a corner that the specification does not state for that row.
 
@@ -67,7 +67,7 @@ Every row of the specification at every corner it names. Each figure reads extra
 | model SNDR, ideal 7-bit quantizer, stretch, dB (model) | >= 42 | 43.69 | 43.79 | 43.65 | 43.63 |
 
 The noise is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier
-in hold plus the sampled kT/C. The offset row runs on the extraction; its schematic figure is
+in hold plus the sampled kT/C. The offset row runs on the extraction, and its schematic figure is
 given beside it. The phase margins of the core's differential loop alone (signoff/trecho_core.toml,
 extracted) read the same as the whole circuit's.
 
