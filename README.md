@@ -230,5 +230,6 @@ and the tests of the measurement code and the rule script:
 `make check` is what CI runs: `make test`, the layout and its own rule check (`make rules`), then
 `signoff run` on each configuration in signoff/, the ngspice CPU time of each bench, and the open
 items of `signoff/pending`. `make BENCH CORNER=NAME` runs one bench at one corner while designing,
-for example `make settle CORNER=slow_cold`; `make crossings` runs the crossings, and
-`make picture` draws the layout's picture again.
+for example `make settle CORNER=slow_cold` or `make model CORNER=typ`; `make crossings` runs the
+crossings, `make picture` draws the layout's picture again, `make datasheet` the datasheet's curves
+from the last `make check`, and `make levels` writes the model's level bench again from its writer.
