@@ -75,7 +75,7 @@ or a figure read wrongly; low, a loss of margin or of record.
      - CI time
      - startup, 120 offset runs and a fault on the long tone make 40 to 50 minutes
      - medium
-     - simulated time a bench kept short; startup ramp 0.2 us; offset 2 + 2 cycles; the fault aimed at the function bench
+     - simulated time a bench kept short; startup ramp 0.2 us; offset 2 + 2 cycles; the clock fault aimed at the function bench and the model-moving fault at the settle bench
      - CI prints its wall time and each bench's CPU time
      - CI prints its wall time and each bench's ngspice CPU time (README)
    * - R9
@@ -168,7 +168,7 @@ or a figure read wrongly; low, a loss of margin or of record.
      - medium
      - time steps set from what each measurement needs; CPU time a bench printed by CI
      - CI's table of CPU time (measure/cpu.py)
-     - ngspice CPU time of the whole run on the extracted core: 73.7 core-minutes (README)
+     - ngspice CPU time of the whole run on the extracted core, the model bench included: 99.2 core-minutes in CI on 8 cores, 103.4 on two cores in 3470 s of wall time (README)
    * - R20
      - The review record
      - doc/design_review.rst named by the specification did not exist
@@ -210,7 +210,7 @@ or a figure read wrongly; low, a loss of margin or of record.
      - medium
      - as R19
      - as R19
-     - ngspice CPU time of the whole run on the extracted core: 73.7 core-minutes (README)
+     - ngspice CPU time of the whole run on the extracted core, the model bench included: 99.2 core-minutes in CI on 8 cores, 103.4 on two cores in 3470 s of wall time (README)
    * - D6
      - Split pins
      - loop-break pairs joined only in the schematic top level

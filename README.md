@@ -91,31 +91,38 @@ the model (tests/faults/bias_vbtp_mirror_halved.patch, the first stage's tail at
 by the settle row, with the model's figures with and without it in the design notes. The
 crossings run (outside CI) is recorded in the design notes.
 
-CI (`.ci/run` on a clean clone of main, 2026-12-25) printed its verdicts and this CPU time of
-ngspice (`Total analysis time` of each run, summed by bench), in 709 s of wall time on 8 cores:
+CI (`.ci/run` on a clean clone of main at commit c5e16ec, 2026-12-25, 8 cores) printed its
+verdicts and this CPU time of ngspice (`Total analysis time` of each run, summed by bench) in
+1082 s of wall time. The same three sign-off runs with two cores (`signoff run -j 2` of each
+configuration, by hand, started at commit b498357, with the same circuits, benches and figures)
+took 3470 s of wall time, inside CI's 120-minute limit on a two-core machine:
 
-| configuration | bench | runs | ngspice CPU, s |
-|---|---|---|---|
-| trecho | sfdr | 4 | 1118.0 |
-| trecho | ramp | 4 | 1089.4 |
-| trecho | offset | 120 | 1380.5 |
-| trecho | startup | 4 | 331.9 |
-| trecho | function | 4 | 207.9 |
-| trecho | settle | 4 | 46.2 |
-| trecho | power | 1 | 23.0 |
-| trecho | loop | 4 | 20.1 |
-| trecho | noise | 1 | 5.0 |
-| trecho_core | loop | 4 | 22.2 |
-| trecho_schematic | bootsw | 4 | 130.1 |
-| trecho_schematic | headroom | 4 | 66.2 |
-| all | | 157 | 4440.5 (74.0 core-minutes) |
+| configuration | bench | runs | ngspice CPU, s, 8 cores | ngspice CPU, s, 2 cores |
+|---|---|---|---|---|
+| trecho | model | 16 | 1402.0 | 1455.3 |
+| trecho | offset | 120 | 1268.6 | 1417.4 |
+| trecho | sfdr | 4 | 1234.7 | 1252.6 |
+| trecho | ramp | 4 | 1177.6 | 1253.3 |
+| trecho | startup | 4 | 334.8 | 283.6 |
+| trecho | function | 4 | 200.4 | 224.2 |
+| trecho | settle | 4 | 60.0 | 52.4 |
+| trecho | power | 1 | 21.4 | 26.0 |
+| trecho | loop | 4 | 22.0 | 22.8 |
+| trecho | noise | 1 | 4.3 | 5.9 |
+| trecho_core | loop | 4 | 23.8 | 23.1 |
+| trecho_schematic | bootsw | 4 | 132.9 | 121.3 |
+| trecho_schematic | headroom | 4 | 71.9 | 64.0 |
+| all | | 174 | 5954.4 (99.2 core-minutes) | 6201.9 (103.4 core-minutes) |
 
-The planted faults' reruns are not in this table (the clock fault reruns the function bench at
-four corners, about 3.5 core-minutes more). Verdicts: trecho SIGNOFF OPEN (every failure is in
-signoff/pending: model_sfdr), trecho_core SIGNOFF PASS, trecho_schematic SIGNOFF OPEN (headroom
-and bootsw_stress, pending); pytest 175 passed. A second clean-clone run, of the commit that wrote
-this table, printed the same figures and verdicts in 783 s, with 82.9 core-minutes of ngspice CPU
-(the CPU time of a run moves with the load of the seven beside it).
+The model bench's 16 runs are its four decks at four corners. In CI the transistors' tone that it
+runs once more took 1166 s of its 1402 (270 to 317 s a corner), the level bench 44 to 59 s a
+corner, noise and jitter 2 to 8 s each. The whole is 99.2 core-minutes against the budget of
+about 100, and 103.4 on two cores. The planted faults' reruns are not in the table: the
+two circuit faults rerun function and settle at four corners (216 s of wall time in the two-core
+run). Verdicts: trecho SIGNOFF PASS, trecho_core SIGNOFF PASS, trecho_schematic SIGNOFF OPEN
+(headroom and bootsw_stress, pending); pytest 338 passed. The CPU time of a run moves with the
+load beside it (the previous issue's clean-clone runs read 74.0 and 82.9 core-minutes without the
+model).
 
 ## Ports
 
