@@ -121,8 +121,7 @@ about 100, and 103.4 on two cores. The planted faults' reruns are not in the tab
 two circuit faults rerun function and settle at four corners (216 s of wall time in the two-core
 run). Verdicts: trecho SIGNOFF PASS, trecho_core SIGNOFF PASS, trecho_schematic SIGNOFF OPEN
 (headroom and bootsw_stress, pending); pytest 338 passed. The CPU time of a run moves with the
-load beside it (the previous issue's clean-clone runs read 74.0 and 82.9 core-minutes without the
-model).
+load beside it (two earlier clean-clone runs, before the model, read 74.0 and 82.9 core-minutes).
 
 ## Ports
 
