@@ -11,11 +11,19 @@ datasheet the datasheet's curves from a sign-off run
 post      the command line, python3 -m measure.post KIND
 """
 
+import argparse
 import sys
 
 
 class MeasureError(Exception):
     """An input that cannot give a trustworthy figure: the post prints it and exits non-zero."""
+
+
+class CommandLine(argparse.ArgumentParser):
+    """argparse that reports a wrong command line as a MeasureError, so that it fails like any input."""
+
+    def error(self, message):
+        raise MeasureError(f"{self.prog}: {message}")
 
 
 def command(prefix, work):

@@ -19,9 +19,9 @@ import sys
 import numpy as np
 
 from measure import MeasureError, command
-from measure.post import SETTLE_END_MARGIN
+from measure.post import SETTLE_END_MARGIN, tone_record
 from measure.spectrum import one_sided_power, sfdr
-from measure.wave import HOLD_READ, Transient, find_holds, held_values, need_holds
+from measure.wave import HOLD_READ, Transient, find_holds
 from model.trecho_model import Parameters, sweep_frequency
 
 CORNERS = {"typ": 1.2, "slow_cold": 1.08, "slow_hot": 1.08, "fast_cold": 1.32}  # supply (V) of each corner
@@ -111,9 +111,7 @@ def gather(run):
     # Take the record of the typ tone
     path = corner_folder(run, "sfdr", "typ") / "tran.txt"
     wave = Transient.read(path)
-    holds = find_holds(wave, CORNERS["typ"])
-    within(path, need_holds, holds, TONE_SKIP + TONE_COUNT, "the tone's record")
-    held = held_values(wave, holds.select(slice(TONE_SKIP, TONE_SKIP + TONE_COUNT)))
+    held = within(path, tone_record, wave, find_holds(wave, CORNERS["typ"]), TONE_SKIP, TONE_COUNT)
     data = {"spectrum": within(path, tone_spectrum, held, TONE_BIN), "settling": {}, "sweep": {}, "figures": {}}
     # Read each corner's settle run and model
     for corner, vdd in CORNERS.items():

@@ -10,7 +10,6 @@ Kinds: function, sfdr, ramp, settle, offset, startup (from tran.txt), loop (loop
 loop_cm1.txt, loop_cm2.txt) and headroom (devices.txt). See each subcommand's --help.
 """
 
-import argparse
 import math
 import os
 from pathlib import Path
@@ -18,7 +17,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, command
+from measure import CommandLine, MeasureError, command
 from measure.fit import inl
 from measure.headroom import headroom
 from measure.loop import loop_figures
@@ -27,13 +26,6 @@ from measure.wave import Transient, find_holds, held_values, largest, need_holds
 
 LOOPS = ("dm", "cm1", "cm2")
 SETTLE_END_MARGIN = 0.5e-9  # the final value of a long hold is read this long before the clock rises
-
-
-class _Parser(argparse.ArgumentParser):
-    """argparse that reports a wrong command line as a measure failure."""
-
-    def error(self, message):
-        raise MeasureError(f"{self.prog}: {message}")
 
 
 def _folder(args):
@@ -83,14 +75,19 @@ def function(args):
     return figures
 
 
-def sfdr_kind(args):
-    """Coherent tone: spectrum of the held values of holds skip+1 .. skip+count."""
-    wave, holds = _transient(args)
-    holds = _window(holds, args.skip, args.count, "sfdr")
+def tone_record(wave, holds, skip, count):
+    """The held values of holds skip+1 .. skip+count of a coherent tone, which must be evenly spaced."""
+    holds = _window(holds, skip, count, "sfdr")
     period = np.diff(holds.begin)
     if np.ptp(period) > 0.01 * np.median(period):
         raise MeasureError(f"the holds are not evenly spaced ({period.min():.4g} to {period.max():.4g} s): no coherent record")
-    return sfdr(held_values(wave, holds), args.bin)
+    return held_values(wave, holds)
+
+
+def sfdr_kind(args):
+    """Coherent tone: spectrum of the held values of holds skip+1 .. skip+count."""
+    wave, holds = _transient(args)
+    return sfdr(tone_record(wave, holds, args.skip, args.count), args.bin)
 
 
 def ramp(args):
@@ -164,8 +161,8 @@ def headroom_kind(args):
 
 
 def parser():
-    top = _Parser(prog="measure.post", description=__doc__.split("\n\n")[0])
-    kinds = top.add_subparsers(dest="kind", required=True, parser_class=_Parser)
+    top = CommandLine(prog="measure.post", description=__doc__.split("\n\n")[0])
+    kinds = top.add_subparsers(dest="kind", required=True, parser_class=CommandLine)
 
     def kind(name, handler, transient=True):
         sub = kinds.add_parser(name, help=handler.__doc__.split("\n")[0], description=handler.__doc__)

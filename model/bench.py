@@ -17,6 +17,7 @@ missing output or measurement failure ends it with exit status 1 and a line star
 """
 
 import json
+import math
 import os
 from pathlib import Path
 import re
@@ -25,8 +26,9 @@ import sys
 
 from measure import MeasureError, command
 from measure.clock import jitter
+from measure.post import tone_record
 from measure.spectrum import sfdr
-from measure.wave import Transient, find_holds, held_values
+from measure.wave import Transient, find_holds
 from model.parameters import from_levels
 from model.trecho_model import Parameters, figures
 
@@ -91,17 +93,9 @@ def inlined(path, cells, seen):
 
 
 def deck_text(deck, header, netlist):
-    """The deck with the corner's header and cells, and its own includes written out."""
-    title, *body = deck.read_text().splitlines()
-    cells, seen = defined(netlist), {deck.resolve()}
-    out = [title, f".include {header}", f".include {netlist}"]
-    for line in body:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            out += inlined(deck.parent / words[1], cells, seen)
-        else:
-            out.append(line)
-    return "\n".join(out) + "\n"
+    """The deck with the corner's header and cells after its title, and its own includes written out."""
+    title, *body = inlined(deck, defined(netlist), set())
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
 def simulate(name, deck, folder, header, netlist):
@@ -126,7 +120,7 @@ def printed(text, name, what):
     if not values:
         raise MeasureError(f"{what} printed no {name}")
     value = float(values[-1])
-    if not value == value or value in (float("inf"), float("-inf")):
+    if not math.isfinite(value):
         raise MeasureError(f"{what} printed {name} = {values[-1]}")
     return value
 
@@ -139,10 +133,7 @@ def difference(model_db, transistor_db):
 def transistor_tone(place, vdd):
     """SFDR of the transistors' record, read as row sfdr's post reads it."""
     wave = Transient.read(place / "tran.txt")
-    holds = find_holds(wave, vdd)
-    if len(holds) < TONE_SKIP + TONE_COUNT:
-        raise MeasureError(f"the tone has {len(holds)} holds, {TONE_SKIP + TONE_COUNT} needed")
-    return sfdr(held_values(wave, holds.select(slice(TONE_SKIP, TONE_SKIP + TONE_COUNT))), TONE_BIN)
+    return sfdr(tone_record(wave, find_holds(wave, vdd), TONE_SKIP, TONE_COUNT), TONE_BIN)
 
 
 def run():

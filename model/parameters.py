@@ -24,16 +24,15 @@ import math
 import numpy as np
 
 from measure import MeasureError
+from measure.post import SETTLE_END_MARGIN
 from measure.wave import HOLD_READ, find_holds
-from model.trecho_model import Parameters, final_value, settled, start_value
+from model.trecho_model import PEAK, Parameters, final_value, settled, start_value
 
 STRETCHED = 10e-9               # a hold longer than this is one of the bench's samples
-FINAL_MARGIN = 0.5e-9           # the settled value is read this long before the hold ends
 SLOPE_SPAN = 0.2e-9             # the slope is taken over +-this around the hold's start
 DECAY_WINDOW = (2e-9, 3e-9)     # where the full-scale error decays with the loop's time constant
 TERMS = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (1, 1), (2, 1))
 SAMPLES = 15
-FULL_SCALE = 0.3                # V, the largest level
 DELAY_LIMIT = 2e-9              # s, the most that P1c can open after the sampling instant
 UNUSED_TAU = 1e-9               # s, a time scale for the fit, which sees only V_lin and K
 
@@ -48,7 +47,7 @@ def samples(wave, vdd):
     level = wave.at(wave.vid, begin)
     slope = (wave.at(wave.vid, begin + SLOPE_SPAN) - wave.at(wave.vid, begin - SLOPE_SPAN)) / (2 * SLOPE_SPAN * 1e9)
     read = wave.at(wave.vod, begin + HOLD_READ)
-    final = wave.at(wave.vod, stretched.end - FINAL_MARGIN)
+    final = wave.at(wave.vod, stretched.end - SETTLE_END_MARGIN)
     return level, slope, read, final, begin
 
 
@@ -128,7 +127,7 @@ def decay_time(wave, begin, final, level):
     """Time constant of the error of the full-scale flat holds over DECAY_WINDOW."""
     taus = []
     for start, settled_value, value in zip(begin, final, level):
-        if abs(abs(value) - FULL_SCALE) > 0.01:
+        if abs(abs(value) - PEAK) > 0.01:
             continue
         early, late = wave.at(wave.vod, start + np.array(DECAY_WINDOW)) - settled_value
         if early * late <= 0 or abs(late) >= abs(early):

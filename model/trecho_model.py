@@ -15,7 +15,6 @@ is where the single-pole settling then takes over. settle_time runs from there t
 4 ns after the hold begins.
 """
 
-import argparse
 from dataclasses import MISSING, asdict, dataclass, fields
 import json
 import math
@@ -25,7 +24,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, command
+from measure import CommandLine, MeasureError, command
 from measure.spectrum import sfdr, sndr
 
 PEAK = 0.3  # V, the 0.6 Vpp differential full scale
@@ -195,15 +194,8 @@ def sweep_frequency(parameters, bins, count=4096, seed=1):
             for tone_bin in bins]
 
 
-class _Parser(argparse.ArgumentParser):
-    """argparse that reports a wrong command line as a model failure."""
-
-    def error(self, message):
-        raise MeasureError(f"{self.prog}: {message}")
-
-
 def main(argv=None):
-    parser = _Parser(prog="model", description="Print Trecho's figures from the behavioural model, one `name = number` a line.")
+    parser = CommandLine(prog="model", description="Print Trecho's figures from the behavioural model, one `name = number` a line.")
     parser.add_argument("--parameters", required=True, help="JSON file of the Parameters fields, pedestal as [i, j, value] triples")
     parser.add_argument("--seed", type=int, default=1, help="seed of the noise and jitter draws")
 
