@@ -1,15 +1,9 @@
 * trecho_bias: Trecho's bias generator
-.subckt trecho_bias ibias vbtp vbnl vbcp vbcn vcmi vcm1 vdd vss
+.subckt trecho_bias ibias vbtp vbcp vbcn vcmi vcm1 vdd vss
 XMNB0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u         ; reference diode, one 4 um finger at the bench's 50 uA
 * vbtp: PMOS current-source gate
 XMNB1 vbtp ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
 XMPB1 vbtp vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; six 4 um fingers at 50 uA, 2.1 uA/um: low Vdsat for the tail
-* vbnl: fixed part of the first stage's NMOS loads, from a replica of the tail in the tail's own
-* conditions (Vsd set by an input-pair replica at vcmi), cascoded at vbcn as the loads are
-XMPB3 t3 vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6       ; 50 uA, Vsd as the tail's
-XMPR3 vbnl vcmi t3 t3 sg13_lv_pmos w=13u l=0.13u ng=2      ; input-pair replica, bulk at source as the pair's
-XMCB5 vbnl vbcn k5 vss sg13_lv_nmos w=10u l=0.13u ng=2     ; cascode replica, the stage's 5 um fingers
-XMNB5 k5 vbnl vss vss sg13_lv_nmos w=24u l=0.5u ng=6       ; six 4 um fingers at 50 uA, the loads' 2.1 uA/um
 * vcmi = vdd - Vsg of an input-pair-type diode at 10x the pair's density: the tail keeps
 * Vsd = Vsg(10x) - Vsg1, which follows the overdrive over process and temperature
 XMPR1 vcmi vcmi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    ; 33 uA/um against the pair's 3.4; 100 uA for a low source impedance

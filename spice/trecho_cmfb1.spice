@@ -8,9 +8,9 @@ XM3B1 ndo o1n sb sb sg13_lv_pmos w=80u l=0.13u ng=16
 XM3B2 vcmc1 vcm1 sb sb sg13_lv_pmos w=80u l=0.13u ng=16
 * diode, cascoded by one NMOS cascode finger at vbcn so that it works at Vds = V_L as the loads
 * do (at L = 0.5 um, 0.3 V more Vds is about 20 % more current)
-XMC3 vcmc1 vbcn kd vss sg13_lv_nmos w=15u l=0.13u ng=3     ; cascode, three 5 um fingers at 100 uA as the stage's
+XMC3 vcmc1 vbcn kd vss sg13_lv_nmos w=30u l=0.13u ng=6     ; cascode, six 5 um fingers: in triode at fast and hot, wide so that kd stays near the loads' Vds
 XMD3 kd vcmc1 vss vss sg13_lv_nmos w=48u l=0.5u ng=12      ; 100 uA at balance, the loads' 2.1 uA/um
 * dummy: the same, so that both devices of each pair see the same Vds
-XMCO3 ndo vbcn ko vss sg13_lv_nmos w=15u l=0.13u ng=3
+XMCO3 ndo vbcn ko vss sg13_lv_nmos w=30u l=0.13u ng=6
 XMDO3 ko ndo vss vss sg13_lv_nmos w=48u l=0.5u ng=12
 .ends trecho_cmfb1

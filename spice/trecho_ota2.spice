@@ -4,10 +4,10 @@
 * the first stage's stack between its PMOS and NMOS halves (headroom bench)
 XMP2A outp o1p vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40     ; 1.5 mA: 40 fingers of 2.5 um, the vcm1 replica is four at 150 uA
 XMP2B outn o1n vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40
-XMN2A outp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20      ; 1.0 mA: 20 of the bias's 4 um fingers
-XMN2B outn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20
-XMN3A outp vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10     ; 0.5 mA at balance, gate from cmfb2's high-impedance output
-XMN3B outn vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
+XMN2A outp vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=15      ; 0.75 mA: 15 of the bias's 4 um fingers
+XMN2B outn vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=15
+XMN3A outp vcmc2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15     ; 0.75 mA at balance, gate from cmfb2's high-impedance output: half the sink, so that cmfb2 takes back o1's error
+XMN3B outn vcmc2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15
 * Miller compensation, top plate (PLUS) on the resistor side
 XRZA o1p za vss rppd w=2u l=0.9u                          ; 150 ohm: 257 ohm/sq x 0.45 + 35 ohm heads
 XCCA za outp cap_cmim w=31.6u l=31.6u                       ; 1.5 pF

@@ -10,7 +10,7 @@
 .include ../../spice/trecho_core.spice
 .include rig.spice
 .subckt hold vdd vddl yp yn outp outn x1p x1n o1p o1n sump sumn vcmi
-XBIAS ibias vbtp vbnl vbcp vbcn vcmi vcm1 vdd 0 trecho_bias
+XBIAS ibias vbtp vbcp vbcn vcmi vcm1 vdd 0 trecho_bias
 XRIG outp outn vcm ibias vddl rig
 * static clocks, hold phase
 VP1 p1 0 0
@@ -22,6 +22,6 @@ VP2B p2b 0 0
 VIN vin 0 0.6
 RSP vin inp 50
 RSN vin inn 50
-XCORE inp inn outp outn yp yn o1p o1n x1p x1n sump sumn vcm vcmi vcm1 vbtp vbnl vbcp vbcn ibias
+XCORE inp inn outp outn yp yn o1p o1n x1p x1n sump sumn vcm vcmi vcm1 vbtp vbcp vbcn ibias
 + p1 p1b p1e p2 p2b vdd 0 trecho_core
 .ends hold
