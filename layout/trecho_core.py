@@ -996,7 +996,7 @@ def main():
     blocks = {}
     for block in (draw_ota1(layout), draw_sampnet(layout), draw_block(layout, "trecho_ota2", "top"),
                   draw_block(layout, "trecho_cmfb1", "top"), draw_block(layout, "trecho_cmfb2", "top"),
-                  draw_switch(layout)):
+                  draw_block(layout, "trecho_o1reset", "bottom", mirrored=False), draw_switch(layout)):
         blocks[block.cell.name] = block
     top = draw_core(layout, blocks)
     for cell in [top] + [block.cell for block in blocks.values()]:

@@ -1,5 +1,6 @@
 * trecho_core: Trecho's drawn block
 .include trecho_bootsw.spice
+.include trecho_o1reset.spice
 .include trecho_sampnet.spice
 .include trecho_ota1.spice
 .include trecho_ota2.spice
@@ -13,9 +14,9 @@ XP1CN inn bn gcn p1 p1b vdd vss trecho_bootsw
 * flip-around switches P2: the inp side's Cs (bp) onto outp
 XP2P outp bp g2p p2 p2b vdd vss trecho_bootsw
 XP2N outn bn g2n p2 p2b vdd vss trecho_bootsw
-* output and first-stage resets
+* output reset, bootstrapped (0.6 V is dead for a plain switch at slow_cold); first-stage reset, plain
 XRSO outp outn gro p1 p1b vdd vss trecho_bootsw
-XRS1 o1p o1n gr1 p1 p1b vdd vss trecho_bootsw
+XRS1 o1p o1n p1 vss trecho_o1reset
 * sampling capacitors and P1s
 XS bp bn sump sumn vcmi p1e vss trecho_sampnet
 * first stage: sump gates the device that drains into x1n
