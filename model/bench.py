@@ -30,7 +30,7 @@ from measure.post import tone_record
 from measure.spectrum import sfdr
 from measure.wave import Transient, find_holds
 from model.parameters import from_levels
-from model.trecho_model import Parameters, figures
+from model.trecho_model import CLOCK, Parameters, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 TONE_SKIP, TONE_COUNT, TONE_BIN = 8, 128, 63          # as row sfdr's post reads its record
@@ -148,7 +148,7 @@ def run():
     noise = printed(text, "vn_in_uv", "the noise bench") * 1e-6
     _, text = simulate("jitter", benches / "model" / "jitter.sp", folder, header, netlist)
     aperture = jitter(text)["jitter_fs"] * 1e-15
-    parameters = Parameters(noise=noise, jitter=aperture, **found)
+    parameters = Parameters(noise=noise, jitter=aperture, clock=CLOCK, **found)
     (folder / "parameters.json").write_text(parameters.to_json())
     say(f"parameters: {parameters}")
 

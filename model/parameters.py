@@ -26,7 +26,7 @@ import numpy as np
 from measure import MeasureError
 from measure.post import SETTLE_END_MARGIN
 from measure.wave import HOLD_READ, find_holds
-from model.trecho_model import PEAK, Parameters, final_value, settled, start_value
+from model.trecho_model import CLOCK, PEAK, Parameters, final_value, settled, start_value
 
 STRETCHED = 10e-9               # a hold longer than this is one of the bench's samples
 SLOPE_SPAN = 0.2e-9             # the slope is taken over +-this around the hold's start
@@ -101,7 +101,7 @@ def trial_parameters(x, pedestal):
     linear, ratio = math.exp(max(min(log_linear, 30.0), -30.0)), math.exp(max(min(log_ratio, 0.0), -60.0))
     return Parameters(offset=offset, gain=gain, pedestal=pedestal, slew_rate=linear / UNUSED_TAU, tau=UNUSED_TAU,
                       settle_time=max(-UNUSED_TAU * math.log(ratio), 1e-30), noise=0.0, jitter=0.0,
-                      start_fraction=logistic(fraction, 1.0), start_delay=logistic(delay, DELAY_LIMIT))
+                      start_fraction=logistic(fraction, 1.0), start_delay=logistic(delay, DELAY_LIMIT), clock=CLOCK)
 
 
 def fit_read(level, slope, read, pedestal, offset, gain):

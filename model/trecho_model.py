@@ -15,7 +15,7 @@ is where the single-pole settling then takes over. settle_time runs from there t
 4 ns after the hold begins.
 """
 
-from dataclasses import MISSING, asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields
 import json
 import math
 from numbers import Integral, Real
@@ -28,6 +28,7 @@ from measure import CommandLine, MeasureError, command
 from measure.spectrum import sfdr, sndr
 
 PEAK = 0.3  # V, the 0.6 Vpp differential full scale
+CLOCK = 100e6  # Hz, the clock of every bench
 SHORT_COUNT, SHORT_BIN = 128, 63
 LONG_COUNT, LONG_BIN = 4096, 2017  # 2017 is prime, 49.24 MHz beside the 128-point tone's 49.22 MHz
 
@@ -36,6 +37,7 @@ def _is_finite_number(value):
     return isinstance(value, Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
+# Take no defaults: a field missing from a file must fail, not read as zero
 @dataclass(frozen=True)
 class Parameters:
     offset: float  # V, differential output at zero input
@@ -46,9 +48,9 @@ class Parameters:
     settle_time: float  # s, from the moment the output leaves the reset to the read instant
     noise: float  # V rms, input-referred per sample, 0 for none
     jitter: float  # s rms, aperture jitter of the sampling edge, 0 for none
-    start_fraction: float = 0.0  # where the settling starts, as a fraction of the input at P1c's turn-off
-    start_delay: float = 0.0  # s, from the sampling instant to P1c's turn-off
-    clock: float = 100e6  # Hz
+    start_fraction: float  # where the settling starts, as a fraction of the input at P1c's turn-off
+    start_delay: float  # s, from the sampling instant to P1c's turn-off
+    clock: float  # Hz
 
     def __post_init__(self):
         # Check the numbers and their signs
@@ -86,7 +88,7 @@ class Parameters:
             raise MeasureError("the parameters are not a JSON object of fields")
         names = [field.name for field in fields(cls)]
         unknown = [name for name in data if name not in names]
-        missing = [field.name for field in fields(cls) if field.default is MISSING and field.name not in data]
+        missing = [name for name in names if name not in data]
         if unknown:
             raise MeasureError(f"unknown parameter field {', '.join(unknown)}")
         if missing:

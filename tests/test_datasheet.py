@@ -18,7 +18,7 @@ PNG = b"\x89PNG\r\n\x1a\n"
 NAMES = ("datasheet_spectrum.png", "datasheet_settling.png", "datasheet_sfdr_frequency.png", "datasheet_sndr_corner.png")
 # An ideal model but for a cubic term: HD3 = 0.0444 * 0.3**3 / 4 over 0.3 V, -60 dBc at every frequency
 CUBIC = Parameters(offset=0.0, gain=1.0, pedestal={(3, 0): 0.04444444}, slew_rate=1e12, tau=1e-10,
-                   settle_time=1e-8, noise=0.0, jitter=0.0)
+                   settle_time=1e-8, noise=0.0, jitter=0.0, start_fraction=0.0, start_delay=0.0, clock=100e6)
 FIGURES = {"sfdr_delta_db": 0.4, "sndr_db": 43.1, "model_sfdr_db": 60.0, "transistor_sfdr_db": 60.4}
 
 

@@ -1,6 +1,6 @@
 """Trecho's behavioural model (model.trecho_model)."""
 
-from dataclasses import replace
+from dataclasses import asdict, fields, replace
 import json
 import math
 import subprocess
@@ -17,7 +17,8 @@ from model.trecho_model import (Parameters, figures, final_value, held_samples, 
 PEAK = 0.3
 STEP = 0.6 / 128
 # Settling negligible: V_lin = 100 V, settle_time = 100 tau.
-IDEAL = Parameters(offset=0.0, gain=1.0, pedestal={}, slew_rate=1e12, tau=1e-10, settle_time=1e-8, noise=0.0, jitter=0.0)
+IDEAL = Parameters(offset=0.0, gain=1.0, pedestal={}, slew_rate=1e12, tau=1e-10, settle_time=1e-8, noise=0.0, jitter=0.0,
+                   start_fraction=0.0, start_delay=0.0, clock=100e6)
 OMEGA = 2 * math.pi * 63 / 128 * 100e6 * 1e-9  # rad/ns of the 128-point tone
 
 
@@ -218,12 +219,24 @@ def test_bad_parameters_fail(changes, words):
         replace(IDEAL, **changes)
 
 
-def test_json_round_trip_and_default_clock():
-    parameters = replace(IDEAL, offset=1e-3, pedestal={(3, 0): 0.04, (1, 1): -0.002}, jitter=2e-13)
+def test_json_round_trip():
+    parameters = replace(IDEAL, offset=1e-3, pedestal={(3, 0): 0.04, (1, 1): -0.002}, jitter=2e-13, start_fraction=0.9,
+                         start_delay=0.3e-9)
     assert Parameters.from_json(parameters.to_json()) == parameters
-    data = json.loads(parameters.to_json())
-    del data["clock"]
-    assert Parameters.from_json(json.dumps(data)).clock == 100e6
+
+
+@pytest.mark.parametrize("name", [field.name for field in fields(Parameters)])
+def test_a_missing_field_fails_and_is_named(tmp_path, capsys, name):
+    with pytest.raises(TypeError, match=f"'{name}'"):
+        Parameters(**{key: value for key, value in asdict(IDEAL).items() if key != name})
+    data = json.loads(IDEAL.to_json())
+    del data[name]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    assert main(["--parameters", str(path)]) == 1
+    out, err = capsys.readouterr()
+    print(f"without {name}: {err.strip()}")
+    assert out == "" and err.splitlines()[-1] == f"model: missing parameter field {name}"
 
 
 def json_with(**changes):

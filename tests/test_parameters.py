@@ -18,7 +18,7 @@ HOLD = 12e-9
 STEP = 20e-12
 TRUTH = Parameters(offset=-0.8e-3, gain=0.998, pedestal={(2, 0): 2e-4, (3, 0): 4e-4, (0, 1): 0.105, (2, 1): -3e-3},
                    slew_rate=0.05 / 0.4e-9, tau=0.4e-9, settle_time=3.6e-9, noise=0.0, jitter=0.0,
-                   start_fraction=0.9, start_delay=0.3e-9)
+                   start_fraction=0.9, start_delay=0.3e-9, clock=100e6)
 
 
 def level_bench(truth, holds=None, flat_output=False):
