@@ -17,6 +17,12 @@ the value at the read instant (4 ns in) and the settled value (0.5 ns before the
 Offset and gain are those at the read instant: they take in the loop's slow linear tail, which
 a single pole does not describe and which moves no harmonic. The model's settling depends on V_lin
 and K alone; tau only names the time scale.
+
+The fit fails rather than hand the model parameters it cannot trust: an rms misfit at the read
+instant above 0.05 LSB of the 7-bit converter (234 uV), a gain outside 0.95 to 1.05 (an inverted
+output fits a gain near -1), or a bounded parameter within 1 % of its range from either end, where
+the fit stopped at the bound and not at a minimum. The ranges are start_fraction 0 to 1,
+start_delay 0 to 2 ns, ln V_lin -30 to 30 and ln K -60 to 0.
 """
 
 import math
@@ -35,6 +41,11 @@ TERMS = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (1, 1), (2, 1))
 SAMPLES = 15
 DELAY_LIMIT = 2e-9              # s, the most that P1c can open after the sampling instant
 UNUSED_TAU = 1e-9               # s, a time scale for the fit, which sees only V_lin and K
+BOUNDS = {"start_fraction": (0.0, 1.0), "start_delay": (0.0, DELAY_LIMIT), "ln V_lin": (-30.0, 30.0), "ln K": (-60.0, 0.0)}
+BOUND_MARGIN = 0.01             # of a range: a fitted value this close to either end failed to fit
+LSB = 0.6 / 128                 # V, of the 7-bit converter
+RESIDUAL_LIMIT = 0.05 * LSB     # V rms, at the read instant
+GAIN_RANGE = (0.95, 1.05)
 
 
 def samples(wave, vdd):
@@ -95,13 +106,46 @@ def logistic(value, limit):
     return limit / (1 + math.exp(-max(min(value, 500.0), -500.0)))
 
 
+def clamped(value, name):
+    """value held within BOUNDS[name]."""
+    low, high = BOUNDS[name]
+    return max(min(value, high), low)
+
+
+def bounded(x):
+    """{name: value} of the fitted parameters that the fit holds within BOUNDS."""
+    _, _, fraction, delay, log_linear, log_ratio = x
+    return {
+        "start_fraction": logistic(fraction, BOUNDS["start_fraction"][1]),
+        "start_delay": logistic(delay, BOUNDS["start_delay"][1]),
+        "ln V_lin": clamped(log_linear, "ln V_lin"),
+        "ln K": clamped(log_ratio, "ln K"),
+    }
+
+
 def trial_parameters(x, pedestal):
     """Parameters of the fit vector [offset, gain, fraction, delay, log V_lin, log K]."""
-    offset, gain, fraction, delay, log_linear, log_ratio = x
-    linear, ratio = math.exp(max(min(log_linear, 30.0), -30.0)), math.exp(max(min(log_ratio, 0.0), -60.0))
+    offset, gain = x[:2]
+    values = bounded(x)
+    linear, ratio = math.exp(values["ln V_lin"]), math.exp(values["ln K"])
     return Parameters(offset=offset, gain=gain, pedestal=pedestal, slew_rate=linear / UNUSED_TAU, tau=UNUSED_TAU,
                       settle_time=max(-UNUSED_TAU * math.log(ratio), 1e-30), noise=0.0, jitter=0.0,
-                      start_fraction=logistic(fraction, 1.0), start_delay=logistic(delay, DELAY_LIMIT), clock=CLOCK)
+                      start_fraction=values["start_fraction"], start_delay=values["start_delay"], clock=CLOCK)
+
+
+def check_fit(gain, residual, values):
+    """Fail on a gain outside GAIN_RANGE, a residual (V rms) above RESIDUAL_LIMIT, or a value of bounded() near a bound."""
+    # Negate each test so that a NaN fails too
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise MeasureError(f"the level fit's gain {gain:.4g} lies outside {GAIN_RANGE[0]:g} to {GAIN_RANGE[1]:g}")
+    if not residual <= RESIDUAL_LIMIT:
+        raise MeasureError(f"the level fit misses the values at the read instant by {residual * 1e6:.1f} uV rms, "
+                           f"more than 0.05 LSB ({RESIDUAL_LIMIT * 1e6:.1f} uV)")
+    for name, value in values.items():
+        low, high = BOUNDS[name]
+        margin = BOUND_MARGIN * (high - low)
+        if not low + margin <= value <= high - margin:
+            raise MeasureError(f"the level fit's {name} = {value:.4g} lies within 1 % of a bound of its range {low:g} to {high:g}")
 
 
 def fit_read(level, slope, read, pedestal, offset, gain):
@@ -145,6 +189,7 @@ def from_levels(wave, vdd):
     offset, gain = coefficients.pop((0, 0)), coefficients.pop((1, 0))
     x, residual = fit_read(level, slope, read, coefficients, offset, gain)
     fitted = trial_parameters(x, coefficients)
+    check_fit(fitted.gain, residual, bounded(x))
     flat = np.abs(slope) < 0.01
     tau = decay_time(wave, begin[flat], final[flat], level[flat])
     linear = fitted.slew_rate * fitted.tau

@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError
 from measure.wave import Transient
 from model.levels import grid
-from model.parameters import from_levels, least_squares, polynomial
+from model.parameters import BOUNDS, check_fit, from_levels, least_squares, polynomial
 from model.trecho_model import Parameters, final_value, start_value
 
 VDD = 1.2
@@ -21,8 +21,12 @@ TRUTH = Parameters(offset=-0.8e-3, gain=0.998, pedestal={(2, 0): 2e-4, (3, 0): 4
                    start_fraction=0.9, start_delay=0.3e-9, clock=100e6)
 
 
-def level_bench(truth, holds=None, flat_output=False):
-    """A level bench's transient: each hold settles as the model says, its error decaying with tau."""
+def level_bench(truth, holds=None, flat_output=False, sign=1.0, read_error=0.0):
+    """A level bench's transient: each hold settles as the model says, its error decaying with tau.
+
+    sign multiplies the output; read_error * (v / 0.3)^2 is added to it from 3.5 to 4.5 ns into each
+    hold, around the read instant only, a shape that the model's settling cannot take up.
+    """
     samples = grid() if holds is None else grid()[:holds]
     time = np.arange(0.0, len(samples) * (SAMPLE + HOLD) + SAMPLE + 2e-9, STEP)
     clk = np.full_like(time, VDD)
@@ -48,7 +52,10 @@ def level_bench(truth, holds=None, flat_output=False):
         hold = (time > begin) & (time <= end)
         elapsed = np.maximum(time[hold] - origin, 0.0)
         error = linear * np.arcsinh(np.sinh((final - start) / linear) * np.exp(-elapsed / truth.tau))
-        vod[hold] = final if flat_output else final - error
+        vod[hold] = sign * (final if flat_output else final - error)
+        # Add the error at the read instant
+        near = (time > begin + 3.5e-9) & (time < begin + 4.5e-9)
+        vod[near] += read_error * (level / 0.3) ** 2
     return Transient(time=time, clk=clk, vid=vid, vod=vod)
 
 
@@ -109,3 +116,60 @@ def test_no_slope_fails():
 def test_an_output_that_does_not_settle_fails():
     with pytest.raises(MeasureError, match="does not decay"):
         from_levels(level_bench(TRUTH, flat_output=True), VDD)
+
+
+# Gates of the fit
+
+LIMIT = 0.05 * 0.6 / 128  # V rms, 0.05 LSB of the 7-bit converter
+GOOD = {name: (low + high) / 2 for name, (low, high) in BOUNDS.items()}
+
+
+@pytest.mark.parametrize("residual, passes", [(0.98 * LIMIT, True), (1.02 * LIMIT, False), (math.nan, False)])
+def test_the_residual_gate(residual, passes):
+    print(f"checking a residual of {residual * 1e6:.1f} uV against {LIMIT * 1e6:.1f} uV")
+    if passes:
+        check_fit(0.998, residual, GOOD)
+    else:
+        with pytest.raises(MeasureError, match="misses the values at the read instant"):
+            check_fit(0.998, residual, GOOD)
+
+
+@pytest.mark.parametrize("gain, passes", [(0.951, True), (1.049, True), (0.949, False), (1.051, False), (-0.998, False),
+                                          (math.nan, False)])
+def test_the_gain_gate(gain, passes):
+    print(f"checking a gain of {gain}")
+    if passes:
+        check_fit(gain, 1e-6, GOOD)
+    else:
+        with pytest.raises(MeasureError, match=f"gain {gain:.4g} lies outside 0.95 to 1.05"):
+            check_fit(gain, 1e-6, GOOD)
+
+
+@pytest.mark.parametrize("name", list(BOUNDS))
+@pytest.mark.parametrize("position, passes", [(0.005, False), (0.015, True), (0.985, True), (0.995, False)])
+def test_the_bound_gate(name, position, passes):
+    low, high = BOUNDS[name]
+    value = low + position * (high - low)
+    print(f"checking {name} = {value:.4g}, {position:.1%} of its range")
+    if passes:
+        check_fit(0.998, 1e-6, {**GOOD, name: value})
+    else:
+        with pytest.raises(MeasureError, match=f"{name} = .* lies within 1 % of a bound"):
+            check_fit(0.998, 1e-6, {**GOOD, name: value})
+
+
+@pytest.mark.parametrize("bench, words", [
+    (lambda: level_bench(TRUTH), None),
+    (lambda: level_bench(TRUTH, sign=-1.0), "gain -0.998 lies outside"),
+    (lambda: level_bench(TRUTH, read_error=2e-3), "misses the values at the read instant"),
+    (lambda: level_bench(Parameters(**{**TRUTH.__dict__, "start_fraction": 0.995})), "start_fraction = 0.995 lies within 1 %"),
+    (lambda: level_bench(Parameters(**{**TRUTH.__dict__, "start_delay": 0.01e-9})), "start_delay = 1e-11 lies within 1 %"),
+], ids=["truth", "negated", "read error", "fraction near 1", "delay near 0"])
+def test_the_fit_is_gated(bench, words):
+    print(f"checking the fit {'passes' if words is None else 'fails with ' + repr(words)}")
+    if words is None:
+        found, residual = from_levels(bench(), VDD)
+        assert residual < 1e-6 and found["gain"] == pytest.approx(0.998, abs=1e-5)
+    else:
+        with pytest.raises(MeasureError, match=words):
+            from_levels(bench(), VDD)
