@@ -8,7 +8,9 @@ import sys
 import numpy as np
 import pytest
 
-from measure.post import main
+from measure import MeasureError
+from measure.post import main, tone_record
+from measure.wave import Transient, find_holds
 from test_loop import FREQUENCY, two_pole
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -121,6 +123,33 @@ def test_sfdr_of_the_held_tone(tmp_path, run):
     assert figures["fund_vpp"] == pytest.approx(0.6, rel=1e-6)
     code, _, err = run("sfdr", "--skip", "3", "--bin", "62")
     assert code == 1 and "not at bin 62" in err
+
+
+def held_tone(skip):
+    """skip start-up holds at 0.5 V, then 128 holds of the 63/128 tone at 0.3 V peak."""
+    k = np.arange(128 + skip)
+    held = 0.3 * np.sin(2 * np.pi * 63 * (k - skip) / 128)
+    held[:skip] = 0.5
+    return held
+
+
+@pytest.mark.parametrize("stretched, passes", [(2, True), (3, False), (60, False), (129, False)])
+def test_tone_record_needs_evenly_spaced_holds(tmp_path, run, stretched, passes):
+    # Stretch one hold by 0.3 ns, 3 % of the clock period: a hold stretched before the record does not count
+    lows = [LOW] * 131
+    lows[stretched] += 0.3e-9
+    held = held_tone(3)
+    holds_file(tmp_path, held, held, lows=lows)
+    wave = Transient.read(tmp_path / "tran.txt")
+    if passes:
+        assert tone_record(wave, find_holds(wave, VDD), 3, 128) == pytest.approx(held[3:], abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="not evenly spaced"):
+            tone_record(wave, find_holds(wave, VDD), 3, 128)
+    code, figures, err = run("sfdr", "--skip", "3")
+    print(f"hold {stretched + 1} of 131 stretched, record from hold 4: {err.strip() or figures}")
+    assert (code == 0) == passes
+    assert passes or "not evenly spaced" in err
 
 
 def test_ramp_inl(tmp_path, run):
