@@ -148,6 +148,7 @@ def run():
     noise = printed(text, "vn_in_uv", "the noise bench") * 1e-6
     _, text = simulate("jitter", benches / "model" / "jitter.sp", folder, header, netlist)
     aperture = jitter(text)["jitter_fs"] * 1e-15
+    say(f"noise {noise * 1e6:.1f} uV rms input-referred, aperture jitter {aperture * 1e15:.1f} fs rms")
     parameters = Parameters(noise=noise, jitter=aperture, clock=CLOCK, **found)
     (folder / "parameters.json").write_text(parameters.to_json())
     say(f"parameters: {parameters}")

@@ -1,13 +1,19 @@
-"""The model's command bench (model.bench): decks, ngspice failures and printed figures."""
+"""The model's command bench (model.bench): decks, ngspice failures, printed figures and a whole run."""
 
+from dataclasses import replace
+import json
 import os
-from pathlib import Path
 import stat
 
+import numpy as np
 import pytest
 
 from measure import MeasureError
 from model import bench
+from model.trecho_model import figures
+from test_clock import TOTAL as JITTER_FS, log as jitter_log
+from test_parameters import TRUTH, level_bench
+from test_post import LOW, VDD, holds_file
 
 
 def write(path, text):
@@ -45,11 +51,27 @@ def test_a_missing_include_fails(project, tmp_path):
         bench.deck_text(deck, "/h/header.spice", netlist)
 
 
+FAKE = """#!/bin/sh
+# Copy the run folder's namesake under $FAKE_RUNS and print its stdout.txt
+if [ -n "$FAKE_RUNS" ]; then
+  stage="$FAKE_RUNS/$(basename "$PWD")"
+  [ -f "$stage/stdout.txt" ] || { echo "fake ngspice has no run $stage"; exit 1; }
+  [ ! -f "$stage/tran.txt" ] || cp "$stage/tran.txt" .
+  cat "$stage/stdout.txt"
+  exit 0
+fi
+# Print $FAKE_LOG and exit with $FAKE_STATUS
+printf '%b' "$FAKE_LOG"
+exit ${FAKE_STATUS:-0}
+"""
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on PATH that prints the text of $FAKE_LOG and exits with $FAKE_STATUS."""
+    """An ngspice on PATH. With $FAKE_RUNS set it plays the run of its folder's name from there (the
+    tran.txt it writes and the stdout.txt it prints); without, it prints $FAKE_LOG and exits with $FAKE_STATUS."""
     folder = tmp_path / "bin"
-    script = write(folder / "ngspice", "#!/bin/sh\nprintf '%b' \"$FAKE_LOG\"\nexit ${FAKE_STATUS:-0}\n")
+    script = write(folder / "ngspice", FAKE)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     return monkeypatch
@@ -107,3 +129,95 @@ def test_main_reports_a_failure(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 1
     assert capsys.readouterr().err.strip().splitlines()[-1].startswith("model:")
+
+
+# A whole run on the fake ngspice
+
+NOISE_UV = 266.3
+TONE_SPUR = 1e-4  # HD3 of the transistors' tone, -80 dBc
+SKIPPED = 8
+
+
+def write_transient(path, wave):
+    """A Transient as ngspice wrdata writes it."""
+    lines = [" time              clk               vid               vod"]
+    lines += [" ".join(f"{value: .12e}" for value in row) for row in zip(wave.time, wave.clk, wave.vid, wave.vod)]
+    write(path, "\n".join(lines) + "\n")
+
+
+def stage_runs(folder, tone_lows=None, noise_log=f"vn_in_uv = {NOISE_UV}\n", levels=True):
+    """The four runs: the level bench, the noise and jitter logs and the 8 + 128 holds of the tone."""
+    if levels:
+        write_transient(folder / "levels" / "tran.txt", level_bench(TRUTH))
+    write(folder / "levels" / "stdout.txt", "Note: levels done\n")
+    write(folder / "noise" / "stdout.txt", f"Circuit: Trecho noise\n{noise_log}")
+    write(folder / "jitter" / "stdout.txt", jitter_log())
+    # Hold 0.5 V through the skipped holds, then the tone with its third harmonic
+    phase = 2 * np.pi * 63 * np.arange(128) / 128
+    held = np.concatenate([np.full(SKIPPED, 0.5), 0.3 * np.sin(phase) + 0.3 * TONE_SPUR * np.sin(3 * phase + 0.4)])
+    write(folder / "tone" / "stdout.txt", "Note: tone done\n")
+    holds_file(folder / "tone", held, held, lows=tone_lows)
+
+
+@pytest.fixture
+def bench_run(tmp_path, fake_ngspice):
+    """Run model.bench.main as sign-off does on the staged runs: (status, {figure: value}, stderr lines, run folder)."""
+    runs, out = tmp_path / "runs", tmp_path / "out"
+    header = write(tmp_path / "header.spice", "* corner header\n")
+    netlist = write(tmp_path / "netlist.spice", ".subckt trecho_core a\n.ends trecho_core\n")
+    for name, value in (("SIGNOFF_DIR", out), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_VDD", VDD), ("FAKE_RUNS", runs)):
+        fake_ngspice.setenv(name, str(value))
+
+    def call(capsys, **staging):
+        stage_runs(runs, **staging)
+        status = bench.main()
+        printed, err = capsys.readouterr()
+        found = dict(line.split(" = ") for line in printed.splitlines())
+        return status, {name: float(value) for name, value in found.items()}, err.splitlines(), out
+
+    return call
+
+
+def test_the_bench_runs_end_to_end(bench_run, capsys):
+    status, found, err, out = bench_run(capsys)
+    print("\n".join(err))
+    assert status == 0, err
+    assert list(found) == ["sfdr_delta_db", "sndr_db", "model_sfdr_db", "transistor_sfdr_db", "model_hd2_db",
+                           "transistor_hd2_db", "model_hd3_db", "transistor_hd3_db", "model_sfdr_4096_db", "fit_rms_uv",
+                           "model_sndr_unquantized_db"]
+    # Check the noise in uV and the jitter in fs, as printed and as the model uses them
+    print(f"checking noise {NOISE_UV} uV and jitter {JITTER_FS} fs")
+    assert f"model: noise {NOISE_UV:.1f} uV rms input-referred, aperture jitter {JITTER_FS:.1f} fs rms" in err
+    parameters = json.loads((out / "parameters.json").read_text())
+    assert parameters["noise"] == pytest.approx(NOISE_UV * 1e-6, rel=1e-9)
+    assert parameters["jitter"] == pytest.approx(JITTER_FS * 1e-15, rel=1e-9)
+    expected = figures(replace(TRUTH, noise=NOISE_UV * 1e-6, jitter=JITTER_FS * 1e-15))
+    assert found["sndr_db"] == pytest.approx(expected["sndr_db"], abs=0.05)
+    assert found["model_sndr_unquantized_db"] == pytest.approx(expected["sndr_unquantized_db"], abs=0.05)
+    # Check the tone read after its skipped holds, and the fit's residual in uV
+    print(f"checking the transistors' SFDR of 80 dB and the model's {expected['sfdr_db']:.2f} dB")
+    assert found["transistor_sfdr_db"] == pytest.approx(80.0, abs=0.01)
+    assert found["transistor_hd3_db"] == pytest.approx(-80.0, abs=0.01)
+    assert found["model_sfdr_db"] == pytest.approx(expected["sfdr_db"], abs=0.05)
+    assert 0 <= found["fit_rms_uv"] < 0.01
+    # Check the delta is taken from the 128-point SFDR, which the 4096-point one is far from here
+    answer = abs(expected["sfdr_db"] - 80.0)
+    print(f"checking sfdr_delta_db {found['sfdr_delta_db']:.2f} against {answer:.2f} dB")
+    assert abs(abs(expected["sfdr_4096_db"] - 80.0) - answer) > 1.0
+    assert found["sfdr_delta_db"] == pytest.approx(answer, abs=0.1)
+    assert found["model_sfdr_4096_db"] == pytest.approx(expected["sfdr_4096_db"], abs=0.05)
+
+
+@pytest.mark.parametrize("staging, words", [
+    ({"tone_lows": [LOW] * 70 + [LOW + 0.3e-9] + [LOW] * 65}, "the holds are not evenly spaced"),
+    ({"tone_lows": [LOW] * 130}, "too few holds: sfdr needs 136, the run has 130"),
+    ({"noise_log": "vn_in_uv = \n"}, "the noise bench printed no vn_in_uv"),
+    ({"noise_log": "vn_in_uv = nan\n"}, "the noise bench printed vn_in_uv = nan"),
+    ({"levels": False}, "tran.txt is missing"),
+], ids=["uneven tone", "short tone", "noise garbled", "noise nan", "no level transient"])
+def test_the_bench_fails_on_a_bad_run(bench_run, capsys, staging, words):
+    status, found, err, _ = bench_run(capsys, **staging)
+    print(f"checking the bench fails with {words!r}: {err[-1]}")
+    assert status == 1 and found == {}
+    assert err[-1].startswith("model: ") and words in err[-1]
