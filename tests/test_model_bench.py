@@ -69,7 +69,7 @@ exit ${FAKE_STATUS:-0}
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """An ngspice on PATH. With $FAKE_RUNS set it plays the run of its folder's name from there (the
-    tran.txt it writes and the stdout.txt it prints); without, it prints $FAKE_LOG and exits with $FAKE_STATUS."""
+    tran.txt it writes and the stdout.txt it prints). Without, it prints $FAKE_LOG and exits with $FAKE_STATUS."""
     folder = tmp_path / "bin"
     script = write(folder / "ngspice", FAKE)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)

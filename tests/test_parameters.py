@@ -24,7 +24,7 @@ TRUTH = Parameters(offset=-0.8e-3, gain=0.998, pedestal={(2, 0): 2e-4, (3, 0): 4
 def level_bench(truth, holds=None, flat_output=False, sign=1.0, read_error=0.0):
     """A level bench's transient: each hold settles as the model says, its error decaying with tau.
 
-    sign multiplies the output; read_error * (v / 0.3)^2 is added to it from 3.5 to 4.5 ns into each
+    sign multiplies the output. read_error * (v / 0.3)^2 is added to it from 3.5 to 4.5 ns into each
     hold, around the read instant only, a shape that the model's settling cannot take up.
     """
     samples = grid() if holds is None else grid()[:holds]
