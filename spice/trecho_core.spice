@@ -7,7 +7,7 @@
 .include trecho_cmfb1.spice
 .include trecho_cmfb2.spice
 .subckt trecho_core inp inn outp outn yp yn o1p o1n x1p x1n sump sumn vcm vcmi vcm1 vbtp vbcp vbcn
-+ vbn p1 p1b p1e p2 p2b vdd vss
++ p1 p1b p1e p2 p2b vdd vss
 * input switches P1c, boosted gates gcp and gcn
 XP1CP inp bp gcp p1 p1b vdd vss trecho_bootsw
 XP1CN inn bn gcn p1 p1b vdd vss trecho_bootsw
@@ -23,6 +23,6 @@ XS bp bn sump sumn vcmi p1e vss trecho_sampnet
 XA1 sump sumn x1p x1n vbtp vbcp vbcn vcmc1 vdd vss trecho_ota1
 XC1 o1p o1n vcm1 vcmc1 vbtp vbcn vdd vss trecho_cmfb1
 * second stage: o1n drives yn, so outn follows sump
-XA2 o1p o1n yp yn vbn vcmc2 vdd vss trecho_ota2
+XA2 o1p o1n yp yn vcmc2 vdd vss trecho_ota2
 XC2 outp outn vcm vcmc2 vbtp vdd vss trecho_cmfb2
 .ends trecho_core

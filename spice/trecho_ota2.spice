@@ -1,11 +1,17 @@
 * trecho_ota2: second stage with Miller compensation
-.subckt trecho_ota2 o1p o1n outp outn vbn vcmc2 vdd vss
+.subckt trecho_ota2 o1p o1n outp outn vcmc2 vdd vss
 * M2 at 15 uA/um sets o1 = vdd - Vsg2 (the vcm1 replica): near 0.56 V at typical, which splits
 * the first stage's stack between its PMOS and NMOS halves (headroom bench)
 XMP2A outp o1p vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40     ; 1.5 mA: 40 fingers of 2.5 um, the vcm1 replica is four at 150 uA
 XMP2B outn o1n vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40
-XMN2A outp vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=15      ; 0.75 mA: 15 of the bias's 4 um fingers
-XMN2B outn vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=15
+* Fixed sinks from a replica of M2 whose gates sit on o1 itself: an error in o1's common mode moves
+* M2 and these sinks alike, so it does not reach the outputs' common mode, and cmfb2 only takes back
+* what the steered half must. A differential swing moves the replica's halves oppositely and cancels.
+XMP2RA nr2 o1p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4        ; four of M2's 2.5 um fingers on each side:
+XMP2RB nr2 o1n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4        ; 300 uA, a tenth of both M2, for a fast nr2
+XMN2R nr2 nr2 vss vss sg13_lv_nmos w=24u l=0.5u ng=6          ; six of the sinks' 4 um fingers
+XMN2A outp nr2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15        ; 0.75 mA: fifteen 4 um fingers, half of M2
+XMN2B outn nr2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15
 XMN3A outp vcmc2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15     ; 0.75 mA at balance, gate from cmfb2's high-impedance output: half the sink, so that cmfb2 takes back o1's error
 XMN3B outn vcmc2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15
 * Miller compensation, top plate (PLUS) on the resistor side

@@ -22,6 +22,6 @@ VP2B p2b 0 0
 VIN vin 0 0.6
 RSP vin inp 50
 RSN vin inn 50
-XCORE inp inn outp outn yp yn o1p o1n x1p x1n sump sumn vcm vcmi vcm1 vbtp vbcp vbcn ibias
+XCORE inp inn outp outn yp yn o1p o1n x1p x1n sump sumn vcm vcmi vcm1 vbtp vbcp vbcn
 + p1 p1b p1e p2 p2b vdd 0 trecho_core
 .ends hold
