@@ -1,7 +1,11 @@
 * trecho_ota1: telescopic first stage
 .subckt trecho_ota1 sp sn o1p o1n vbtp vbcp vbcn vcmc1 vdd vss
-* tail: 700 uA, 84 fingers of 4 um as the bias diode's (6 at 50 uA: low Vdsat), L = 0.3 um
-XMT1 ts vbtp vdd vdd sg13_lv_pmos w=336u l=0.3u ng=84
+* tail: 700 uA, 84 fingers of 4 um as the bias diode's (6 at 50 uA: low Vdsat), L = 0.3 um, as four
+* instances so that the kit's per-instance length draw averages (it sets the common-mode current)
+XMT1A ts vbtp vdd vdd sg13_lv_pmos w=84u l=0.3u ng=21
+XMT1B ts vbtp vdd vdd sg13_lv_pmos w=84u l=0.3u ng=21
+XMT1C ts vbtp vdd vdd sg13_lv_pmos w=84u l=0.3u ng=21
+XMT1D ts vbtp vdd vdd sg13_lv_pmos w=84u l=0.3u ng=21
 * input pair: 16 separate instances a side of 6.5u/0.13u (104 um), so that the kit's per-instance
 * length and width draws average down (offset); bulk at the common source (no body effect, lower Vsg)
 XMP1A00 dpn sp ts ts sg13_lv_pmos w=6.5u l=0.13u
@@ -48,18 +52,21 @@ XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
 * steered by cmfb1 (83 uA at balance, against cmfb1's diode of 12 at 100 uA). The steered share
 * sets the first-stage common-mode loop's DC gain, which holds o1 within about 10 mV of vcm1: the
 * second stage's current moves by about 20 uA for each mV of o1.
-XMNL1 dln vbnl vss vss sg13_lv_nmos w=128u l=0.5u ng=32
-XMNL2 dlp vbnl vss vss sg13_lv_nmos w=128u l=0.5u ng=32
+XMNL1 dln vbnl vss vss sg13_lv_nmos w=136u l=0.5u ng=34
+XMNL2 dlp vbnl vss vss sg13_lv_nmos w=136u l=0.5u ng=34
 XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 * Replica of one side's stack for vbnl, the fixed loads' gate. Its pair sits on the summing nodes
 * themselves, not on vcmi: in hold the sums float and follow the output common mode through Cs, and
 * a higher sum takes Vsd from the tail. The replica's tail loses the same share, so the fixed loads
 * follow the tail and the first-stage common mode does not run away with the sums.
-XMTR tr vbtp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=5        ; 42 uA: five of the tail's 4 um fingers
-XMPRP dr sp tr tr sg13_lv_pmos w=6.5u l=0.13u               ; one pair instance a summing node:
-XMPRN dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u               ; the pair's density, differential cancels
-XMPCR vbnl vbcp dr dr sg13_lv_pmos w=19.5u l=0.13u ng=3     ; PMOS cascode replica, the pair's Vsd
-XMNCR vbnl vbcn kr vss sg13_lv_nmos w=20u l=0.13u ng=4      ; NMOS cascode replica; two fingers, so that it works in triode at fast and hot
-XMNLR kr vbnl vss vss sg13_lv_nmos w=20u l=0.5u ng=5        ; five of the loads' 4 um fingers at 2.1 uA/um
+XMTR tr vbtp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=20       ; 167 uA: twenty of the tail's 4 um fingers, whose
+* mismatch sets the first stage's common-mode current (five fingers left o1 8 mV rms off vcm1)
+XMPRP1 dr sp tr tr sg13_lv_pmos w=6.5u l=0.13u              ; two pair instances a summing node (16 fF),
+XMPRP2 dr sp tr tr sg13_lv_pmos w=6.5u l=0.13u              ; at twice the pair's density: Vsg 25 mV
+XMPRN1 dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u              ; higher leaves the replica's tail 0.5 %
+XMPRN2 dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u              ; short; differential cancels at dr
+XMPCR vbnl vbcp dr dr sg13_lv_pmos w=78u l=0.13u ng=12      ; PMOS cascode replica, the pair's Vsd
+XMNCR vbnl vbcn kr vss sg13_lv_nmos w=80u l=0.13u ng=16     ; NMOS cascode replica at 0.7 of the cascode's density: it works in triode at fast and hot
+XMNLR kr vbnl vss vss sg13_lv_nmos w=80u l=0.5u ng=20       ; twenty of the loads' 4 um fingers at 2.1 uA/um
 .ends trecho_ota1
