@@ -6,11 +6,12 @@ CONFIGS    := signoff/trecho.toml signoff/trecho_core.toml signoff/trecho_schema
 CORNER     ?= typ
 PYTHON     ?= python3
 KLAYOUT    ?= klayout
-BENCHES    := function sfdr settle ramp loop offset noise power startup model
+BENCHES    := function sfdr settle ramp loop offset noise power startup cmstep model
+IBIAS      := 42.5u,57.5u
 SCHEMATIC  := headroom clkgen bootsw flash_load
 GDS        := build/gds/trecho_core.gds
 
-.PHONY: sim test layout picture extract rules check cpu pending crossings levels datasheet $(BENCHES) $(SCHEMATIC)
+.PHONY: sim test layout picture extract rules check cpu pending crossings levels datasheet ibias $(BENCHES) $(SCHEMATIC)
 
 # Run the whole circuit at typical with the 63/128 tone; plot the held output and its spectrum
 sim: extract
@@ -66,6 +67,10 @@ crossings:
 # Run one bench at one corner while designing: make function CORNER=slow_cold
 $(BENCHES): extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run the function bench with ibias 15 % under and over its nominal 50 uA (design notes, no row)
+ibias: extract
+	signoff sim $(CONFIG) function --corner $(CORNER) --at ibias=$(IBIAS) -j 2
 
 $(SCHEMATIC):
 	signoff sim signoff/trecho_schematic.toml $@ --corner $(CORNER)

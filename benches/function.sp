@@ -8,6 +8,9 @@ Trecho function: 16-level staircase, held differential output against the sample
 *   vid = -0.28125 + 0.0375 k V (k = 0..15), rising.
 * Figures: err_mv (post: largest |held - sampled| over cycles 2..17, read 4 ns after clk falls),
 * early_gap_ps and nonoverlap_ps (worst of cycle 0 and cycle 17, the top level).
+* Common mode (post, same holds and instant as err_mv): out_cm_err_mv, the largest distance of
+* (outp + outn)/2 from vcm's 0.6 V; sum_cm_excursion_mv, the largest distance of the summing nodes'
+* mean (sump + sumn)/2 from vcmi (each also signed, *_signed_mv).
 * Simulated time: 180 ns. Output step 50 ps, which keeps the gap readings within a few ps of a 5 ps step.
 .include ../spice/trecho.spice
 .include lib/rig.spice
@@ -39,14 +42,18 @@ IR2 vddl rt2 769n
 XR2 rt2 rt2 rs2 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
-save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(xdut.vcmi) v(rts) v(xdut.xcore.gcp) v(rtc) v(xdut.xcore.g2p) v(rt2)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.p1e) v(xdut.vcmi) v(rts) v(xdut.xcore.gcp) v(rtc) v(xdut.xcore.g2p) v(rt2)
 tran 50p 180n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
+* common modes of the outputs and the summing nodes
+let outcm = (v(outp) + v(outn)) / 2
+let sumcm = (v(xdut.sump) + v(xdut.sumn)) / 2
+let vcmi = v(xdut.vcmi)
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt clk vid vod
+wrdata tran.txt clk vid vod outcm sumcm vcmi
 * gate minus (source + threshold): P1s (gate p1e, source vcmi), P1c (boosted gate, source inp),
 * P2 (boosted gate, source outp)
 let ons = v(xdut.p1e) - v(rts)
@@ -54,7 +61,6 @@ let onc = v(xdut.xcore.gcp) - v(rtc)
 let on2 = v(xdut.xcore.g2p) - v(rt2)
 * vcmi at P1s's turn-off and turn-on, for the post's vcmi kick
 let p1s_on = ons
-let vcmi = v(xdut.vcmi)
 wrdata vcmi.txt p1s_on vcmi
 meas tran ts0 when ons=0 fall=1 td=3n
 meas tran tc0 when onc=0 fall=1 td=3n

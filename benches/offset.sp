@@ -2,6 +2,8 @@ Trecho offset: inputs at common mode, held differential output (untrimmed, one m
 * The whole circuit on transistors at the corner's supply, set up as in the function bench, with
 * both inputs at 0.6 V through 50 ohm. 2 settling cycles and 2 held cycles; the post prints the
 * mean held value of the last two holds. The row's samples = 30 draw the mismatch.
+* Also the output common mode (outp + outn)/2 as outcm, for the post's out_cm_err_mv (its largest
+* distance from 0.6 V at the read instants of the same holds).
 * Simulated time: 40 ns. Output step 100 ps: ngspice's error control sets the step; 5 ps forced a point every 5 ps and gave the same figures (design notes, CI time).
 .include ../spice/trecho.spice
 .include lib/rig.spice
@@ -25,9 +27,10 @@ tran 100p 40n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
+let outcm = (v(outp) + v(outn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt clk vid vod
+wrdata tran.txt clk vid vod outcm
 * CPU time of this run, for the CI's table
 rusage time
 .endc

@@ -5,6 +5,8 @@ Trecho settle: full-scale steps, held output 4 ns after hold begins against the 
 * sample held for 40 ns. The post compares each stretched hold at 4 ns with its own end (0.5 ns
 * before the next rising clk): a normal hold is the same up to 5 ns, so this is the error at 4 ns.
 * Input steps -0.3 V -> +0.3 V -> -0.3 V differential (full scale), 100 ps edges, at mid-hold.
+* Also the output common mode (outp + outn)/2 as outcm, for the post's out_cm_drift_mv (its largest
+* change from 4 ns into a stretched hold to the hold's end, read where the final value is).
 * Simulated time: 111 ns. Output step 100 ps: ngspice's error control sets the step; 5 ps forced a point every 5 ps and gave the same figures (design notes, CI time).
 .include ../spice/trecho.spice
 .include lib/rig.spice
@@ -31,9 +33,10 @@ tran 100p 111n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
+let outcm = (v(outp) + v(outn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt clk vid vod
+wrdata tran.txt clk vid vod outcm
 * CPU time of this run, for the CI's table
 rusage time
 .endc

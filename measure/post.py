@@ -6,7 +6,7 @@ on stdout, in the unit its name says. On any input it cannot trust (a missing or
 unparsed line, a missing column, too few holds, a NaN) it prints no figure, one line starting with
 "measure:" on stderr, and exits with 1.
 
-Kinds: function, sfdr, ramp, settle, offset, startup (from tran.txt), loop (loop_dm.txt,
+Kinds: function, sfdr, ramp, settle, offset, startup, cmstep (from tran.txt), loop (loop_dm.txt,
 loop_cm1.txt, loop_cm2.txt) and headroom (devices.txt). See each subcommand's --help.
 """
 
@@ -18,6 +18,7 @@ import sys
 import numpy as np
 
 from measure import CommandLine, MeasureError, command
+from measure.common_mode import distance_at_read, drift, step_recovery
 from measure.fit import inl
 from measure.headroom import headroom
 from measure.loop import loop_figures
@@ -47,9 +48,15 @@ def _vdd(args):
         raise MeasureError(f"SIGNOFF_VDD = {text!r} is not a number") from None
 
 
-def _transient(args):
-    wave = Transient.read(_folder(args) / args.file)
+def _transient(args, extra=()):
+    wave = Transient.read(_folder(args) / args.file, extra)
     return wave, find_holds(wave, _vdd(args))
+
+
+def _millivolts(name, found):
+    """{name_mv, name_signed_mv} from a (magnitude, signed) pair in V."""
+    magnitude, signed = found
+    return {f"{name}_mv": magnitude * 1e3, f"{name}_signed_mv": signed * 1e3}
 
 
 def _window(holds, skip, count, what):
@@ -62,8 +69,8 @@ def _window(holds, skip, count, what):
 
 
 def function(args):
-    """Staircase: the worst |held - sampled| after the first --skip holds."""
-    wave, holds = _transient(args)
+    """Staircase: the worst |held - sampled| after the first --skip holds; with --vcm, the common modes."""
+    wave, holds = _transient(args, ("outcm", "sumcm", "vcmi") if args.vcm is not None else ())
     holds = _window(holds, args.skip, None, "function")
     need_holds(holds, args.min_holds, f"function after skipping {args.skip}")
     error = held_values(wave, holds) - sampled_values(wave, holds)
@@ -72,6 +79,9 @@ def function(args):
     if args.kick:
         kick = sampling_kick(_folder(args) / args.kick, holds)
         figures.update({"vcmi_kick_mv": kick["kick_mv"], "vcmi_kick_signed_mv": kick["kick_signed_mv"]})
+    if args.vcm is not None:
+        figures |= _millivolts("out_cm_err", distance_at_read(wave, holds, "outcm", args.vcm))
+        figures |= _millivolts("sum_cm_excursion", distance_at_read(wave, holds, "sumcm", "vcmi"))
     return figures
 
 
@@ -98,10 +108,11 @@ def ramp(args):
 
 
 def settle(args):
-    """Stretched holds: |vod(begin + 4 ns) - vod(end - 0.5 ns)|, worst overall and per direction of the step."""
+    """Stretched holds: |vod(begin + 4 ns) - vod(end - 0.5 ns)|, worst overall and per direction of the step;
+    with --cm-drift, the same change of the output common mode."""
     if args.long <= 4e-9 + SETTLE_END_MARGIN:
         raise MeasureError(f"--long {args.long:g} s leaves no time between the read instant and the final value")
-    wave, holds = _transient(args)
+    wave, holds = _transient(args, ("outcm",) if args.cm_drift else ())
     held = held_values(wave, holds)
     long = np.nonzero(np.isfinite(holds.end) & (holds.end - holds.begin > args.long))[0]
     if not long.size:
@@ -114,15 +125,29 @@ def settle(args):
     up, down = error[step > 0], error[step < 0]
     if not up.size or not down.size:
         raise MeasureError(f"the long holds step {'only down' if not up.size else 'only up'}: both directions are needed")
-    return {"err_mv": error.max() * 1e3, "err_up_mv": up.max() * 1e3, "err_dn_mv": down.max() * 1e3, "long_holds": len(long)}
+    figures = {"err_mv": error.max() * 1e3, "err_up_mv": up.max() * 1e3, "err_dn_mv": down.max() * 1e3, "long_holds": len(long)}
+    if args.cm_drift:
+        figures |= _millivolts("out_cm_drift", drift(wave, holds.select(long), "outcm", SETTLE_END_MARGIN))
+    return figures
 
 
 def offset(args):
-    """Inputs at common mode: mean held value after the first --skip holds (signed)."""
-    wave, holds = _transient(args)
+    """Inputs at common mode: mean held value after the first --skip holds (signed); with --vcm, the output
+    common mode's worst distance from it at the same holds."""
+    wave, holds = _transient(args, ("outcm",) if args.vcm is not None else ())
     holds = _window(holds, args.skip, None, "offset")
     need_holds(holds, args.min_holds, f"offset after skipping {args.skip}")
-    return {"vos_mv": float(np.mean(held_values(wave, holds))) * 1e3, "holds": len(holds)}
+    figures = {"vos_mv": float(np.mean(held_values(wave, holds))) * 1e3, "holds": len(holds)}
+    if args.vcm is not None:
+        figures |= _millivolts("out_cm_err", distance_at_read(wave, holds, "outcm", args.vcm))
+    return figures
+
+
+def cmstep(args):
+    """Output common-mode steps at the start of stretched holds: |CM(step + --after) - CM(hold's end - 0.5 ns)|."""
+    wave, holds = _transient(args, ("outcm", "kick"))
+    found = step_recovery(wave, holds, "outcm", "kick", args.after, SETTLE_END_MARGIN, args.long)
+    return {f"{name}_mv": value * 1e3 for name, value in found.items()}
 
 
 def startup(args):
@@ -177,6 +202,8 @@ def parser():
     sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
     sub.add_argument("--min-holds", type=int, default=16, help="fewest holds after the skip (default 16, one a level)")
     sub.add_argument("--kick", help="file of p1s_on and vcmi in the run folder: also print vcmi's error at each sampling instant")
+    sub.add_argument("--vcm", type=float, help="the outputs' common-mode target (V): also print, from the columns outcm, sumcm and vcmi, "
+                     "out_cm_err_mv (outcm - vcm) and sum_cm_excursion_mv (sumcm - vcmi), largest at the read instants, and signed")
     sub = kind("sfdr", sfdr_kind)
     sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
     sub.add_argument("--count", type=int, default=128, help="holds in the record (default 128)")
@@ -186,9 +213,16 @@ def parser():
     sub.add_argument("--count", type=int, default=128, help="holds in the ramp (default 128)")
     sub = kind("settle", settle)
     sub.add_argument("--long", type=float, default=30e-9, help="low time (s) above which a hold is a stretched one (default 30e-9)")
+    sub.add_argument("--cm-drift", action="store_true", help="also print out_cm_drift_mv, the largest change of the column outcm "
+                     "from the read instant to the final value of a stretched hold, and signed")
     sub = kind("offset", offset)
     sub.add_argument("--skip", type=int, required=True, help="holds to skip at the start")
     sub.add_argument("--min-holds", type=int, default=1, help="fewest holds after the skip (default 1)")
+    sub.add_argument("--vcm", type=float, help="the outputs' common-mode target (V): also print out_cm_err_mv, the largest "
+                     "distance of the column outcm from it at the read instants, and signed")
+    sub = kind("cmstep", cmstep)
+    sub.add_argument("--after", type=float, default=3e-9, help="time (s) after each step at which its recovery is read (default 3e-9)")
+    sub.add_argument("--long", type=float, default=15e-9, help="low time (s) above which a hold is a stretched one (default 15e-9)")
     sub = kind("startup", startup)
     sub.add_argument("--after", type=float, required=True, help="time (s) at which the supply ramp ends")
     sub.add_argument("--nth", type=int, default=20, help="which hold after the ramp to read (default 20)")

@@ -8,7 +8,7 @@ Clock convention at the IP's pin: high = sampling, low = hold. A hold begins at 
 crossing of VDD/2 (crossing time interpolated linearly) and ends at the next rising crossing.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 import math
 from pathlib import Path
 
@@ -73,19 +73,27 @@ def _is_number(word):
 
 @dataclass
 class Transient:
-    """A transient file of a bench: time (s), clk (V), vid and vod (V, differential at the IP's pins)."""
+    """A transient file of a bench: time (s), clk (V), vid and vod (V, differential at the IP's pins),
+    and in extra the further columns asked for by name (V)."""
 
     time: np.ndarray
     clk: np.ndarray
     vid: np.ndarray
     vod: np.ndarray
+    extra: dict = field(default_factory=dict)
 
     @classmethod
-    def read(cls, path):
-        table = read_table(path, ["time", "clk", "vid", "vod"])
+    def read(cls, path, extra=()):
+        table = read_table(path, ["time", "clk", "vid", "vod", *extra])
         if len(table["time"]) < 2 or table["time"][-1] <= table["time"][0]:
             raise MeasureError(f"{path} spans no time")
-        return cls(table["time"], table["clk"], table["vid"], table["vod"])
+        return cls(table["time"], table["clk"], table["vid"], table["vod"], {name: table[name] for name in extra})
+
+    def column(self, name):
+        """A further column read with the file; fails if it was not asked for."""
+        if name not in self.extra:
+            raise MeasureError(f"the transient has no column {name} (read: {' '.join(self.extra) or 'none'})")
+        return self.extra[name]
 
     def at(self, signal, times):
         """Linear interpolation of a signal at the given times; fails outside the simulated span."""

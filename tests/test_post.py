@@ -270,3 +270,142 @@ def test_command_line_from_the_project_root(tmp_path):
     done = subprocess.run([sys.executable, "-m", "measure.post", "function", "--skip", "1"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1 and done.stdout == "" and done.stderr.startswith("measure: ")
+
+
+def add_columns(folder, times=(), **columns):
+    """Rewrite tran.txt with further columns, each a function of time, on its grid plus the given times."""
+    path = folder / "tran.txt"
+    header, *rows = path.read_text().splitlines()
+    names = header.split()
+    data = np.array([[float(word) for word in row.split()] for row in rows])
+    grid = np.unique(np.concatenate([data[:, 0], np.asarray(times, dtype=float)]))
+    table = [grid] + [np.interp(grid, data[:, 0], data[:, k]) for k in range(1, len(names))]
+    table += [function(grid) for function in columns.values()]
+    lines = [" ".join(f"{name:<17}" for name in names + list(columns))]
+    lines += [" ".join(f"{value: .12e}" for value in row) for row in zip(*table)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bumps(base, instants, values, width=0.2e-9):
+    """A function of time: base, with value v on a plateau of +-width around each instant."""
+    points = [(-1.0, base)]
+    for t, v in sorted(zip(instants, values)):
+        points += [(t - 1.5 * width, base), (t - width, v), (t + width, v), (t + 1.5 * width, base)]
+    points.append((1.0, base))
+    return lambda time: np.interp(time, *zip(*points))
+
+
+@pytest.mark.parametrize("first, second", [(12e-3, -25e-3), (-25e-3, 12e-3)])
+def test_function_common_modes_at_the_read_instants(tmp_path, run, first, second):
+    sampled = np.concatenate([STAIRCASE, STAIRCASE[:4]])
+    begins = holds_file(tmp_path, sampled + 0.4e-3, sampled)
+    reads = begins + 4e-9
+    out = np.full(20, 3e-3)
+    out[0] = 0.2  # skipped
+    out[6], out[11] = first, second
+    summing = np.full(20, 1e-3)
+    summing[1] = -0.3  # skipped
+    summing[8], summing[15] = 6e-3, -9e-3
+    ramp = lambda time: 0.45 + 1e6 * time  # vcmi, 1 mV a ns
+    add_columns(tmp_path, reads, outcm=bumps(0.6, np.concatenate([reads, begins + 1e-9]), np.concatenate([0.6 + out, np.full(20, 0.9)])),
+                sumcm=lambda time: ramp(time) + bumps(0.0, reads, summing)(time), vcmi=ramp)
+    code, figures, _ = run("function", "--skip", "2", "--vcm", "0.6")
+    worst = first if abs(first) > abs(second) else second
+    assert code == 0
+    assert figures["err_mv"] == pytest.approx(0.4, rel=1e-6) and figures["holds"] == 18
+    assert figures["out_cm_err_mv"] == pytest.approx(abs(worst) * 1e3, rel=1e-6)
+    assert figures["out_cm_err_signed_mv"] == pytest.approx(worst * 1e3, rel=1e-6)
+    assert figures["sum_cm_excursion_mv"] == pytest.approx(9.0, rel=1e-6)
+    assert figures["sum_cm_excursion_signed_mv"] == pytest.approx(-9.0, rel=1e-6)
+    code, plain, _ = run("function", "--skip", "2")
+    assert code == 0 and plain == {name: figures[name] for name in ("err_mv", "err_signed_mv", "holds")}
+
+
+@pytest.mark.parametrize("words, spoil", [
+    ("no column sumcm", lambda folder: add_columns(folder, outcm=lambda t: 0.6 + 0 * t, vcmi=lambda t: 0.48 + 0 * t)),
+    ("no column outcm", lambda folder: None),
+    ("NaN", lambda folder: add_columns(folder, outcm=lambda t: np.where(t > 20e-9, np.nan, 0.6), sumcm=lambda t: 0.48 + 0 * t,
+                                       vcmi=lambda t: 0.48 + 0 * t)),
+])
+def test_function_common_modes_fail_on_a_missing_or_bad_column(tmp_path, run, words, spoil):
+    good_tran(tmp_path)
+    spoil(tmp_path)
+    code, _, err = run("function", "--skip", "0", "--vcm", "0.6")
+    assert code == 1 and words in err
+
+
+@pytest.mark.parametrize("first, second", [(8e-3, -31e-3), (-31e-3, 8e-3)])
+def test_offset_common_mode(tmp_path, run, first, second):
+    begins = holds_file(tmp_path, np.full(4, 1e-3), np.zeros(4))
+    reads = begins + 4e-9
+    add_columns(tmp_path, reads, outcm=bumps(0.6, reads, 0.6 + np.array([0.3, 0.3, first, second])))
+    code, figures, _ = run("offset", "--skip", "2", "--vcm", "0.6")
+    assert code == 0 and figures["vos_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["out_cm_err_mv"] == pytest.approx(31.0, rel=1e-6)
+    assert figures["out_cm_err_signed_mv"] == pytest.approx(-31.0, rel=1e-6)
+    (tmp_path / "tran.txt").write_text((tmp_path / "tran.txt").read_text().replace("outcm", "outcx", 1))
+    code, _, err = run("offset", "--skip", "2", "--vcm", "0.6")
+    assert code == 1 and "no column outcm" in err
+
+
+@pytest.mark.parametrize("up, down", [(6e-3, -14e-3), (-14e-3, 6e-3)])
+def test_settle_common_mode_drift(tmp_path, run, up, down):
+    held = [0.0, -0.2, 0.3, 0.3, 0.1, -0.3, -0.3]
+    lows = [LOW, LOW, 40e-9, LOW, LOW, 40e-9, LOW]
+    begins = holds_file(tmp_path, held, held, lows, {2: (0.3011, 0.3), 5: (-0.3007, -0.3)})
+    _, _, ends = clock(lows)
+    points = [(0.0, 0.6)]
+    for k, change in ((2, up), (5, down)):
+        # 0.6 V at the read instant, 0.6 V + change 0.5 ns before the end, and a jump after that which must not count
+        points += [(begins[k] + 4e-9, 0.6), (ends[k] - 0.5e-9, 0.6 + change), (ends[k] - 0.4e-9, 0.7), (ends[k] + 1e-9, 0.6)]
+    add_columns(tmp_path, [p[0] for p in points], outcm=lambda time: np.interp(time, *zip(*points)))
+    code, figures, _ = run("settle", "--cm-drift")
+    worst = up if abs(up) > abs(down) else down
+    assert code == 0 and figures["err_mv"] == pytest.approx(1.1, rel=1e-6)
+    assert figures["out_cm_drift_mv"] == pytest.approx(abs(worst) * 1e3, rel=1e-6)
+    assert figures["out_cm_drift_signed_mv"] == pytest.approx(worst * 1e3, rel=1e-6)
+    code, plain, _ = run("settle")
+    assert code == 0 and "out_cm_drift_mv" not in plain and plain["err_mv"] == figures["err_mv"]
+
+
+def cmstep_file(folder, rise_err, fall_err, quiet_err, kick=True):
+    """Two ordinary holds, then 20 ns holds: undisturbed, common mode stepped +50 mV, stepped -45 mV, each
+    step 70 ps after its hold begins; the common mode is 0.6 V + the hold's error 3 ns after the step and
+    0.6 V from 2.5 ns before the hold's end."""
+    lows = [LOW, LOW, 20e-9, 20e-9, 20e-9]
+    begins = holds_file(folder, np.zeros(5), np.zeros(5), lows)
+    _, _, ends = clock(lows)
+    points, steps = [(0.0, 0.6)], []
+    for k, jump, error in ((2, 0.0, quiet_err), (3, 50e-3, rise_err), (4, -45e-3, fall_err)):
+        t = begins[k] + 70e-12
+        steps.append(t)
+        points += [(t - 10e-12, 0.6), (t + 10e-12, 0.6 + jump), (t + 0.3e-9, 0.6 + error), (t + 3e-9, 0.6 + error),
+                   (ends[k] - 2.5e-9, 0.6), (ends[k], 0.6)]
+    columns = {"outcm": lambda time: np.interp(time, *zip(*points))}
+    if kick:
+        columns["kick"] = lambda time: np.interp(time, [0, steps[1] - 10e-12, steps[1] + 10e-12, steps[2] - 10e-12, steps[2] + 10e-12, 1],
+                                                 [0, 0, 1, 1, 0, 0])
+    add_columns(folder, [p[0] for p in points], **columns)
+
+
+@pytest.mark.parametrize("rise_err, fall_err", [(2.5e-3, -4e-3), (-4e-3, 2.5e-3)])
+def test_cmstep_recovery_each_way(tmp_path, run, rise_err, fall_err):
+    cmstep_file(tmp_path, rise_err, fall_err, 1.2e-3)
+    code, figures, _ = run("cmstep", "--after", "3e-9", "--long", "15e-9")
+    assert code == 0
+    assert figures["rise_err_mv"] == pytest.approx(abs(rise_err) * 1e3, rel=1e-6)
+    assert figures["fall_err_mv"] == pytest.approx(abs(fall_err) * 1e3, rel=1e-6)
+    assert figures["quiet_err_mv"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["rise_step_mv"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["fall_step_mv"] == pytest.approx(-45.0, rel=1e-6)
+
+
+def test_cmstep_fails_without_its_columns_or_holds(tmp_path, run):
+    cmstep_file(tmp_path, 1e-3, 1e-3, 1e-3, kick=False)
+    code, _, err = run("cmstep")
+    assert code == 1 and "no column kick" in err
+    held = np.concatenate([STAIRCASE, STAIRCASE])
+    holds_file(tmp_path, held, held)
+    add_columns(tmp_path, outcm=lambda t: 0.6 + 0 * t, kick=lambda t: np.where(t > 50e-9, 1.0, 0.0))
+    code, _, err = run("cmstep")
+    assert code == 1 and "0 falls" in err

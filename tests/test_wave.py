@@ -42,6 +42,17 @@ def test_bad_files_fail(tmp_path, text, words):
         Transient.read(path)
 
 
+def test_further_columns_are_read_by_name(tmp_path):
+    path = write(tmp_path / "t.txt", " time clk outcm vid vod\n 0 1.2 0.61 0 0\n 1e-9 0 0.62 0 0\n")
+    wave = Transient.read(path, ("outcm",))
+    assert list(wave.column("outcm")) == [0.61, 0.62]
+    with pytest.raises(MeasureError, match="no column vcmi"):
+        wave.column("vcmi")
+    with pytest.raises(MeasureError, match="no column sumcm"):
+        Transient.read(path, ("outcm", "sumcm"))
+    assert Transient.read(path).extra == {}
+
+
 def test_crossing_times_are_interpolated():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     signal = np.array([1.2, 1.2, 0.0, 1.2])
