@@ -179,14 +179,36 @@ doc/design_review.rst.
 ## Benches and measurement
 
 `benches/` holds one plain ngspice deck per figure (function, sfdr, settle, ramp, loop, offset,
-noise, power, startup) and the headroom bench; `benches/lib/` the bench-only cells (flash load,
-clock driver, the rig of 50 ohm a side, 500 ohm vcm source and 50 uA bias, the hold-state
+noise, power, startup, cmstep) and the headroom bench; `benches/lib/` the bench-only cells (flash
+load, clock driver, the rig of 50 ohm a side, 500 ohm vcm source and 50 uA bias, the hold-state
 wiring of trecho_core and trecho_bias, and the transient benches' operating-point aids) and
 `benches/blocks/` the block benches; `benches/model/` the model's block benches (levels.sp, written
 by model/levels.py, and jitter.sp). `measure/` holds the post scripts (held values, spectra,
-line fits, settling, loop margins, headroom, vcmi's kick, the clock path's jitter, CPU time, the
-datasheet's curves), which are product code with pytest cases in `tests/`. Planted faults are
-patches in `tests/faults/`.
+line fits, settling, loop margins, headroom, vcmi's kick, common modes, the clock path's jitter,
+CPU time, the datasheet's curves), which are product code with pytest cases in `tests/`. Planted
+faults are patches in `tests/faults/`.
+
+The rig's bias current is the parameter ibias (50 uA unless set). A row sets it with
+`at = {ibias = "42.5u"}` (rows ibias_low and ibias_high run the settle bench at 42.5 and 57.5 uA
+at every corner), `signoff sim` with `--at ibias=42.5u,57.5u`, and `make ibias CORNER=NAME` runs
+the function bench at both currents. The power bench still adds the nominal 50 uA to the IP's
+supply current.
+
+Common-mode figures, all in mV, each read by the post from the columns the deck writes into
+tran.txt (outcm = (outp + outn)/2, sumcm = (sump + sumn)/2, vcmi):
+
+| figure | meaning | row |
+|---|---|---|
+| function.out_cm_err_mv | largest \|outcm - 0.6 V\| at the read instant (4 ns after clk falls) of each hold that err_mv reads | out_cm |
+| function.sum_cm_excursion_mv | largest \|sumcm - vcmi\| at the same instants | |
+| offset.out_cm_err_mv | as function.out_cm_err_mv, inputs at common mode, each mismatch sample | out_cm_mismatch |
+| settle.out_cm_drift_mv | largest \|outcm(end - 0.5 ns) - outcm(4 ns)\| of each 40 ns stretched hold | |
+| cmstep.rise_err_mv, cmstep.fall_err_mv | \|outcm - its value 0.5 ns before the hold's end\| 3 ns after a 50 mV step of the outputs' common mode, up or down, at the start of a 20 ns hold | |
+| cmstep.quiet_err_mv | the same reading in a 20 ns hold without a step | |
+| cmstep.rise_step_mv, cmstep.fall_step_mv | the step's height as simulated, signed | |
+
+Each of the first four also comes signed (`*_signed_mv`, the value of largest magnitude with its
+sign). The cmstep bench has no row.
 
 ## Model
 
@@ -236,6 +258,8 @@ and the tests of the measurement code and the rule script:
 `make check` is what CI runs: `make test`, the layout and its own rule check (`make rules`), then
 `signoff run` on each configuration in signoff/, the ngspice CPU time of each bench, and the open
 items of `signoff/pending`. `make BENCH CORNER=NAME` runs one bench at one corner while designing,
-for example `make settle CORNER=slow_cold` or `make model CORNER=typ`; `make crossings` runs the
-crossings, `make picture` draws the layout's picture again, `make datasheet` the datasheet's curves
-from the last `make check`, and `make levels` writes the model's level bench again from its writer.
+for example `make settle CORNER=slow_cold`, `make cmstep CORNER=typ` or `make model CORNER=typ`.
+`make ibias CORNER=typ` runs the function bench at 42.5 and 57.5 uA into ibias, `make crossings`
+runs the crossings, `make picture` draws the layout's picture again, `make datasheet` the
+datasheet's curves from the last `make check`, and `make levels` writes the model's level bench
+again from its writer.

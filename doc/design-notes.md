@@ -247,6 +247,46 @@ Vdsat and margins: the cascodes' Vds is about 106 mV below their Vdsat (crossing
 still holds there (1.47 mV). A level shift between the stages, or a second stage whose gate level
 does not follow the PMOS threshold, would be needed; listed in signoff/pending.
 
+## Bias current and output common mode
+
+**ibias 15 % off its nominal.** `make ibias CORNER=typ` (the function bench with 42.5 and 57.5 uA
+into ibias, core extracted):
+
+| ibias | err_mv | out_cm_err_mv | sum_cm_excursion_mv | vcmi_kick_mv | early_gap_ps | nonoverlap_ps |
+|---|---|---|---|---|---|---|
+| 42.5 uA | 1.661 | 18.51 | 6.40 | 2.04 | 487.6 | 179.9 |
+| 50 uA | 1.504 | 15.52 | 8.69 | 2.34 | 485.5 | 180.3 |
+| 57.5 uA | 1.430 | 13.08 | 10.56 | 2.63 | 483.7 | 180.1 |
+
+The summing nodes sit below vcmi at the read instant (the signed excursion is negative at all
+three currents). The settle bench (rows ibias_low and ibias_high, `signoff sim signoff/trecho.toml
+settle --corner CORNER`, which runs both currents and the mismatch samples of the corner's rows):
+
+| settle.err_mv | typ | slow_hot | slow_cold |
+|---|---|---|---|
+| 42.5 uA | 0.411 | 3.383 | 2.684 |
+| 50 uA | 0.129 | 1.790 | 1.736 |
+| 57.5 uA | 0.083 | 1.226 | 1.256 |
+| 50 uA, mean + 3 sigma of 30 mismatch samples | - | 5.548 | 4.672 |
+| 50 uA, worst of 30 mismatch samples | - | 4.706 | 3.826 |
+
+At 42.5 uA and with mismatch the slow corners miss the 2.3 mV of rows ibias_low and
+settle_mismatch. The output common mode drifts by 24.5 and 18.5 mV through a 40 ns hold at
+slow_hot and slow_cold (settle.out_cm_drift_mv), up to 102.7 mV in one mismatch sample at
+slow_cold.
+
+**The output common mode at the read instant.** At typ the common mode rises by about 45 mV
+within 1 ns of the flip and is still 15.5 mV above 0.6 V at the read instant (function bench),
+13.0 mV from its final value (settle.out_cm_drift_mv, 40 ns holds). The cmstep bench steps the
+common mode by 49.9 and -51.2 mV at the start of a hold: the step itself is gone within 0.3 ns, and
+what is left 3 ns after it, 22.7 and 23.5 mV, is mostly the flip's own common-mode transient
+(18.6 mV in the hold without a step). The aim of 3 mV is missed by that transient, not by the
+step's recovery. One of row offset's 30 mismatch samples at typ (seed 2) reads 34.7 mV at the read
+instant, over row out_cm_mismatch's 30 mV.
+
+**fast_hot.** The output common mode runs to the supply (function.out_cm_err_mv 622 mV, every
+mismatch sample of the offset bench 80 to 625 mV), which rows out_cm and out_cm_mismatch show.
+
 ## Switches and clocks
 
 **Plain P1s at a fixed vcmi of 0.25 V left the stage no room** (a case of the second review).
