@@ -286,6 +286,10 @@ instant, over row out_cm_mismatch's 30 mV.
 
 **fast_hot.** The output common mode runs to the supply (function.out_cm_err_mv 622 mV, every
 mismatch sample of the offset bench 80 to 625 mV), which rows out_cm and out_cm_mismatch show.
+`make ibias CORNER=fast_hot`: at 42.5 uA the same (err_mv 279.4, out_cm_err_mv 626.3); at 57.5 uA
+the common mode stays off the supply, 168.1 mV above 0.6 V at the read instant, and err_mv is
+3.83 mV. The settle bench there reads 1.114 mV at 50 uA, 294.2 mV at 42.5 uA and 1.201 mV at
+57.5 uA; cmstep reads 80.0 and 77.0 mV (108.6 mV without a step).
 
 ## Switches and clocks
 
