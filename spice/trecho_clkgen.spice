@@ -6,7 +6,8 @@ XMI0P ckb clk vdd vdd sg13_lv_pmos w=5u l=0.13u
 XMI1N ck ckb vss vss sg13_lv_nmos w=2u l=0.13u
 XMI1P ck ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
 * NOR1: n1 = NOR(ckb, p2), high while sampling
-XMA1 n1 ckb vss vss sg13_lv_nmos w=2u l=0.13u
+* pull-down 4 um: n1 falling starts the hold, into a1's 13 um
+XMA1 n1 ckb vss vss sg13_lv_nmos w=4u l=0.13u
 XMA2 n1 p2 vss vss sg13_lv_nmos w=2u l=0.13u
 XMA3 na ckb vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMA4 n1 p2 na vdd sg13_lv_pmos w=8u l=0.13u
@@ -16,21 +17,20 @@ XMB2 n2 p1 vss vss sg13_lv_nmos w=3u l=0.13u
 XMB3 nb ck vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 XMB4 n2 p1 nb vdd sg13_lv_pmos w=12u l=0.13u ng=2
 * ---- sampling phases ----
-* a1 = /n1; it drives the p1e driver and the delay chain to p1 (fan-out about 4)
-XMC1N a1 n1 vss vss sg13_lv_nmos w=2u l=0.13u
-XMC1P a1 n1 vdd vdd sg13_lv_pmos w=5u l=0.13u
+* a1 = /n1; it drives the p1e driver and the a4 stage (fan-out about 3)
+* PMOS 10 um: a1 rising starts the hold
+XMC1N a1 n1 vss vss sg13_lv_nmos w=3u l=0.13u
+XMC1P a1 n1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 * p1e driver: about 60 ps into 100 fF
 XMC2N p1e a1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMC2P p1e a1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XMC3N p1eb p1e vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMC3P p1eb p1e vdd vdd sg13_lv_pmos w=1.3u l=0.13u
-* delay chain a1 -> a2 -> a3 -> a4: minimum-size stages, each about the p1e driver's delay
-XMC4N a2 a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMC4P a2 a1 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
-XMC5N a3 a2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMC5P a3 a2 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
-XMC6N a4 a3 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMC6P a4 a3 vdd vdd sg13_lv_pmos w=4u l=0.13u
+* a4 = /a1, one stage. The early gap needs no more: P1c's own turn-off from p1 falling gives
+* most of it. Two more stages would move P2 later, and at typical a p2 fed back from p1e would
+* no longer overlap P1c clearly.
+XMC6N a4 a1 vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMC6P a4 a1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 * p1b driver (a4 is high while sampling): about 50 fF
 XMC7N p1b a4 vss vss sg13_lv_nmos w=3u l=0.13u
 XMC7P p1b a4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
@@ -44,8 +44,10 @@ XMC9P p1 a5 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 * stage here is taken from the hold time)
 XMD1N p2b n2 vss vss sg13_lv_nmos w=2u l=0.13u
 XMD1P p2b n2 vdd vdd sg13_lv_pmos w=5u l=0.13u
-XMD2N b1 n2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMD2P b1 n2 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMD3N p2 b1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-XMD3P p2 b1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+* b1 at fan-out 2.5 into the p2 driver
+XMD2N b1 n2 vss vss sg13_lv_nmos w=3u l=0.13u
+XMD2P b1 n2 vdd vdd sg13_lv_pmos w=8u l=0.13u
+* p2 driver: PMOS 20 um, a fast p2 edge turns P2 on sooner; larger takes nonoverlap at fast_hot
+XMD3N p2 b1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMD3P p2 b1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 .ends trecho_clkgen

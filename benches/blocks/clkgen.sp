@@ -60,7 +60,7 @@ CW5 p2b 0 20f
 RSP sp vcmi 10meg
 RSN sn vcmi 10meg
 .nodeset v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.n1)=0 v(xdut.a1)={vdd} v(p1e)=0 v(p1eb)={vdd}
-+ v(xdut.a2)=0 v(xdut.a3)={vdd} v(xdut.a4)=0 v(p1b)={vdd} v(xdut.a5)={vdd} v(p1)=0
++ v(xdut.a4)=0 v(p1b)={vdd} v(xdut.a5)={vdd} v(p1)=0
 + v(xdut.n2)={vdd} v(p2b)=0 v(xdut.b1)=0 v(p2)={vdd}
 
 .tran 2p 30n

@@ -79,7 +79,7 @@ RP2 p2 0 1e12 noisy=0
 * A first guess for the operating point in sampling (a guess only). Without it the operating point
 * needs source stepping, about 1 s a run.
 .nodeset v(sump)=0.45 v(sumn)=0.45 v(clk)={vdd} v(xdut.ckb)=0 v(xdut.ck)={vdd} v(xdut.n1)={vdd}
-+ v(xdut.a1)=0 v(p1e)={vdd} v(p1eb)=0 v(xdut.a2)={vdd} v(xdut.a3)=0 v(xdut.a4)={vdd} v(p1b)=0
++ v(xdut.a1)=0 v(p1e)={vdd} v(p1eb)=0 v(xdut.a4)={vdd} v(p1b)=0
 + v(xdut.a5)=0 v(p1)={vdd} v(xdut.n2)=0 v(p2b)={vdd} v(xdut.b1)={vdd} v(p2)=0
 
 .control

@@ -11,8 +11,8 @@ Moved here from the cells' headers; the sizes and their reasons stay beside the 
 
 **trecho_clkgen.** A cross-coupled NOR pair (n1 = NOR(ckb, p2), n2 = NOR(ck, p1)) makes p1 and
 p2 non-overlapping: p1 (and p1e) rise only once p2 has fallen, and p2 only once p1 has fallen.
-p1e is tapped two stages after n1, p1b five and p1 six, so at the sampling instant p1e falls (P1s
-opens) three stages before p1b rises (P1c's gate pull-down turns on), and p1 falls one stage after;
+p1e is tapped two stages after n1, p1b three and p1 four, so at the sampling instant p1e falls (P1s
+opens) one stage before p1b rises (P1c's gate pull-down turns on), and p1 falls one stage after;
 p1 is fed back, so P2 turns on after P1c is off. Each complement leads its phase by one small stage.
 p1eb is made by a minimum inverter and drives nothing. Drivers give edges of about 60 ps into the
 switch gates and 20 fF of wire at typical.
