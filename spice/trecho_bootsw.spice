@@ -36,12 +36,17 @@ xmg2   n3   phib vss  vss sg13_lv_nmos w=3u l=0.13u
 * n3 at vdd - Vt.
 xmkick vdd  phi  n3   vss sg13_lv_nmos w=16u l=0.13u ng=2
 * z: held at vdd in the off phase (xmp off) by xmz; at turn-on pulled to bp by the transmission
-* gate xmk1/xmk1p, whose opposite clock edges cancel each other's coupling into z. The keeper
-* xmk2 (gate g, bootstrapped) then holds z at bp all through the on phase, so that xmp sees no
-* more than V(cap). At turn-off xmz (1 um) overcomes the small keeper (0.5 um) early and turns
+* gate xmk1/xmk1p. The rising phi pushes the channel charge of xmz (still on) and the overlap of
+* xmk1 into z, and the falling phib on the gate of xmk1p pulls it out: with xmk1p at 2 um z rose
+* 10..30 mV above vdd while bp dipped below vss. At 7 um the two cancel, and xmk1p also takes z
+* down earlier. The keeper xmk2 (gate g, bootstrapped) then holds z at bp all through the on phase,
+* so that xmp sees no more than V(cap). At turn-off xmz (1 um) overcomes the keeper early and turns
 * xmp off, so that g's pull-down stops drawing t, and so bp, below vss.
 xmz    z    phi  vdd  vdd sg13_lv_pmos w=1u l=0.13u
 xmk1   z    phi  bp   vss sg13_lv_nmos w=1.5u l=0.13u
-xmk1p  z    phib bp   vdd sg13_lv_pmos w=2u l=0.13u
-xmk2   z    g    bp   vss sg13_lv_nmos w=0.5u l=0.13u
+* 7 um: cancels the phi edge in z
+xmk1p  z    phib bp   vdd sg13_lv_pmos w=7u l=0.13u
+* 1 um: z follows bp when bp leaps to a at turn-on, which the wider xmk1p loads (t - z 1.09 V at
+* slow_cold with 0.5 um); wider slows turn-off
+xmk2   z    g    bp   vss sg13_lv_nmos w=1u l=0.13u
 .ends trecho_bootsw

@@ -220,9 +220,9 @@ xcl  sb  0   cap_cmim w=23.1u l=23.1u
 .meas tran xcb_plates max par('abs(v(xs.t)-v(xs.bp))')
 .meas tran vmax_stress_v param='max(max(max(max(worst_xmn,worst_xmi),max(worst_xmb,worst_xmc)),max(max(worst_xmp,worst_xmg1),max(worst_xmg3,worst_xmg2))),max(max(max(worst_xmkick,worst_xmz),max(worst_xmk1,worst_xmk1p)),max(worst_xmk2,xcb_plates)))'
 .meas tran vjunction_max_v param='max(max(max(max(max(xmn_drain_bulk,xmn_source_bulk),max(xmi_drain_bulk,xmi_source_bulk)),max(max(xmb_drain_bulk,xmc_source_bulk),max(xmp_drain_bulk,xmg1_drain_bulk))),max(max(max(xmg1_source_bulk,xmg3_drain_bulk),max(xmg3_source_bulk,xmg2_drain_bulk)),max(max(xmkick_drain_bulk,xmkick_source_bulk),max(xmz_drain_bulk,xmk1_drain_bulk)))),max(max(max(xmk1_source_bulk,xmk1p_drain_bulk),max(xmk1p_source_bulk,xmk2_drain_bulk)),xmk2_source_bulk))'
-* Read the supply, for the margin. The worst pair is z to bp of xmk1, xmk1p and xmk2 at a rising
-* phi edge (z above vdd, bp below vss) at typ, slow_hot and fast_cold, and phi to bp of xmk1 at
-* slow_cold, where bp falls 80 mV below vss while t charges g before xmi conducts (a = 0.3 V).
+* Read the supply, for the margin. The worst pair is phi to bp of xmk1 at slow_cold, where bp falls
+* 60 mV below vss while t charges g before xmi conducts (a = 0.3 V), and phib to bp of xmb after
+* turn-off or z to g of xmp while a falls elsewhere.
 .meas tran supply_v find v(vdd) at=1n
 .meas tran stress_margin_mv param='(supply_v-vmax_stress_v)*1e3'
 .meas tran vgmax_v max v(gs)

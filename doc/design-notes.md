@@ -271,6 +271,41 @@ narrower xmp, a phi-gated device from bp to a (t_on 259 ps), no xmk1 (t_on 1.4 n
 is counted only where the channel is not inverted: in the depletion window the oxide sees about
 0.5 V, not V(g) - V(vss).
 
+**The phi edge in z.** With xmk1p at 2 um the rising phi pushed the channel charge of xmz (still
+on) and the overlap of xmk1 into z faster than the falling phib on xmk1p drew it out, and z rose 10
+to 30 mV above vdd while bp dipped about 10 mV below vss: z to bp of xmk1, xmk1p and xmk2 was the
+worst pair at typ, slow_hot, fast_cold and fast_hot. Block bench, stress_margin_mv at typ,
+slow_hot, slow_cold, fast_cold, fast_hot (`signoff sim signoff/trecho_schematic.toml bootsw`):
+
+| cell | typ | slow_hot | slow_cold | fast_cold | fast_hot | t_on, t_off fast_hot (ps) |
+|---|---|---|---|---|---|---|
+| before (xmk1p 2 um, xmz 1 um, xmk2 0.5 um) | -22.3 | -25.3 | -79.8 | -19.4 | -15.8 | 70.4, 87.7 |
+| xmk1p 4 um | -8.6 | -9.1 | -70.6 | -5.2 | -4.0 | 68.3, 87.1 |
+| xmk1p 5 um, xmz 0.75 um | -9.3 | -9.7 | -68.2 | -4.2 | -4.0 | 67.5, 89.8 |
+| xmk1p 6 um, xmz 0.75 um, xmk2 1 um | -9.8 | -10.2 | -60.4 | -3.2 | -4.0 | 67.7, 94.7 |
+| xmk1p 7 um, xmk2 1 um (kept) | -7.6 | -8.5 | -59.1 | -3.2 | -4.0 | 67.7, 91.5 |
+
+With xmk1p at 4 um z still rose 3 to 7 mV above vdd. At 5 um and more z lagged bp when bp leaps to
+a at turn-on (a = 0.9 V, slow_cold), because the wider xmk1p loads z: t - z reached 1.092 V with
+xmk2 at 0.5 um (1.064 V before), 1.088 V with xmk2 at 1 um and xmk1p 7 um. xmz at 0.75 um instead of
+1 um cut the coupling but slowed z's rise at turn-off, so t_off grew 8 % at fast_hot (94.7 against
+87.7 ps); a wider xmk1 (2 um) turned on faster (163.8 against 182.5 ps at slow_hot) but coupled more
+and bp dipped 13 mV below vss at slow_hot. Kept: xmk1p 7 um and xmk2 1 um. z to bp at a phi edge is
+now within vdd at every corner (at most vdd + 0.0 mV, from vdd + 15.8..31.7 mV). Ron at 0.3, 0.6
+and 0.9 V within 0.2 % (headroom bench), t_on 1 to 4 % faster, t_off 1 to 4 % slower (typ 82.7 to
+84.0 ps, slow_hot 110.1 to 111.6, slow_cold 83.8 to 85.0, fast_cold 67.0 to 68.4, fast_hot 87.7 to
+91.5). The wider xmk1p loads phib: on the drawn core the function bench's nonoverlap went from
+180.3 to 166.4 ps (typ) and 105.5 to 94.9 ps (fast_cold), early_gap from 485.5 to 500.7 and 327.5
+to 338.6 ps, err_mv 1.504 to 1.499 and 1.297 to 1.290.
+
+What still puts more than vdd across a device (own row bootsw_stress, pending), worst pair of each
+event: bp below vss at turn-on with a = 0.3 V at slow_cold (phi to bp of xmk1, 59.1 mV over vdd);
+bp below vss after turn-off, while g's pull-down still draws t through xmp (phib to bp of xmb and
+xmk1p, 2.9 to 11.9 mV); g below vss while a falls at 0.6 V/ns in the off phase, through the overlap
+of xmn and xmi into the pull-down stack (z to g of xmp, g to vdd of xmc, 3.2 to 5.3 mV); the main device xmn, gate to
+b, at turn-on with b 0.6 V below a at slow_cold (7.5 mV, 7.8 before); t to bp across xcb when the
+kick starts (1.4 to 2.2 mV, as before); z above vdd at turn-off (1.2 to 2.1 mV, as before).
+
 **A switch that locked off.** With xmg1's gate on t, a discharged bootstrap capacitor (t low while
 g is high, as at a transient's DC operating point) kept xmg1 off, so g never fell and the charge
 device xmc never recharged t: in an offset sample at slow_cold P2 on the n side stayed off, the
