@@ -47,6 +47,6 @@ xmk1   z    phi  bp   vss sg13_lv_nmos w=1.5u l=0.13u
 * 7 um: cancels the phi edge in z
 xmk1p  z    phib bp   vdd sg13_lv_pmos w=7u l=0.13u
 * 1 um: z follows bp when bp leaps to a at turn-on, which the wider xmk1p loads (t - z 1.09 V at
-* slow_cold with 0.5 um); wider slows turn-off
+* slow_cold with xmk1p at 5 um and xmk2 at 0.5 um); wider slows turn-off
 xmk2   z    g    bp   vss sg13_lv_nmos w=1u l=0.13u
 .ends trecho_bootsw

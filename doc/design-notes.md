@@ -303,7 +303,8 @@ event: bp below vss at turn-on with a = 0.3 V at slow_cold (phi to bp of xmk1, 5
 bp below vss after turn-off, while g's pull-down still draws t through xmp (phib to bp of xmb and
 xmk1p, 2.9 to 11.9 mV); g below vss while a falls at 0.6 V/ns in the off phase, through the overlap
 of xmn and xmi into the pull-down stack (z to g of xmp, g to vdd of xmc, 3.2 to 5.3 mV); the main device xmn, gate to
-b, at turn-on with b 0.6 V below a at slow_cold (7.5 mV, 7.8 before); t to bp across xcb when the
+b, at turn-on with b 0.6 V below a at slow_cold (7.5 mV, 7.8 before); xmp, t to z, at the same
+turn-on (7.5 mV at slow_cold, 15.9 mV under vdd before: z lags bp behind the wider xmk1p); t to bp across xcb when the
 kick starts (1.4 to 2.2 mV, as before); z above vdd at turn-off (1.2 to 2.1 mV, as before).
 
 **A switch that locked off.** With xmg1's gate on t, a discharged bootstrap capacitor (t low while
