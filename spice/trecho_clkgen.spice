@@ -36,10 +36,11 @@ XMC6P a4 a1 vdd vdd sg13_lv_pmos w=5u l=0.13u
 XMC7N p1b a4 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 XMC7P p1b a4 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2
 * p1: one stage later than p1b (a5 = /a4), about 110 fF
-XMC8N a5 a4 vss vss sg13_lv_nmos w=2u l=0.13u
-XMC8P a5 a4 vdd vdd sg13_lv_pmos w=5u l=0.13u
-XMC9N p1 a5 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMC9P p1 a5 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* p1 falling releases NOR2 and so starts P2: both stages wide, for hold time at the slow corners
+XMC8N a5 a4 vss vss sg13_lv_nmos w=3u l=0.13u
+XMC8P a5 a4 vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMC9N p1 a5 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+XMC9P p1 a5 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6
 * ---- hold phase ----
 * p2b = /n2 directly, about 35 fF; p2 two stages after n2, one later than p2b (short path: every
 * stage here is taken from the hold time)
