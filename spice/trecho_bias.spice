@@ -23,5 +23,5 @@ XMNR3 vbcn vbcn vss vss sg13_lv_nmos w=1u l=0.13u          ; 50 uA/um against th
 XCD3 vbcn vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
 * vcm1: replica of the second stage at its density (15 uA/um), so that o1 = vdd - Vsg2
 XMNB4 vcm1 ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=3    ; 150 uA sink
-XMPR4 vcm1 vcm1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4    ; four of the second stage's 2.5 um fingers
+XMPR4 vcm1 vcm1 vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=4   ; four fingers of 2.375 um, 5 % denser than the second stage: o1 4 mV lower, for the first stage's PMOS half at slow_hot
 .ends trecho_bias
