@@ -16,7 +16,7 @@ XP2P outp bp g2p p2 p2b vdd vss trecho_bootsw
 XP2N outn bn g2n p2 p2b vdd vss trecho_bootsw
 * output reset, bootstrapped (0.6 V is dead for a plain switch at slow_cold); first-stage reset, plain
 XRSO outp outn gro p1 p1b vdd vss trecho_bootsw
-XRS1 o1p o1n p1 vss trecho_o1reset
+XRS1 o1p o1n p1 p1b vdd vss trecho_o1reset
 * sampling capacitors and P1s
 XS bp bn sump sumn vcmi p1e vss trecho_sampnet
 * first stage: sump gates the device that drains into x1n
