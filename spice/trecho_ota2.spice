@@ -10,10 +10,10 @@ XMP2B outn o1n vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40
 XMP2RA nr2 o1p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4        ; four of M2's 2.5 um fingers on each side:
 XMP2RB nr2 o1n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4        ; 300 uA, a tenth of both M2, for a fast nr2
 XMN2R nr2 nr2 vss vss sg13_lv_nmos w=24u l=0.5u ng=6          ; six of the sinks' 4 um fingers
-XMN2A outp nr2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15        ; 0.75 mA: fifteen 4 um fingers, half of M2
-XMN2B outn nr2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15
-XMN3A outp vcmc2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15     ; 0.75 mA at balance, gate from cmfb2's high-impedance output: half the sink, so that cmfb2 takes back o1's error
-XMN3B outn vcmc2 vss vss sg13_lv_nmos w=60u l=0.5u ng=15
+XMN2A outp nr2 vss vss sg13_lv_nmos w=80u l=0.5u ng=20        ; 1.0 mA: twenty 4 um fingers, two thirds of M2
+XMN2B outn nr2 vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+XMN3A outp vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10     ; 0.5 mA at balance, gate from cmfb2's high-impedance output
+XMN3B outn vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 * Miller compensation, top plate (PLUS) on the resistor side
 XRZA o1p za vss rppd w=2u l=0.9u                          ; 150 ohm: 257 ohm/sq x 0.45 + 35 ohm heads
 XCCA za outp cap_cmim w=31.6u l=31.6u                       ; 1.5 pF
