@@ -22,7 +22,9 @@ The fit fails rather than hand the model parameters it cannot trust: an rms misf
 instant above 0.05 LSB of the 7-bit converter (234 uV), a gain outside 0.95 to 1.05 (an inverted
 output fits a gain near -1), or a bounded parameter within 1 % of its range from either end, where
 the fit stopped at the bound and not at a minimum. The ranges are start_fraction 0 to 1,
-start_delay 0 to 2 ns, ln V_lin -30 to 30 and ln K -60 to 0.
+start_delay -2 to 2 ns, ln V_lin -30 to 30 and ln K -60 to 0. start_delay is an effective delay: the
+hold starts where P2's flip leaves the output, which fits anywhere near the sampling instant, on
+either side of it (it fitted to 0 at its former lower bound once P2 turned on sooner).
 """
 
 import math
@@ -39,9 +41,10 @@ SLOPE_SPAN = 0.2e-9             # the slope is taken over +-this around the hold
 DECAY_WINDOW = (2e-9, 3e-9)     # where the full-scale error decays with the loop's time constant
 TERMS = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (1, 1), (2, 1))
 SAMPLES = 15
-DELAY_LIMIT = 2e-9              # s, the most that P1c can open after the sampling instant
+DELAY_LIMIT = 2e-9              # s, the start term's delay either side of the sampling instant
 UNUSED_TAU = 1e-9               # s, a time scale for the fit, which sees only V_lin and K
-BOUNDS = {"start_fraction": (0.0, 1.0), "start_delay": (0.0, DELAY_LIMIT), "ln V_lin": (-30.0, 30.0), "ln K": (-60.0, 0.0)}
+BOUNDS = {"start_fraction": (0.0, 1.0), "start_delay": (-DELAY_LIMIT, DELAY_LIMIT), "ln V_lin": (-30.0, 30.0), "ln K": (-60.0, 0.0)}
+START_DELAY_GUESS = math.log(3.0)  # the fit vector's delay term that maps to +1 ns, where P1c opens
 BOUND_MARGIN = 0.01             # of a range: a fitted value this close to either end failed to fit
 LSB = 0.6 / 128                 # V, of the 7-bit converter
 RESIDUAL_LIMIT = 0.05 * LSB     # V rms, at the read instant
@@ -101,9 +104,10 @@ def least_squares(function, start, target, rounds=200):
     return x, cost
 
 
-def logistic(value, limit):
-    """A number in (0, limit) from any real number: keeps the fit inside physical bounds."""
-    return limit / (1 + math.exp(-max(min(value, 500.0), -500.0)))
+def logistic(value, name):
+    """A number inside BOUNDS[name] from any real number: keeps the fit inside its range."""
+    low, high = BOUNDS[name]
+    return low + (high - low) / (1 + math.exp(-max(min(value, 500.0), -500.0)))
 
 
 def clamped(value, name):
@@ -116,8 +120,8 @@ def bounded(x):
     """{name: value} of the fitted parameters that the fit holds within BOUNDS."""
     _, _, fraction, delay, log_linear, log_ratio = x
     return {
-        "start_fraction": logistic(fraction, BOUNDS["start_fraction"][1]),
-        "start_delay": logistic(delay, BOUNDS["start_delay"][1]),
+        "start_fraction": logistic(fraction, "start_fraction"),
+        "start_delay": logistic(delay, "start_delay"),
         "ln V_lin": clamped(log_linear, "ln V_lin"),
         "ln K": clamped(log_ratio, "ln K"),
     }
@@ -159,7 +163,7 @@ def fit_read(level, slope, read, pedestal, offset, gain):
     for fraction in (0.05, 0.5, 0.95):
         for linear in (0.003, 0.03, 0.3):
             for ratio in (1e-4, 1e-2):
-                guess = [offset, gain, math.log(fraction / (1 - fraction)), 0.0, math.log(linear), math.log(ratio)]
+                guess = [offset, gain, math.log(fraction / (1 - fraction)), START_DELAY_GUESS, math.log(linear), math.log(ratio)]
                 x, cost = least_squares(model, guess, read)
                 if best is None or cost < best[1]:
                     best = (x, cost)

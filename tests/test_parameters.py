@@ -163,8 +163,8 @@ def test_the_bound_gate(name, position, passes):
     (lambda: level_bench(TRUTH, sign=-1.0), "gain -0.998 lies outside"),
     (lambda: level_bench(TRUTH, read_error=2e-3), "misses the values at the read instant"),
     (lambda: level_bench(Parameters(**{**TRUTH.__dict__, "start_fraction": 0.995})), "start_fraction = 0.995 lies within 1 %"),
-    (lambda: level_bench(Parameters(**{**TRUTH.__dict__, "start_delay": 0.01e-9})), "start_delay = 1e-11 lies within 1 %"),
-], ids=["truth", "negated", "read error", "fraction near 1", "delay near 0"])
+    (lambda: level_bench(Parameters(**{**TRUTH.__dict__, "start_delay": 1.99e-9})), "start_delay = 1.99e-09 lies within 1 %"),
+], ids=["truth", "negated", "read error", "fraction near 1", "delay near 2 ns"])
 def test_the_fit_is_gated(bench, words):
     print(f"checking the fit {'passes' if words is None else 'fails with ' + repr(words)}")
     if words is None:
