@@ -22,9 +22,11 @@ The fit fails rather than hand the model parameters it cannot trust: an rms misf
 instant above 0.05 LSB of the 7-bit converter (234 uV), a gain outside 0.95 to 1.05 (an inverted
 output fits a gain near -1), or a bounded parameter within 1 % of its range from either end, where
 the fit stopped at the bound and not at a minimum. The ranges are start_fraction 0 to 1,
-start_delay -2 to 2 ns, ln V_lin -30 to 30 and ln K -60 to 0. start_delay is an effective delay: the
-hold starts where P2's flip leaves the output, which fits anywhere near the sampling instant, on
-either side of it (it fitted to 0 at its former lower bound once P2 turned on sooner).
+start_delay 0 to 2 ns, ln V_lin -30 to 30 and ln K -60 to 0. The lower ends of the start term's
+ranges are physical, not arbitrary: a start_fraction at 0 is a hold that settles from the reset (0 V),
+and a start_delay at 0 is one whose start follows the sampled value without its slope. A fit that
+stops there is done again without that part of the term, and the parameters it still fits are
+gated. At any other end the fit fails.
 """
 
 import math
@@ -41,10 +43,9 @@ SLOPE_SPAN = 0.2e-9             # the slope is taken over +-this around the hold
 DECAY_WINDOW = (2e-9, 3e-9)     # where the full-scale error decays with the loop's time constant
 TERMS = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (1, 1), (2, 1))
 SAMPLES = 15
-DELAY_LIMIT = 2e-9              # s, the start term's delay either side of the sampling instant
+DELAY_LIMIT = 2e-9              # s, the most that P1c can open after the sampling instant
 UNUSED_TAU = 1e-9               # s, a time scale for the fit, which sees only V_lin and K
-BOUNDS = {"start_fraction": (0.0, 1.0), "start_delay": (-DELAY_LIMIT, DELAY_LIMIT), "ln V_lin": (-30.0, 30.0), "ln K": (-60.0, 0.0)}
-START_DELAY_GUESS = math.log(3.0)  # the fit vector's delay term that maps to +1 ns, where P1c opens
+BOUNDS = {"start_fraction": (0.0, 1.0), "start_delay": (0.0, DELAY_LIMIT), "ln V_lin": (-30.0, 30.0), "ln K": (-60.0, 0.0)}
 BOUND_MARGIN = 0.01             # of a range: a fitted value this close to either end failed to fit
 LSB = 0.6 / 128                 # V, of the 7-bit converter
 RESIDUAL_LIMIT = 0.05 * LSB     # V rms, at the read instant
@@ -104,10 +105,9 @@ def least_squares(function, start, target, rounds=200):
     return x, cost
 
 
-def logistic(value, name):
-    """A number inside BOUNDS[name] from any real number: keeps the fit inside its range."""
-    low, high = BOUNDS[name]
-    return low + (high - low) / (1 + math.exp(-max(min(value, 500.0), -500.0)))
+def logistic(value, limit):
+    """A number in (0, limit) from any real number: keeps the fit inside physical bounds."""
+    return limit / (1 + math.exp(-max(min(value, 500.0), -500.0)))
 
 
 def clamped(value, name):
@@ -117,14 +117,15 @@ def clamped(value, name):
 
 
 def bounded(x):
-    """{name: value} of the fitted parameters that the fit holds within BOUNDS."""
+    """{name: value} of the fitted parameters that the fit holds within BOUNDS; a part of the start
+    term that the fit dropped is -inf in the vector and absent here."""
     _, _, fraction, delay, log_linear, log_ratio = x
-    return {
-        "start_fraction": logistic(fraction, "start_fraction"),
-        "start_delay": logistic(delay, "start_delay"),
-        "ln V_lin": clamped(log_linear, "ln V_lin"),
-        "ln K": clamped(log_ratio, "ln K"),
-    }
+    values = {"ln V_lin": clamped(log_linear, "ln V_lin"), "ln K": clamped(log_ratio, "ln K")}
+    if math.isfinite(fraction):
+        values["start_fraction"] = logistic(fraction, BOUNDS["start_fraction"][1])
+    if math.isfinite(fraction) and math.isfinite(delay):
+        values["start_delay"] = logistic(delay, BOUNDS["start_delay"][1])
+    return values
 
 
 def trial_parameters(x, pedestal):
@@ -134,7 +135,8 @@ def trial_parameters(x, pedestal):
     linear, ratio = math.exp(values["ln V_lin"]), math.exp(values["ln K"])
     return Parameters(offset=offset, gain=gain, pedestal=pedestal, slew_rate=linear / UNUSED_TAU, tau=UNUSED_TAU,
                       settle_time=max(-UNUSED_TAU * math.log(ratio), 1e-30), noise=0.0, jitter=0.0,
-                      start_fraction=values["start_fraction"], start_delay=values["start_delay"], clock=CLOCK)
+                      start_fraction=values.get("start_fraction", 0.0), start_delay=values.get("start_delay", 0.0),
+                      clock=CLOCK)
 
 
 def check_fit(gain, residual, values):
@@ -152,23 +154,40 @@ def check_fit(gain, residual, values):
             raise MeasureError(f"the level fit's {name} = {value:.4g} lies within 1 % of a bound of its range {low:g} to {high:g}")
 
 
-def fit_read(level, slope, read, pedestal, offset, gain):
-    """Best fit vector over a fixed set of starting points (deterministic)."""
+def fit_read(level, slope, read, pedestal, offset, gain, start=("start_fraction", "start_delay")):
+    """Best fit vector over a fixed set of starting points (deterministic), and its rms residual.
+    start names the parts of the start term that the fit takes; the others are -inf in the vector."""
+
+    def full(x):
+        x = list(x)
+        fraction = x.pop(2) if "start_fraction" in start else -math.inf
+        delay = x.pop(2) if "start_delay" in start else -math.inf
+        return x[:2] + [fraction, delay] + x[2:]
 
     def model(x):
-        parameters = trial_parameters(x, pedestal)
+        parameters = trial_parameters(full(x), pedestal)
         return settled(parameters, final_value(parameters, level, slope), start_value(parameters, level, slope))
 
     best = None
-    for fraction in (0.05, 0.5, 0.95):
+    for fraction in (0.05, 0.5, 0.95) if "start_fraction" in start else (None,):
         for linear in (0.003, 0.03, 0.3):
             for ratio in (1e-4, 1e-2):
-                guess = [offset, gain, math.log(fraction / (1 - fraction)), START_DELAY_GUESS, math.log(linear), math.log(ratio)]
-                x, cost = least_squares(model, guess, read)
+                guess = [offset, gain]
+                if "start_fraction" in start:
+                    guess.append(math.log(fraction / (1 - fraction)))
+                if "start_delay" in start:
+                    guess.append(0.0)
+                x, cost = least_squares(model, guess + [math.log(linear), math.log(ratio)], read)
                 if best is None or cost < best[1]:
                     best = (x, cost)
     x, cost = best
-    return x, math.sqrt(cost / len(read))
+    return full(x), math.sqrt(cost / len(read))
+
+
+def at_lower_bound(values, name):
+    """True if values[name] lies within BOUND_MARGIN of the lower end of its range."""
+    low, high = BOUNDS[name]
+    return name in values and values[name] < low + BOUND_MARGIN * (high - low)
 
 
 def decay_time(wave, begin, final, level):
@@ -192,6 +211,11 @@ def from_levels(wave, vdd):
     coefficients = polynomial(level, slope, final)
     offset, gain = coefficients.pop((0, 0)), coefficients.pop((1, 0))
     x, residual = fit_read(level, slope, read, coefficients, offset, gain)
+    # Fit again without a part of the start term that stopped at its physical end
+    if at_lower_bound(bounded(x), "start_fraction"):
+        x, residual = fit_read(level, slope, read, coefficients, offset, gain, start=())
+    elif at_lower_bound(bounded(x), "start_delay"):
+        x, residual = fit_read(level, slope, read, coefficients, offset, gain, start=("start_fraction",))
     fitted = trial_parameters(x, coefficients)
     check_fit(fitted.gain, residual, bounded(x))
     flat = np.abs(slope) < 0.01

@@ -173,3 +173,14 @@ def test_the_fit_is_gated(bench, words):
     else:
         with pytest.raises(MeasureError, match=words):
             from_levels(bench(), VDD)
+
+
+@pytest.mark.parametrize("name", ["start_delay", "start_fraction"])
+def test_a_start_part_at_its_physical_end_is_dropped(name):
+    print(f"checking that a bench with {name} = 0 fits again without it and passes")
+    bench = level_bench(Parameters(**{**TRUTH.__dict__, name: 0.0}))
+    found, residual = from_levels(bench, VDD)
+    assert found[name] == 0.0 and residual < 1e-6
+    assert found["gain"] == pytest.approx(0.998, abs=1e-5)
+    if name == "start_delay":
+        assert found["start_fraction"] == pytest.approx(TRUTH.start_fraction, abs=1e-3)
