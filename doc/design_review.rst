@@ -4,10 +4,13 @@ Trecho design review record
 You find here every finding of the design reviews of Trecho's plan and circuit, with its failing
 case, its severity, the fix (or the reason for none), the test or run that shows it, and what that
 run gave. The findings come from the first review of the plan (R1 to R13), a second reading (S1 and
-S2), and the review of the first circuit and of the drawn core's plan (R14 to R20, D1 to D8).
-Runs named ``schematic`` and ``extracted`` are the ``signoff run`` of each configuration on
-2026-12-25 whose figures stand in the README (schematic: the core's schematic with wire-load
-estimates; extracted: the drawn core's C-only extraction); other runs are named where they appear.
+S2), the review of the first circuit and of the drawn core's plan (R14 to R20, D1 to D8), the third
+review of the signed-off circuit beyond its corners (T1 to T14) and one reviewer's reading of the
+second-pass plan (P1 to P5). Runs named ``extracted`` are the ``signoff run`` of each configuration
+whose figures stand in the README (the drawn core's C-only extraction); ``schematic`` figures are the
+README's schematic runs (``signoff sim ... --schematic``); other runs are named where they appear.
+The rows T1 to P5 cite the runs of the five-corner circuit; the rows before them keep the figures of
+the runs they were closed with, at four corners.
 Severity: high, a fault that stops the circuit doing its job or voids a row; medium, a row at risk
 or a figure read wrongly; low, a loss of margin or of record.
 
@@ -131,9 +134,9 @@ or a figure read wrongly; low, a loss of margin or of record.
      - First-stage common-mode loop at the limit
      - pm_cm1 55.00 deg at typ and 51.99 at fast_cold
      - high
-     - the steered share of the first-stage loads cut from 10 to 5 of 42 fingers, which brings the loop's crossing from 40 to about 20 MHz, under the second stage's common-mode phase; plain DDA pairs kept for static accuracy
+     - kept: cmfb2's DDA at twice its current, so that the second stage's common-mode loop crosses well above the first's, with the steered share of the first-stage loads at 10 fingers and no feed-forward at cmfb1's control node (the steered share cut to 5 fingers, and the 1 pF feed-forward, were each built and withdrawn: design notes); since the third review the second stage's sinks follow a replica of M2, which takes the two loops apart at DC
      - loop row at every corner and at the crossings
-     - pm_cm1 61.2, 60.1, 63.6, 58.5 deg extracted, 63.7, 62.8, 66.5, 60.5 deg schematic (typ, slow_cold, slow_hot, fast_cold)
+     - pm_cm1 72.6, 75.0, 75.4, 70.1, 71.5 deg extracted (typ, slow_hot, slow_cold, fast_cold, fast_hot); at four corners before the third review 61.2, 60.1, 63.6, 58.5 deg
    * - R15
      - Bias drops are fixed I x R on rppd
      - headroom -18.0 mV at slow_hot; at ss, hot, bcs the tail and the loads leave saturation
@@ -232,3 +235,136 @@ or a figure read wrongly; low, a loss of margin or of record.
      - the datasheet labels it extracted and reports the schematic figure too
      - datasheet
      - the offset row runs on the extraction; both figures are in the README and in doc/datasheet.md
+   * - T1
+     - No corner was fast and hot at the high supply, and there the common mode ran away
+     - ff, 1.32 V, 105 C, extracted: the outputs' common mode climbed to vdd by the ninth hold, o1 fell to vss, function 278 mV
+     - high
+     - fifth locked corner fast_hot in both limit copies; the first-stage loads follow a replica on the summing nodes, the o1 reset a transmission gate, the second stage's sinks follow a replica of M2 on o1, cmfb2's mirror at L = 0.6 um (design notes, The common mode at five corners and under mismatch); own rows out_cm and out_cm_mismatch
+     - every row at fast_hot; out_cm and out_cm_mismatch
+     - every locked row met at fast_hot, extracted: function 4.01 mV, sfdr 85.6 dB, settle 0.31 mV, offset sigma 1.83 mV; out_cm 14.3 mV (limit 30), out_cm_mismatch at most 26.9 mV over 30 samples
+   * - T2
+     - The settle row failed under mismatch at the slow corners
+     - 30 samples: slow_cold 10 of 30 over 2.3 mV, slow_hot 15 of 30; the output common mode fell 160 mV through a 40 ns hold in the worst sample
+     - high
+     - the common-mode fixes of T1, then the replica at twenty fingers, the tail as four instances, fixed loads at 34 fingers and vcm1 4 mV lower, which put o1 within 5 mV rms of vcm1 (a sample settles while o1 lies within about -10 to +12 mV at slow_hot); own row settle_mismatch (3 sigma)
+     - settle_mismatch at slow_hot and slow_cold
+     - mean + 3 sigma of 30 samples 1.46 mV at slow_hot, 1.38 mV at slow_cold, extracted; the output common mode's drift through a 40 ns hold 5.8 to 8.1 mV without mismatch (settle.out_cm_drift_mv)
+   * - T3
+     - The layout adds a systematic offset that the sigma row cannot see
+     - -0.73 mV extracted against +0.07 mV schematic without mismatch; p1e couples unequally to the summing nodes
+     - medium
+     - not in this pass: the core is drawn again with the across switch in mirrored halves, equal collectors and a vss line between inputs and first-stage lines (architecture, Second pass, Step 2); own row offset_systematic comes with it
+     - offset bench without mismatch at every corner (to come with the new layout)
+     - open, listed in signoff/pending (offset_systematic)
+   * - T4
+     - The offset sigma has no margin
+     - 1.98 mV at slow_cold from 30 samples
+     - medium
+     - the load changes of Step 2 are not made in this pass; the o1 reset's size was chosen with the offset row (a 4 um NMOS read 2.06 mV at typ, the 12 um transmission gate 1.36 mV)
+     - offset row at five corners; the 300-sample run comes with Step 2
+     - offset sigma 1.36, 1.33, 1.72, 1.51, 1.83 mV extracted (typ, slow_hot, slow_cold, fast_cold, fast_hot); the 300-sample run and the aim of 1.6 mV are open (signoff/pending)
+   * - T5
+     - The drawn wiring costs beta and margin
+     - summing nodes 122 fF of wiring, beta 0.683
+     - medium
+     - not in this pass (Step 2); this pass adds four replica gates of 6.5 um on the summing nodes
+     - noise bench's beta
+     - beta 0.644 extracted (Cp 441.5 fF, noise bench at typ); open, listed in signoff/pending (core_floorplan)
+   * - T6
+     - Every current assumed an ideal 50 uA
+     - the bench's ibias is ideal and the second stage mirrored 1:20 off the ibias pin
+     - medium
+     - the rig's current is a parameter; own rows ibias_low and ibias_high; the second stage's sinks now follow M2, not the ibias pin; the supply drop comes with Step 2
+     - settle at 42.5 and 57.5 uA at every corner; function at both currents (make ibias)
+     - ibias_low at most 0.39 mV, ibias_high at most 0.58 mV, extracted; function at both currents in the design notes; the supply-drop figure is open (signoff/pending)
+   * - T7
+     - The model loaded a parameter file with missing terms silently
+     - without start_delay the slow_cold model read 44.8 dB SFDR with no error
+     - medium
+     - every parameter required; a missing one fails with its name
+     - tests/test_model.py, a case for each field removed
+     - the cases pass
+   * - T8
+     - The code that makes both model rows was untested
+     - noise at x2, jitter in ps, the delta from the 4096-point SFDR, the tone's skip at 0 and the even-spacing check deleted each left every test passing
+     - medium
+     - the command bench's run tested end to end on the fake simulator, with units
+     - tests/test_model_bench.py (end to end), tests/test_post.py (uneven holds)
+     - each of the five mutations fails a test (run by hand once)
+   * - T9
+     - Nothing gated the model's fit
+     - the bias fault's fit had gain 1.494 and 3.7 mV rms misfit and was used; fast_cold's start_delay sat at its 2 ns bound
+     - medium
+     - the fit fails on a misfit above 0.05 LSB, a gain outside 0.95 to 1.05 or a parameter within 1 % of its bound; a start-term part that stops at its physical lower end (start_fraction 0, start_delay 0) is dropped and the fit done again; the bias fault now takes a quarter of the tail, whose fit passes the gates at typ
+     - tests/test_parameters.py; model bench at every corner
+     - model_sfdr 1.22, 0.23, 0.84, 1.90, 0.70 dB (typ, slow_hot, slow_cold, fast_cold, fast_hot), every fit within the gates; with the bias fault at typ the model's SFDR moves (design notes)
+   * - T10
+     - The model's slewing and settling are not what their names say, and its agreement is not blind
+     - slew_rate 4.8 to 246 V/us; start_delay 97 to 184 ps against the gap it names
+     - medium
+     - not in this pass (architecture, Step 3: physical or effective names, and an unseen tone)
+     - model bench (to come)
+     - open, listed in signoff/pending (model_unseen_tone, model_effective_names)
+   * - T11
+     - The documents disagreed with the design
+     - the datasheet omitted the fast_hot_low crossing, showed the easier settling direction, gave an outline the GDS did not; the README gave cmfb1 a withdrawn feed-forward
+     - low
+     - each corrected from its run; the datasheet's settling curve shows the worse direction and names it; the outline read from the GDS
+     - reading of README and datasheet against the runs
+     - corrected in this pass (README, doc/datasheet.md)
+   * - T12
+     - An integrator could not run the model
+     - no parameter file committed; the README's model command failed on a fresh clone
+     - low
+     - not in this pass (architecture, Step 3)
+     - the README's command on a fresh clone (to come)
+     - open, listed in signoff/pending (model_parameter_files)
+   * - T13
+     - Headroom at ff, 1.08 V, 105 C
+     - the PMOS cascodes 106 mV out of saturation, every row met there
+     - low
+     - none to the circuit; the crossings run records sfdr, settle and ramp there; the headroom row stays pending with the worst device at each corner
+     - crossings run
+     - crossings run in the design notes (Crossings)
+   * - T14
+     - The bootstrap cell's edge coupling
+     - at fast_cold a rising phi edge put 1.339 V across xmk1, xmk1p and xmk2
+     - low
+     - xmk1p 2 to 7 um, xmk2 0.5 to 1 um: z to bp at a phi edge within vdd at every corner; the p1b driver widened for the load
+     - bootsw_stress row at five corners
+     - the phi-edge pair within vdd everywhere; the row still misses by 3.2 to 59.1 mV from other events (design notes, The phi edge in z), pending
+   * - P1
+     - The runaway is a positive common-mode loop that exists only in hold
+     - the summing nodes float in hold and carry the outputs' common mode to the tail, whose loss the fixed loads did not follow
+     - high
+     - the first-stage loads follow a replica whose pair sits on the summing nodes; the largest excursion of the sums printed (function.sum_cm_excursion_mv)
+     - function and cmstep benches; out_cm rows
+     - no edge lifts the sums above vcmi in a hold; at the read instant they sit 10.7 to 23.4 mV below it; the tail keeps 45 mV or more at fast_hot and slow_cold (design notes)
+   * - P2
+     - The o1 budget exceeded cmfb2's range
+     - at slow_cold o1 30 mV above vcm1 cut the second stage by about 600 uA a side
+     - medium
+     - the second stage's sinks follow a replica of M2 on o1, so that o1's error no longer needs cmfb2's range; o1's error and cmfb2's headroom tabulated at every corner
+     - out_cm rows; design notes
+     - o1 within -27 to +8 mV of vcm1 without mismatch, the outputs within -4 to +5 mV of 0.6 V (loop bench, schematic operating points)
+   * - P3
+     - Four-times-larger NMOS loads would slow cmfb1
+     - vcmc1's pole from about 400 to 120 MHz
+     - medium
+     - not in this pass (Step 2 enlarges only the fixed part); this pass changed the fixed part's count (34 fingers) and cmfb1's diode cascode width
+     - pm_cm1 at five corners
+     - pm_cm1 70.1 to 75.4 deg extracted
+   * - P4
+     - Power-down left nodes and currents undefined
+     - the ibias pin driven into a junction; o1 left to leakage
+     - medium
+     - not in this pass (Step 2)
+     - power-down rows (to come)
+     - open, listed in signoff/pending (powerdown)
+   * - P5
+     - CPU time and the planted faults' homes
+     - the rows add up to about 181 core-minutes
+     - medium
+     - the half-rate rows, the unseen tone and the 300-sample offset run are make targets or later work; both circuit faults stay in schematic cells (clock generator, bias)
+     - CPU table printed by CI; faults check
+     - ngspice CPU of the CI run in the README; both faults caught

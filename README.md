@@ -5,8 +5,8 @@ flash ADC, on IHP SG13G2 (sg13_lv devices, cap_cmim capacitors, rppd resistors),
 1.32 V supply and -40 to 105 C. It samples while clk is high and holds while it is low; the held
 differential output is valid from 4 ns after the clk edge that starts the hold.
 
-The core (sampling network, six bootstrapped switches, both amplifier stages and both
-common-mode loops) is drawn: DRC clean, LVS matched, and every bench simulates its C-only
+The core (sampling network, five bootstrapped switches and the o1 reset, both amplifier stages
+and both common-mode loops) is drawn: DRC clean, LVS matched, and every bench simulates its C-only
 extraction. The clock generator and the bias stay schematic cells. A behavioural model
 (model/trecho_model.py) takes its parameters from block benches at each corner and runs long
 records in seconds. doc/datasheet.md is the user's datasheet, with its curves. What is not met or
@@ -29,7 +29,8 @@ not built yet is listed in `signoff/pending`.
 ```
 
 - Sampling (clk high): each Cs tracks its input through a bootstrapped NMOS (P1c); P1s holds the
-  summing nodes at vcmi and shorts them together; resets short outp to outn and o1p to o1n.
+  summing nodes at vcmi and shorts them together; resets short outp to outn (bootstrapped) and o1p
+  to o1n (a transmission gate).
 - Sampling instant: p1e falls first, so P1s opens with both ends at vcmi (bottom-plate sampling);
   then p1 falls and P1c opens.
 - Hold (clk low): P2 flips each Cs onto the output of its own side (the inp side's Cs onto outp),
@@ -146,24 +147,25 @@ Ports of `trecho_core`, the drawn block, in order:
 | o1p, o1n | first-stage outputs as the second stage, cmfb1 and the o1 reset see them |
 | x1p, x1n | the first stage's drains; joined to o1p, o1n in trecho |
 | sump, sumn | summing nodes |
-| vcm, vcmi, vcm1, vbtp, vbnl, vbcp, vbcn, vbn | references and biases from trecho_bias (vbn is ibias) |
+| vcm, vcmi, vcm1, vbtp, vbcp, vbcn | references and biases from trecho_bias, vcm from the pin |
 | p1, p1b, p1e, p2, p2b | clock phases from trecho_clkgen |
 | vdd, vss | supply |
 
 Each loop-break pair (yp beside outp, x1p beside o1p) sits side by side on the core's right edge.
-Each switch's boosted gate is a net of the core (gcp, gcn, g2p, g2n, gro, gr1).
+Each bootstrapped switch's boosted gate is a net of the core (gcp, gcn, g2p, g2n, gro).
 
 ## Files
 
 | file | block |
 |---|---|
 | spice/trecho_clkgen.spice | non-overlapping clock generator (cross-coupled NOR pair), p1, p1e, p2 and complements |
-| spice/trecho_bootsw.spice | clock-bootstrapped NMOS switch (P1c, P2, both resets), boosted gate as a port |
+| spice/trecho_bootsw.spice | clock-bootstrapped NMOS switch (P1c, P2, the output reset), boosted gate as a port |
+| spice/trecho_o1reset.spice | the first-stage reset, a transmission gate across o1p and o1n |
 | spice/trecho_sampnet.spice | Cs (8 cap_cmim units a side) and the plain P1s switches |
 | spice/trecho_bias.spice | biases from ibias, each Vds from a diode of the protected kind at a higher density; vcmi, vcm1 |
-| spice/trecho_ota1.spice | telescopic first stage, PMOS input pair of 16 instances a side |
-| spice/trecho_ota2.spice | PMOS common-source second stage, Miller Cc through Rz |
-| spice/trecho_cmfb1.spice | first-stage common-mode feedback (DDA pairs, cascoded diode, 1 pF feed-forward to the control node) |
+| spice/trecho_ota1.spice | telescopic first stage, PMOS input pair of 16 instances a side; its fixed loads follow a replica of the stack whose pair sits on the summing nodes |
+| spice/trecho_ota2.spice | PMOS common-source second stage, Miller Cc through Rz; two thirds of its sinks follow a replica of M2 on o1 |
+| spice/trecho_cmfb1.spice | first-stage common-mode feedback (DDA pairs into a cascoded diode at the control node) |
 | spice/trecho_cmfb2.spice | second-stage common-mode feedback (attenuators into a mirror-loaded DDA) |
 | spice/trecho_core.spice, trecho.spice | levels: instances (and clock-wire estimates at trecho) |
 | layout/trecho_core.py | the core's layout: kit PCells one at a time, straight routes; writes build/gds/trecho_core.gds |

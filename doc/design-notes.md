@@ -31,7 +31,15 @@ mode. Both ends sit at vcmi when p1e falls, so their charge is common mode and s
 
 **trecho_ota1.** PMOS-input telescopic stage. The device gated by sp drains into o1n, the one gated
 by sn into o1p (o1n = -A1 sp). Stack from vdd: tail, input pair, PMOS cascode, o1 (held at
-vcm1 = vdd - Vsg2 by cmfb1), NMOS cascode, NMOS load. gm1 is about 5 mS a side at 350 uA.
+vcm1 = vdd - Vsg2 by cmfb1), NMOS cascode, NMOS load. gm1 is about 5 mS a side at 350 uA. The
+fixed part of the loads (34 of 44 fingers) takes its gate vbnl from a replica of one side's stack,
+at the stage's densities, whose pair sits on the summing nodes (two instances on each): in hold the
+summing nodes follow the outputs' common mode through Cs, and the replica's tail then loses the
+same share of its current as the real tail, so the loads follow it.
+
+**trecho_o1reset.** A transmission gate across o1p and o1n while sampling. o1 sits at 0.38 to
+0.80 V over the corners, so a plain switch conducts there, and its small channel puts little charge
+on o1 at turn-off.
 
 **trecho_bias.** Every Vds that a bias sets comes from a diode-connected device of the same kind
 as the device it protects, run at a higher current density (the wide-swing cascode bias): the
@@ -40,9 +48,8 @@ and no resistor enters it. vcmi = vdd - Vsg of an input-pair-type diode at 10 ti
 density, so the tail keeps Vsg(10x) - Vsg1; vbcp = vdd - Vsg of a cascode-type diode at 37 times
 the cascode's density, which leaves tail and pair about two overdrives together; vbcn = Vgs of a
 cascode-type diode at 9 times the NMOS cascode's density, so the loads keep Vgs(9x) - Vgs(cascode).
-The fixed part of the first-stage loads comes from a replica of the tail in the tail's own
-conditions (Vsd set by an input-pair replica at vcmi), cascoded at vbcn as the loads are. vcm1 is
-a replica of the second stage at its density, four of its fingers at 150 uA.
+vcm1 is a replica of the second stage, four fingers at 150 uA, 5 % denser than the stage so that o1
+sits a few mV lower (the first stage's PMOS half at slow_hot).
 
 **trecho_cmfb1.** Two PMOS differential-difference pairs, each comparing one first-stage output
 with vcm1, in weak inversion directly on o1. The reference devices' drains meet in a cascoded NMOS
@@ -52,12 +59,15 @@ the o1-gated devices carry less, the reference devices more, vcmc1 rises, the lo
 o1 falls. A pair's source follows its lower gate, the fixed reference, so the tails keep their room
 whatever o1 does; a differential swing moves the two pairs oppositely and cancels in the sum.
 
-**trecho_ota2 and trecho_cmfb2.** A PMOS common source a side (o1p drives outp), with fixed NMOS
-loads from vbn and a part steered by cmfb2, Miller Cc through Rz (Rz gm2 about 1.4). cmfb2 senses
+**trecho_ota2 and trecho_cmfb2.** A PMOS common source a side (o1p drives outp), Miller Cc through
+Rz (Rz gm2 about 1.4). Two thirds of its NMOS sinks follow a replica of M2 whose gates sit on o1p
+and o1n, so that an error in o1's common mode moves M2 and the sinks alike and does not reach the
+outputs; the other third is steered by cmfb2. cmfb2 senses
 each output and vcm through equal R-C attenuators (ratio 0.5, flat in frequency), so its PMOS pairs
 see about 0.3 V; a mirror-loaded DDA whose high-impedance output vcmc2 is the loop's dominant pole
-gates the steered loads. The second stage's output resistance is about 700 ohm, so a diode-loaded
-pair there left a loop gain near 1.
+gates the steered loads; its mirror is at L = 0.6 um, because vcmc2 sits where the steered sinks
+need it, not at the mirror diode's voltage. The second stage's output resistance is about 700 ohm,
+so a diode-loaded pair there left a loop gain near 1.
 
 ## Devices and the kit
 
@@ -247,50 +257,144 @@ Vdsat and margins: the cascodes' Vds is about 106 mV below their Vdsat (crossing
 still holds there (1.47 mV). A level shift between the stages, or a second stage whose gate level
 does not follow the PMOS threshold, would be needed; listed in signoff/pending.
 
-## Bias current and output common mode
+## The common mode at five corners and under mismatch
 
-**ibias 15 % off its nominal.** `make ibias CORNER=typ` (the function bench with 42.5 and 57.5 uA
-into ibias, core extracted):
+The fifth corner, fast_hot (ff, 1.32 V, 105 C, best-case passives), and fixed-seed mismatch at the
+slow corners found the common mode out of control. Figures in this section are from `signoff sim
+signoff/trecho.toml BENCH --corner CORNER` runs of 2026-12-25 on the extracted core (the state of
+the circuit named in each paragraph) and from hand runs of the decks those runs wrote, with more
+nodes saved (named as such).
 
-| ibias | err_mv | out_cm_err_mv | sum_cm_excursion_mv | vcmi_kick_mv | early_gap_ps | nonoverlap_ps |
+**How it failed at fast_hot.** On the circuit as signed off at four corners, the function bench at
+fast_hot read 278.2 mV: the output common mode at the read instant was 0.763 V in the first hold,
+0.80 V by the fourth and 1.22 V (the supply) by the tenth, while o1's common mode fell from 0.73 V
+to 15 mV and the summing nodes rose from 0.80 to 1.16 V (a hand run of the function deck, every
+node saved). Three things met there:
+- the PMOS half of the first stage has only Vsg2 (about 0.55 V at fast_hot, o1 = vdd - Vsg2) for
+  the tail, the pair and the cascode, against three Vdsat of 0.19 V: the cascode ran at 63 mV of
+  Vds, in triode (3.8 mS of gds), the stage's common-mode output resistance fell, and cmfb1's DC
+  gain with it (25.2 dB in the loop bench). o1 sat 31 mV under vcm1 even with the summing nodes
+  pinned at vcmi, and the second stage, at 15.6 mS a side, turned that into 0.48 mA a side more
+  than its design current (2.28 mA against 1.5), which cmfb2 (16.1 dB) could take back only to
+  46 mV above 0.6 V;
+- the bootstrapped o1 reset, a 32 um switch whose gate swings about 1.9 V, put about 40 fC on each
+  o1 when it opened: o1's common mode fell 80 mV at every sampling instant, the second stage
+  sourced about 1.2 mA a side more, and the outputs' common mode leapt 100 mV at the flip;
+- in hold the summing nodes float and follow the outputs' common mode through Cs (0.13 V above
+  vcmi in the fourth hold). A higher sum lifts the pair's source and takes Vsd from the tail, whose
+  current falls, while the fixed loads follow a replica whose pair sits on vcmi: o1 falls, the
+  second stage sources more, the outputs rise further (P1). Once the tail left saturation that
+  loop's gain passed 1 and it latched.
+The loop bench pins the summing nodes at vcmi, so none of its margins saw the third loop.
+
+**How it failed under mismatch at the slow corners.** With 30 fixed-seed samples the settle bench
+failed in 8 of 30 samples at slow_cold (worst 5.08 mV) and 8 of 30 at slow_hot (worst 6.49 mV)
+even after the first two fixes below. The settle error of a sample follows o1's common-mode error
+in it (correlation 0.92 over the 30 slow_hot samples, hand runs of each sample's settle deck with
+o1 saved): at slow_hot the first stage has about 30 mV of margin on each of its PMOS devices, o1
+sat 15.7 mV above vcm1 on average with 8.1 mV rms from sample to sample, and a sample with o1 25 to
+35 mV high left the PMOS cascode or the pair without room, so that its hold rang and read 4 to 7
+mV at 4 ns. With the fixed loads shifted so that o1 sat 5 mV low on average, the correlation
+turned to -0.81: then the NMOS half ran out. At slow_hot a sample settles within 2.3 mV while o1
+lies within about -10 to +12 mV of vcm1, so both the mean and the spread of o1 had to come down.
+
+**Fixes, in the order they were made.**
+1. The fixed loads' gate vbnl comes from a replica of one side's stack inside trecho_ota1 whose pair
+   sits on the summing nodes themselves: tail, pair, PMOS cascode, NMOS cascode and load, at the
+   stage's densities (vbnl is no longer a port of trecho_bias or trecho_core). In hold the replica's
+   tail loses the same share as the real one, so the fixed loads follow it and the positive loop
+   through the summing nodes is gone. The replica's NMOS cascode and cmfb1's diode cascode run in
+   triode at fast_hot (their drains sit at a diode's Vgs); they are drawn wide so that their Vds
+   stays near the loads'. Function at fast_hot: 278 mV to 2.5 mV; the output common mode at the read
+   instant still 43 to 49 mV high, from the reset's kick.
+2. The o1 reset is no longer a bootstrapped switch: a plain switch conducts at every corner on o1
+   (0.38 to 0.80 V). A 4 um NMOS took the kick away (outputs' common mode flat through the hold at
+   fast_hot, 27 mV high, the static error), but left gm1 Vos Ron across o1 when each hold started:
+   offset sigma 2.06 mV at typ against 1.49 with the bootstrapped switch (30 samples each). Kept: a
+   12 um transmission gate (trecho_o1reset), offset sigma 1.36 mV at typ.
+3. The second stage's fixed sinks follow a replica of its PMOS device whose gates sit on o1p and
+   o1n (four 2.5 um fingers a side, 300 uA into a diode of six sink fingers). An error in o1's common
+   mode moves M2 and these sinks alike; cmfb2 steers the remaining third. vbn is no longer a port of
+   the core. Static output common mode (loop bench): -11..+23 mV before, -6..+11 mV after, with
+   both common-mode margins higher (the two loops no longer pass through each other at DC).
+4. cmfb2's mirror load at L = 0.6 um (0.3 before): vcmc2 sits where the steered sinks need it,
+   88 mV above the mirror's diode at fast_hot, and at L = 0.3 um that difference of Vds was 6 % of
+   the DDA's current, 10 to 20 mV of output common-mode offset. Static output common mode now
+   -3.8..+5.1 mV at the five corners.
+5. For the slow corners under mismatch: the replica's tail at twenty fingers (five before), with two
+   pair instances a summing node; the tail as four instances, so that the kit's per-instance length
+   draw averages; the fixed loads at 34 fingers (32); the vcm1 replica 5 % denser than the second
+   stage, so that o1 sits 4 mV lower. o1's spread over 30 slow_hot samples fell from 8.5 to 5.0 mV
+   rms, its mean to +4.2 mV, and settle_mismatch (mean + 3 sigma) to 1.97 and 1.77 mV at slow_hot
+   and slow_cold (three attempts above this one are below).
+
+Attempts that did not hold, each run in the loop bench at five corners or the settle bench's 30
+samples at the slow corners:
+- steered share of the first-stage loads 14 of 42 fingers (10): cmfb1 +3 dB, but pm_cm2 54.2 deg
+  at fast_cold;
+- fixed loads at twice W and twice L: the replica's cascode went deeper into triode at fast_hot
+  (o1 23 mV low there);
+- NMOS cascodes at L = 0.26 um for more common-mode output resistance: cmfb1 0.3 to 1.9 dB more,
+  o1 27 mV low at fast_hot;
+- the second stage's steered sinks at 24 fingers for range: pm_cm2 55.8 deg at fast_cold;
+- the replica at ten fingers with one pair instance a summing node: o1 rose 10 mV on average and
+  settle_mismatch failed in 17 and 26 of 30 samples;
+- cmfb2's mirror at L = 1 um: output common mode -8..-3 mV, but pm_cm2 55.2 deg at fast_cold.
+
+**Each loop at the five corners** (schematic operating points of the loop bench, hold state, summing
+nodes pinned at vcmi; margins and DC gains from the extracted run in the README):
+
+| loop | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| 42.5 uA | 1.661 | 18.51 | 6.40 | 2.04 | 487.6 | 179.9 |
-| 50 uA | 1.504 | 15.52 | 8.69 | 2.34 | 485.5 | 180.3 |
-| 57.5 uA | 1.430 | 13.08 | 10.56 | 2.63 | 483.7 | 180.1 |
+| cmfb1 | steered load, uA a side (balance, o1 at vcm1) | 82.1 (82.9) | 81.9 (79.6) | 77.3 (71.0) | 84.0 (87.3) | 74.7 (93.6) |
+| cmfb1 | correction range, uA a side | +-82.9 | +-79.6 | +-71.0 | +-87.3 | +-93.6 |
+| cmfb1 | o1 - vcm1, mV | -0.2 | +5.1 | +8.3 | -2.9 | -27.2 |
+| cmfb1 | DC gain, dB | 30.9 | 27.3 | 32.3 | 34.2 | 28.4 |
+| cmfb2 | steered sink, uA a side (M2's current) | 416 (1629) | 355 (1355) | 307 (1187) | 478 (1948) | 623 (2352) |
+| cmfb2 | vcmc2, V (headroom to the DDA's saturation) | 0.443 (158 mV) | 0.455 (136) | 0.487 (250) | 0.424 (178) | 0.426 (23) |
+| cmfb2 | output CM - 0.6 V, mV | -2.6 | -2.8 | -3.8 | -3.6 | +5.1 |
+| cmfb2 | DC gain, dB | 24.7 | 23.2 | 25.6 | 25.5 | 21.9 |
 
-The summing nodes sit below vcmi at the read instant (the signed excursion is negative at all
-three currents). The settle bench (rows ibias_low and ibias_high, `signoff sim signoff/trecho.toml
-settle --corner CORNER`, which runs both currents and the mismatch samples of the corner's rows):
+cmfb1's need is the steered current less its balance value: at most 18.9 uA a side (fast_hot),
+plus the spread under mismatch, 0.69 uA a side per mV of o1 (5.0 mV rms at slow_hot, so about 9
+uA at 2.5 sigma): about 28 uA against a range of 94 uA, more than twice. cmfb2's steered sink can
+rise until its DDA leaves saturation, which at fast_hot is only 23 mV of vcmc2 away (about 270 uA a
+side) against a need set by mismatch (the out_cm_mismatch samples read at most 26.9 mV at
+fast_hot). Neither loop reaches the 30 dB of DC gain that the plan's budget names at every corner
+(cmfb1 27.3 to 34.2 dB, cmfb2 21.9 to 25.6 dB): the output common mode is held by the two replicas,
+which take the large errors before either loop sees them, and the loops take back what is left.
 
-| settle.err_mv | typ | slow_hot | slow_cold |
-|---|---|---|---|
-| 42.5 uA | 0.411 | 3.383 | 2.684 |
-| 50 uA | 0.129 | 1.790 | 1.736 |
-| 57.5 uA | 0.083 | 1.226 | 1.256 |
-| 50 uA, mean + 3 sigma of 30 mismatch samples | - | 5.548 | 4.672 |
-| 50 uA, worst of 30 mismatch samples | - | 4.706 | 3.826 |
+**What each clock edge puts on the common mode** (hand runs of the function deck at every corner,
+5 ps steps, the fifth hold, each step taken across the edge up to just before the next one):
 
-At 42.5 uA and with mismatch the slow corners miss the 2.3 mV of rows ibias_low and
-settle_mismatch. The output common mode drifts by 24.5 and 18.5 mV through a 40 ns hold at
-slow_hot and slow_cold (settle.out_cm_drift_mv), up to 102.7 mV in one mismatch sample at
-slow_cold.
+| corner | p1e falls (P1s opens): sums | p1 falls (P1c and both resets open): sums, o1, outputs | P2 turns on, to 0.3 ns after: sums, outputs | read instant: sums, outputs |
+|---|---|---|---|---|
+| typ | -19.0 mV | -72.5, -23.7, -43.6 mV | +33.0, -3.7 mV | -14.5, +5.2 mV |
+| slow_hot | -16.1 | -47.2, -20.3, -35.0 | -4.9, -6.0 | -10.5, +5.1 |
+| slow_cold | -15.9 | -51.6, -19.3, -34.8 | -8.1, +14.0 | -12.3, +4.0 |
+| fast_cold | -24.4 | -99.2, -28.0, -52.5 | +66.5, +13.0 | -22.3, +1.7 |
+| fast_hot | -25.9 | -84.9, -26.0, -49.1 | +57.1, +3.8 | -11.5, +13.5 |
 
-**The output common mode at the read instant.** At typ the common mode rises by about 45 mV
-within 1 ns of the flip and is still 15.5 mV above 0.6 V at the read instant (function bench),
-13.0 mV from its final value (settle.out_cm_drift_mv, 40 ns holds). The cmstep bench steps the
-common mode by 49.9 and -51.2 mV at the start of a hold: the step itself is gone within 0.3 ns, and
-what is left 3 ns after it, 22.7 and 23.5 mV, is mostly the flip's own common-mode transient
-(18.6 mV in the hold without a step). The aim of 3 mV is missed by that transient, not by the
-step's recovery. One of row offset's 30 mismatch samples at typ (seed 2) reads 34.7 mV at the read
-instant, over row out_cm_mismatch's 30 mV.
+The steps are changes of (sump + sumn)/2, (o1p + o1n)/2 and (outp + outn)/2; the read instant's
+columns are (sump + sumn)/2 - vcmi and (outp + outn)/2 - 0.6 V. P1s's own charge takes the sums 16
+to 26 mV down. The largest step comes when p1 falls, as P1c's boosted gate falls by about 1.9 V onto
+the floating bottom plates while the output reset and the o1 reset open: on the summing nodes' Cs +
+Cp (about 1.1 pF a side) the -99 mV at fast_cold is about 110 fC a side. When P2 turns on the
+bottom plates meet the outputs, and the sums come back part of the way. No edge lifts the summing
+nodes above vcmi in a hold: the largest excursion in any hold
+at the read instant (function.sum_cm_excursion_mv) is 10.7 to 23.4 mV below vcmi (the signoff run in the README), so the tail keeps
+at least its margin at vcmi (50 mV at fast_hot, 45 mV at slow_cold, headroom bench), and the pair,
+which the downward excursion takes room from, keeps 30 mV at slow_hot.
 
-**fast_hot.** The output common mode runs to the supply (function.out_cm_err_mv 622 mV, every
-mismatch sample of the offset bench 80 to 625 mV), which rows out_cm and out_cm_mismatch show.
-`make ibias CORNER=fast_hot`: at 42.5 uA the same (err_mv 279.4, out_cm_err_mv 626.3); at 57.5 uA
-the common mode stays off the supply, 168.1 mV above 0.6 V at the read instant, and err_mv is
-3.83 mV. The settle bench there reads 1.114 mV at 50 uA, 294.2 mV at 42.5 uA and 1.201 mV at
-57.5 uA; cmstep reads 80.0 and 77.0 mV (108.6 mV without a step).
+**Before the fixes, at the other corners.** The same circuit read, at 42.5 uA into ibias, settle
+3.38 and 2.68 mV at slow_hot and slow_cold (rows ibias_low), and with 30 mismatch samples mean +
+3 sigma 5.55 and 4.67 mV (row settle_mismatch); the output common mode drifted 24.5 and 18.5 mV
+through a 40 ns hold there, up to 102.7 mV in one slow_cold sample; at typ the common mode rose
+about 45 mV within 1 ns of the flip and was 15.5 mV above 0.6 V at the read instant, and the cmstep
+bench's 50 mV steps left 22.7 and 23.5 mV after 3 ns, mostly the flip's own transient (18.6 mV in a
+hold without a step).
 
+{IBIAS}
 ## Switches and clocks
 
 **Plain P1s at a fixed vcmi of 0.25 V left the stage no room** (a case of the second review).
