@@ -2,7 +2,7 @@
 
 Reads a sign-off run's folder (spec/BENCH/CORNER/) and draws four PNGs into OUT_FOLDER.
 datasheet_spectrum.png        spectrum of the held values of the 63/128 tone, transistors at typ
-datasheet_settling.png        error of the held output after a full-scale step, at every corner
+datasheet_settling.png        error of the held output after the worse full-scale step, at every corner
 datasheet_sfdr_frequency.png  the model's SFDR against input frequency, the transistors' at 49.22 MHz
 datasheet_sndr_corner.png     the model's SNDR with an ideal 7-bit quantizer, at every corner
 Every input is read and checked before any curve is drawn. A missing corner or file, or one that
@@ -24,11 +24,12 @@ from measure.spectrum import one_sided_power, sfdr
 from measure.wave import HOLD_READ, Transient, find_holds
 from model.trecho_model import Parameters, sweep_frequency
 
-CORNERS = {"typ": 1.2, "slow_cold": 1.08, "slow_hot": 1.08, "fast_cold": 1.32}  # supply (V) of each corner
-COLOURS = {"typ": "C0", "slow_cold": "C1", "slow_hot": "C3", "fast_cold": "C2"}
+CORNERS = {"typ": 1.2, "slow_hot": 1.08, "slow_cold": 1.08, "fast_cold": 1.32, "fast_hot": 1.32}  # supply (V)
+COLOURS = {"typ": "C0", "slow_hot": "C3", "slow_cold": "C1", "fast_cold": "C2", "fast_hot": "C4"}
 CLOCK = 100e6  # Hz
 TONE_SKIP, TONE_COUNT, TONE_BIN = 8, 128, 63
 STRETCHED = 30e-9  # s, low time above which a settle bench hold is a stretched one
+STEPS = (("first", "rising", 1.0), ("second", "falling", -1.0))  # stretched holds in order, the sign each ends at
 SETTLE_SPAN, SETTLE_STEP = 12e-9, 10e-12  # s, the settling curve from the hold's start
 SETTLE_LIMIT_MV = 2.3  # the settle row's maximum
 SETTLE_AXIS_MV = 5.0  # the error axis is clipped here so that the read instant stays readable
@@ -46,22 +47,32 @@ def tone_spectrum(held, tone_bin):
 
 
 def settling(wave, vdd):
-    """The first stretched hold (the +FS step): its error from the final value against time from its start.
+    """The stretched hold of the worse step: its error from its own final value against time from its start.
 
-    Returns {"time": s, "error": V} on a 10 ps grid from 0 to SETTLE_SPAN, and "read_error", the error
-    at the read instant. The final value is vod SETTLE_END_MARGIN before the hold ends, as the settle post reads it.
+    The settle bench stretches two holds, the first after a -FS to +FS step (rising), the second after
+    +FS to -FS (falling). A hold's final value is vod SETTLE_END_MARGIN before it ends, as the settle post
+    reads it. Returns, for the hold whose error at the read instant is larger in magnitude (the rising one
+    if they tie), {"time": s, "error": V} on a 10 ps grid from 0 to SETTLE_SPAN, "direction" ("rising" or
+    "falling") and "read_error", the signed error at the read instant.
     """
     holds = find_holds(wave, vdd)
     stretched = np.nonzero(np.isfinite(holds.end) & (holds.end - holds.begin > STRETCHED))[0]
-    if not stretched.size:
-        raise MeasureError(f"no hold is longer than {STRETCHED:g} s")
-    begin, end = holds.begin[stretched[0]], holds.end[stretched[0]]
-    final = float(wave.at(wave.vod, end - SETTLE_END_MARGIN))
-    if not final > 0:
-        raise MeasureError(f"the first stretched hold ends at {final:.4g} V, not at +FS (a swapped input or clock)")
+    if stretched.size != len(STEPS):
+        raise MeasureError(f"the settle bench stretches two holds beyond {STRETCHED:g} s, the run has {stretched.size}")
     time = np.linspace(0.0, SETTLE_SPAN, round(SETTLE_SPAN / SETTLE_STEP) + 1)
-    error = wave.at(wave.vod, begin + time) - final
-    return {"time": time, "error": error, "read_error": float(np.interp(HOLD_READ, time, error))}
+    curves = []
+    for index, (ordinal, direction, sign) in zip(stretched, STEPS):
+        # Check the level the hold ends at
+        begin, end = holds.begin[index], holds.end[index]
+        final = float(wave.at(wave.vod, end - SETTLE_END_MARGIN))
+        if not sign * final > 0:
+            raise MeasureError(f"the {ordinal} stretched hold ends at {final:.4g} V, not at {'+' if sign > 0 else '-'}FS"
+                               " (a swapped input or clock)")
+        # Take its error from that level
+        error = wave.at(wave.vod, begin + time) - final
+        curves.append({"time": time, "error": error, "direction": direction,
+                       "read_error": float(np.interp(HOLD_READ, time, error))})
+    return max(curves, key=lambda curve: abs(curve["read_error"]))
 
 
 def read_text(path):
@@ -163,12 +174,12 @@ def draw(data):
     axes.axvline(HOLD_READ * 1e9, ls=":", color="k", lw=1, label="read instant, 4 ns")
     for corner, curve in data["settling"].items():
         axes.plot(curve["time"] * 1e9, curve["error"] * 1e3, lw=1.2, color=COLOURS[corner],
-                  label=f"{corner}, {curve['read_error'] * 1e3:+.2f} mV at 4 ns")
+                  label=f"{corner}, {curve['direction']}, {curve['read_error'] * 1e3:+.2f} mV at 4 ns")
     axes.set(xlabel="time from the hold's start (ns)", ylabel="vod minus its final value (mV)",
              xlim=(0, SETTLE_SPAN * 1e9), ylim=(-SETTLE_AXIS_MV, SETTLE_AXIS_MV))
     axes.legend(loc="upper right", fontsize=7)
     save("datasheet_settling.png", figure, axes,
-         f"Settling of a full-scale (+0.3 V) step in hold, axis clipped at {SETTLE_AXIS_MV:g} mV\n"
+         f"Settling of a full-scale step in hold, the worse direction, axis clipped at {SETTLE_AXIS_MV:g} mV\n"
          "transistors, core extracted, every corner")
 
     # Draw the SFDR against frequency
@@ -208,7 +219,8 @@ def main(argv=None):
     def work():
         data = gather(args.run)
         print(f"datasheet: read {args.run}, typ tone SFDR {data['spectrum'][1]['sfdr_db']:.2f} dB", file=sys.stderr)
-        errors = ", ".join(f"{corner} {curve['read_error'] * 1e3:+.3f} mV" for corner, curve in data["settling"].items())
+        errors = ", ".join(f"{corner} {curve['direction']} {curve['read_error'] * 1e3:+.3f} mV"
+                           for corner, curve in data["settling"].items())
         print(f"datasheet: settling error at 4 ns, {errors}", file=sys.stderr)
         images = draw(data)
         out = Path(args.out)

@@ -20,6 +20,8 @@ NAMES = ("datasheet_spectrum.png", "datasheet_settling.png", "datasheet_sfdr_fre
 CUBIC = Parameters(offset=0.0, gain=1.0, pedestal={(3, 0): 0.04444444}, slew_rate=1e12, tau=1e-10,
                    settle_time=1e-8, noise=0.0, jitter=0.0, start_fraction=0.0, start_delay=0.0, clock=100e6)
 FIGURES = {"sfdr_delta_db": 0.4, "sndr_db": 43.1, "model_sfdr_db": 60.0, "transistor_sfdr_db": 60.4}
+FIVE_CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+FALLING_WORSE = {"slow_hot", "fast_hot"}  # corners of the synthetic run whose falling hold settles slower
 
 
 def tone(spurs):
@@ -31,10 +33,11 @@ def tone(spurs):
     return held
 
 
-def settle_file(folder, taus, levels=(-0.3, -0.3, 0.3, -0.3)):
-    """The settle bench's tran.txt: two ordinary holds, then two held 40 ns. Each hold leaves the reset
-    (0 V) at its start and settles as level * (1 - exp(-t / tau)), tau from taus (hold by hold)."""
-    clk, begins, ends = clock([LOW, LOW, 40e-9, 40e-9])
+def settle_file(folder, taus, levels=(-0.3, -0.3, 0.3, -0.3), lows=(LOW, LOW, 40e-9, 40e-9)):
+    """The settle bench's tran.txt: two ordinary holds, then two held 40 ns, the first rising to +FS and
+    the second falling to -FS. Each hold leaves the reset (0 V) at its start and settles as
+    level * (1 - exp(-t / tau)), tau from taus (hold by hold)."""
+    clk, begins, ends = clock(lows)
     vod = [(0.0, 0.0)]
     for begin, end, level, tau in zip(begins, ends, levels, taus):
         time = np.arange(0.0, end - begin, 10e-12)
@@ -46,13 +49,14 @@ def settle_file(folder, taus, levels=(-0.3, -0.3, 0.3, -0.3)):
 
 
 def synthetic_run(folder):
-    """A run folder: the typ tone with a -60 dBc spur at bin 10, settling with tau 1 ns, the cubic model."""
+    """A run folder: the typ tone with a -60 dBc spur at bin 10, the cubic model, and settling with tau 1 ns
+    in the worse direction (falling at the corners of FALLING_WORSE) and 0.9 ns in the other."""
     (folder / "spec" / "sfdr" / "typ").mkdir(parents=True)
     holds_file(folder / "spec" / "sfdr" / "typ", tone({10: 0.3e-3}), tone({10: 0.3e-3}))
     for corner in CORNERS:
         settle = folder / "spec" / "settle" / corner
         settle.mkdir(parents=True)
-        settle_file(settle, [1e-9] * 4)
+        settle_file(settle, [1e-9, 1e-9, 0.9e-9, 1e-9] if corner in FALLING_WORSE else [1e-9, 1e-9, 1e-9, 0.9e-9])
         model = folder / "spec" / "model" / corner
         model.mkdir(parents=True)
         (model / "parameters.json").write_text(CUBIC.to_json())
@@ -75,23 +79,58 @@ def test_spectrum_sfdr_is_the_largest_spur(first, second):
     assert dbc[10] == pytest.approx(20 * math.log10(first / 0.3), abs=0.1)
 
 
+def exponential_error(level, tau, time):
+    """The synthetic hold's error from its final value: -level * exp(-t / tau) (the final value is settled)."""
+    return -level * np.exp(-np.asarray(time) / tau)
+
+
 @pytest.mark.parametrize("tau", [0.8e-9, 1.2e-9])
 def test_settling_error_at_4_ns_of_an_exponential(tmp_path, tau):
-    print(f"datasheet test: exponential settling, tau {tau:g} s", file=sys.stderr)
+    print(f"datasheet test: exponential settling, tau {tau:g} s, the falling hold twice as fast", file=sys.stderr)
     # Settle the second stretched hold twice as fast, so that reading it would show
     settle_file(tmp_path, [tau, tau, tau, tau / 2])
     curve = settling(Transient.read(tmp_path / "tran.txt"), VDD)
+    assert curve["direction"] == "rising"
     assert curve["read_error"] == pytest.approx(-0.3 * math.exp(-4e-9 / tau), rel=0.01)
     assert curve["time"][0] == 0 and curve["time"][-1] == pytest.approx(12e-9)
     assert curve["error"][0] == pytest.approx(-0.3, rel=0.01)
 
 
+@pytest.mark.parametrize("rising, falling", [(1.0e-9, 0.9e-9), (0.9e-9, 1.0e-9), (1.2e-9, 1.1e-9), (1.1e-9, 1.2e-9)])
+def test_settling_takes_the_worse_direction(tmp_path, rising, falling):
+    direction, level, tau = ("rising", 0.3, rising) if rising > falling else ("falling", -0.3, falling)
+    print(f"datasheet test: rising tau {rising:g} s, falling tau {falling:g} s, expect {direction}", file=sys.stderr)
+    settle_file(tmp_path, [1e-9, 1e-9, rising, falling])
+    curve = settling(Transient.read(tmp_path / "tran.txt"), VDD)
+    assert curve["direction"] == direction
+    # Compare with the known answer, signed
+    assert curve["read_error"] == pytest.approx(exponential_error(level, tau, 4e-9), rel=0.01)
+    assert np.sign(curve["read_error"]) == -np.sign(level)
+    assert curve["error"] == pytest.approx(exponential_error(level, tau, curve["time"]), abs=1e-5)
+
+
 def test_settling_needs_the_full_scale_step_first(tmp_path):
+    print("datasheet test: a first stretched hold that ends at -FS fails", file=sys.stderr)
     settle_file(tmp_path, [1e-9] * 4, levels=(0.3, 0.3, -0.3, 0.3))
-    with pytest.raises(MeasureError, match="not at \\+FS"):
+    with pytest.raises(MeasureError, match="first stretched hold ends at .* not at \\+FS"):
+        settling(Transient.read(tmp_path / "tran.txt"), VDD)
+
+
+def test_settling_needs_the_second_hold_to_fall(tmp_path):
+    print("datasheet test: a second stretched hold that ends at +FS fails", file=sys.stderr)
+    settle_file(tmp_path, [1e-9] * 4, levels=(-0.3, -0.3, 0.3, 0.3))
+    with pytest.raises(MeasureError, match="second stretched hold ends at .* not at -FS"):
+        settling(Transient.read(tmp_path / "tran.txt"), VDD)
+
+
+@pytest.mark.parametrize("lows, count", [((LOW, LOW, 40e-9, LOW), 1), ((LOW, LOW, LOW, LOW), 0)])
+def test_settling_needs_two_stretched_holds(tmp_path, lows, count):
+    print(f"datasheet test: {count} stretched holds fail", file=sys.stderr)
+    settle_file(tmp_path, [1e-9] * 4, lows=lows)
+    with pytest.raises(MeasureError, match=f"two holds beyond 3e-08 s, the run has {count}$"):
         settling(Transient.read(tmp_path / "tran.txt"), VDD)
     holds_file(tmp_path, tone({}), tone({}))
-    with pytest.raises(MeasureError, match="no hold is longer"):
+    with pytest.raises(MeasureError, match="the run has 0$"):
         settling(Transient.read(tmp_path / "tran.txt"), VDD)
 
 
@@ -99,12 +138,15 @@ def test_gather_reads_every_curve(run):
     print("datasheet test: the curves of a synthetic run", file=sys.stderr)
     data = gather(run)
     assert data["spectrum"][1]["sfdr_db"] == pytest.approx(60.0, abs=0.1)
-    assert set(data["settling"]) == set(data["sweep"]) == set(data["figures"]) == set(CORNERS)
+    assert list(CORNERS) == list(data["settling"]) == list(data["sweep"]) == list(data["figures"]) == FIVE_CORNERS
     frequency, decibels = np.array(data["sweep"]["slow_hot"]).T
     assert frequency == pytest.approx(np.array(SWEEP_BINS) / 4096 * 100e6)
     assert decibels == pytest.approx(60.0, abs=0.1)
     for corner, curve in data["settling"].items():
-        assert curve["read_error"] == pytest.approx(-0.3 * math.exp(-4), rel=0.01), corner
+        print(f"datasheet test: {corner} settles worse {curve['direction']}", file=sys.stderr)
+        falling = corner in FALLING_WORSE
+        assert curve["direction"] == ("falling" if falling else "rising"), corner
+        assert curve["read_error"] == pytest.approx((0.3 if falling else -0.3) * math.exp(-4), rel=0.01), corner
 
 
 def test_main_writes_four_small_pngs(run, tmp_path, capsys):
@@ -119,16 +161,20 @@ def test_main_writes_four_small_pngs(run, tmp_path, capsys):
         assert (int.from_bytes(image[16:20], "big"), int.from_bytes(image[20:24], "big")) == (600, 350)
         assert f"datasheet: wrote {out / name}\n" in err
     assert sorted(path.name for path in out.iterdir()) == sorted(NAMES)
+    assert "slow_hot falling +5.4" in err and "fast_cold rising -5.5" in err
 
 
-def remove_corner(run):
-    for path in (run / "spec" / "settle" / "slow_hot").iterdir():
+def remove_corner(run, corner="slow_hot"):
+    for path in (run / "spec" / "settle" / corner).iterdir():
         path.unlink()
-    (run / "spec" / "settle" / "slow_hot").rmdir()
+    (run / "spec" / "settle" / corner).rmdir()
 
 
 @pytest.mark.parametrize("change, words", [
     (remove_corner, "settle/slow_hot is missing"),
+    (lambda run: remove_corner(run, "fast_hot"), "settle/fast_hot is missing"),
+    (lambda run: settle_file(run / "spec" / "settle" / "fast_hot", [1e-9] * 4, lows=(LOW, LOW, 40e-9, LOW)),
+     "two holds beyond 3e-08 s, the run has 1"),
     (lambda run: (run / "spec" / "model" / "fast_cold" / "figures.json").unlink(), "figures.json is missing"),
     (lambda run: (run / "spec" / "model" / "typ" / "parameters.json").unlink(), "parameters.json is missing"),
     (lambda run: (run / "spec" / "model" / "slow_cold" / "figures.json").write_text('{"sndr_db": 43.1,'), "is not JSON"),
