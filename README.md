@@ -40,89 +40,71 @@ not built yet is listed in `signoff/pending`.
 
 Each cell reads extracted / schematic. Extracted: the drawn core's C-only extraction, fingers
 merged (layout/merge_fingers.py), with the clock generator and the bias as schematics, from
-`signoff run` of signoff/trecho.toml and signoff/trecho_core.toml on 2026-12-25 (the model rows
-from the `make check` run of 2026-12-25 that ended at 14:56 UTC, which read every other figure the
-same). Model: the behavioural model with its parameters from block benches at each corner, against
-the transistors' tone (extracted) for model_sfdr. Schematic: the
-last run on the schematic, the same day, the core's schematic with the architecture's wire-load
-estimates. The own rows headroom, p1s_ron and bootsw_stress read device operating points and exist
-on the schematic only (signoff/trecho_schematic.toml, leaf cells as written). Offset is the sigma
-of 30 fixed-seed mismatch samples at each corner; noise is an estimate from .noise in hold plus the
-sampled kT/C (ngspice has no periodic noise analysis). "-" is a corner that the specification
-does not state for that row.
+`signoff run` of signoff/trecho.toml and signoff/trecho_core.toml on 2026-12-25 at commit
+{RUNCOMMIT} (the same figures as the CI run below). Schematic: every cell as its schematic (the
+core's schematic has no wire-load estimates; the clock wires at the top level keep their 20 fF), from
+`signoff sim signoff/trecho.toml BENCH --schematic` of every bench at the five corners, the same
+circuit, the same day. Model: the behavioural model with its parameters from block benches at
+each corner on the extracted core, against the transistors' tone for model_sfdr. The own rows
+headroom, p1s_ron and bootsw_stress read device operating points and exist on the schematic only
+(`signoff run signoff/trecho_schematic.toml`, leaf cells as written). Offset is the sigma of 30
+fixed-seed mismatch samples at each corner; out_cm_mismatch is the worst of the same 30 samples;
+settle_mismatch is mean + 3 sigma of 30 samples (signoff's seeds 1 to 30). Noise is an estimate from
+.noise in hold plus the sampled kT/C (ngspice has no periodic noise analysis). "-" is a corner that
+the row does not name.
 
-| row | limit | typ | slow_cold | slow_hot | fast_cold | status |
-|---|---|---|---|---|---|---|
-| sfdr | >= 50 dB | 75.44 / 79.87 | 61.13 / 65.94 | 60.39 / 65.01 | 85.78 / 92.67 | met |
-| sfdr_typ_stretch | >= 60 dB, stretch | 75.44 / 79.87 | - | - | - | stretch, met |
-| settle | <= 2.3 mV | 0.129 / 0.0704 | 1.736 / 1.074 | 1.790 / 1.579 | 0.198 / 0.214 | met |
-| inl | <= 1 mV | 0.0950 / 0.0742 | 0.587 / 0.323 | 0.689 / 0.390 | 0.0549 / 0.0177 | met |
-| pm_dm | >= 55 deg | 75.17 / 79.37 | 76.07 / 80.53 | 73.69 / 77.84 | 76.24 / 80.48 | met |
-| pm_cm1 | >= 55 deg | 61.20 / 63.66 | 60.09 / 62.79 | 63.64 / 66.51 | 58.52 / 60.50 | met |
-| pm_cm2 | >= 55 deg | 68.72 / 76.10 | 68.79 / 74.77 | 71.82 / 78.02 | 65.41 / 73.44 | met |
-| core_pm_dm | >= 55 deg, core alone | 75.17 / - | 76.07 / - | 73.69 / - | 76.24 / - | met |
-| offset | <= 2 mV, sigma of 30 | 1.524 / 1.592 | 1.981 / 1.776 | 1.581 / 1.511 | 1.645 / 1.744 | met |
-| noise | <= 300 uV rms, estimate | 266.3 / 274.9 | - | - | - | met |
-| power | <= 10 mW | 7.165 / 6.943 | - | - | - | met |
-| function_typ | <= 4.7 mV | 1.504 / 0.886 | - | - | - | met |
-| function | <= 4.7 mV | 1.504 / 0.886 | 2.396 / 1.863 | 2.954 / 2.583 | 1.296 / 0.620 | met |
-| startup | <= 4.7 mV | 1.362 / 0.547 | 1.956 / 1.086 | 2.416 / 1.579 | 1.215 / 0.363 | met |
-| early_gap | >= 50 ps, own | 485.5 / 309.3 | 711.8 / 431.0 | 749.1 / 460.3 | 327.5 / 219.7 | met |
-| nonoverlap | >= 50 ps, own | 180.3 / 166.7 | 429.5 / 344.6 | 326.9 / 292.5 | 105.5 / 97.30 | met |
-| headroom | >= 50 mV, own | -7.917 (schematic) | 38.34 (schematic) | -29.65 (schematic) | -4.721 (schematic) | missed, pending |
-| p1s_ron | <= 100 ohm, own | 57.97 (schematic) | 50.49 (schematic) | 55.10 (schematic) | 65.97 (schematic) | met |
-| bootsw_stress | >= 0 mV, own | -22.35 (schematic) | -79.83 (schematic) | -25.31 (schematic) | -19.40 (schematic) | missed, pending |
-| model_sfdr | <= 3 dB | 0.064 (model) | 0.928 (model) | 1.090 (model) | 0.258 (model) | met |
-| model_sndr_stretch | >= 42 dB, stretch | 43.69 (model) | 43.79 (model) | 43.65 (model) | 43.63 (model) | stretch, met |
+| row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| sfdr | >= 50 dB | 82.32 / 82.88 | 65.11 / 68.94 | 70.05 / 71.23 | 90.65 / 91.66 | 85.60 / 88.12 | met |
+| sfdr_typ_stretch | >= 60 dB, stretch | 82.32 / 82.88 | - | - | - | - | stretch, met |
+| settle | <= 2.3 mV | 0.315 / 0.187 | 0.230 / 0.876 | 0.497 / 0.592 | 0.145 / 0.029 | 0.309 / 0.173 | met |
+| inl | <= 1 mV | 0.070 / 0.059 | 0.302 / 0.223 | 0.207 / 0.182 | 0.031 / 0.019 | 0.035 / 0.028 | met |
+| pm_dm | >= 55 deg | 74.78 / 79.38 | 73.18 / 77.68 | 75.11 / 80.07 | 75.81 / 80.47 | 75.97 / 80.13 | met |
+| pm_cm1 | >= 55 deg | 72.64 / 75.50 | 74.99 / 77.90 | 75.45 / 78.46 | 70.09 / 72.84 | 71.55 / 73.89 | met |
+| pm_cm2 | >= 55 deg | 61.68 / 74.13 | 64.56 / 76.81 | 61.96 / 74.82 | 58.87 / 71.37 | 65.25 / 75.54 | met |
+| core_pm_dm | >= 55 deg, core alone | 74.78 / - | 73.18 / - | 75.11 / - | 75.81 / - | 75.97 / - | met |
+| offset | <= 2 mV, sigma of 30 | 1.364 / 1.374 | 1.333 / 1.274 | 1.719 / 1.589 | 1.510 / 1.558 | 1.832 / 1.885 | met |
+| noise | <= 300 uV rms, estimate | 270.0 / 276.1 | - | - | - | - | met |
+| power | <= 10 mW | 6.986 / 6.834 | - | - | - | - | met |
+| function_typ | <= 4.7 mV | 1.710 / 0.970 | - | - | - | - | met |
+| function | <= 4.7 mV | 1.710 / 0.970 | 1.708 / 1.805 | 1.654 / 1.276 | 1.683 / 0.778 | 4.005 / 3.063 | met |
+| startup | <= 4.7 mV | 1.574 / 0.751 | 1.374 / 1.447 | 1.422 / 1.003 | 1.575 / 0.556 | 3.642 / 2.615 | met |
+| model_sfdr | <= 3 dB | 1.222 (model) | 0.229 (model) | 0.837 (model) | 1.904 (model) | 0.705 (model) | met |
+| model_sndr_stretch | >= 42 dB, stretch | 43.78 (model) | 43.73 (model) | 43.83 (model) | 43.69 (model) | 43.51 (model) | stretch, met |
+| early_gap | >= 50 ps, own | 303.3 / 201.5 | 456.3 / 290.8 | 419.1 / 261.3 | 212.0 / 150.5 | 249.9 / 183.2 | met |
+| nonoverlap | >= 50 ps, own | 181.3 / 159.4 | 327.3 / 287.6 | 400.2 / 343.7 | 104.3 / 86.7 | 81.9 / 63.5 | met |
+| out_cm | <= 30 mV, own | 5.943 / 0.669 | 5.809 / 2.387 | 5.025 / 1.478 | 2.584 / 1.717 | 14.340 / 9.493 | met |
+| out_cm_mismatch | <= 30 mV every sample of 30, own | 9.860 / 6.032 | 10.663 / 9.430 | 8.393 / 9.329 | 10.509 / 9.257 | 26.852 / 22.536 | met |
+| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.462 / 1.591 | 1.383 / 1.140 | - | - | met |
+| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.304 / 0.279 | 0.108 / 1.144 | 0.198 / 0.823 | 0.218 / 0.066 | 0.391 / 0.251 | met |
+| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.272 / 0.126 | 0.453 / 0.711 | 0.576 / 0.441 | 0.090 / 0.009 | 0.243 / 0.123 | met |
+| headroom | >= 50 mV, own | -39.6 (schematic) | -64.7 (schematic) | 9.2 (schematic) | -28.2 (schematic) | -154.1 (schematic) | missed, pending |
+| p1s_ron | <= 100 ohm, own | 58.0 (schematic) | 55.1 (schematic) | 50.5 (schematic) | 66.0 (schematic) | 73.2 (schematic) | met |
+| bootsw_stress | >= 0 mV, own | -7.6 (schematic) | -8.5 (schematic) | -59.1 (schematic) | -3.2 (schematic) | -4.0 (schematic) | missed, pending |
 
-Other figures of the same runs:
+Other figures of the same runs (extracted):
 
-| figure | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.34 / 2.43 | 1.83 / 1.92 | 1.42 / 1.61 | 4.05 / 3.86 |
-| Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 369.4 / 322.2 fF, beta 0.683 / 0.712 | - | - | - |
-| vcmi, V (loop bench, extracted run) | 0.480 | 0.295 | 0.327 | 0.639 |
+| figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.57 | 1.65 | 1.94 | 3.98 | 3.53 |
+| summing nodes' common mode from vcmi at the read instant, largest, mV (function) | -15.3 | -10.7 | -13.3 | -23.4 | -12.2 |
+| output common mode's drift through a 40 ns hold, mV (settle) | 7.98 | 7.33 | 6.06 | 5.77 | 8.06 |
+| common-mode loops' DC gain, cmfb1 / cmfb2, dB (loop) | 30.9 / 24.7 | 27.3 / 23.2 | 32.3 / 25.6 | 34.2 / 25.5 | 28.4 / 21.9 |
+| vcmi, V (loop) | 0.480 | 0.327 | 0.295 | 0.639 | 0.689 |
+| Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 441.5 fF, beta 0.644 | - | - | - | - |
 
 The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout deck, one thread),
-LVS matched, C-only extraction, area 162,350 um2 (487 x 333 um); the project's own check of LU.b and
-of the space beside wide lines (layout/rule_check.py) passes; the planted layout fault
-(tests/faults/cs_unit_bottom_plate_swapped.patch) is caught by LVS, and the planted circuit fault
-(tests/faults/clkgen_nor_fed_from_p1e.patch) by the nonoverlap row; the planted fault that moves
-the model (tests/faults/bias_vbtp_mirror_halved.patch, the first stage's tail at half its current)
-by the settle row, with the model's figures with and without it in the design notes. The
-crossings run (outside CI) is recorded in the design notes.
+LVS matched, C-only extraction, area 204,350 um2 (signoff's figure; the GDS's outline is 474.5 x
+430.6 um), SIGNOFF PASS; the project's own check of LU.b and of the space beside wide lines
+(layout/rule_check.py) passes; the planted layout fault (tests/faults/cs_unit_bottom_plate_swapped.patch)
+is caught by LVS. The planted circuit faults: the second NOR fed back from p1e
+(tests/faults/clkgen_nor_fed_from_p1e.patch), caught by the nonoverlap row at fast_cold and
+fast_hot; the first stage's tail at three quarters of its current
+(tests/faults/bias_vbtp_mirror_three_quarters.patch), caught by the settle row at slow_hot and
+slow_cold, with the model's figures with and without it in the design notes. The crossings run
+(outside CI, `make crossings`) is recorded in the design notes.
 
-CI (`.ci/run` on a clean clone of main at commit c5e16ec, 2026-12-25, 8 cores) printed its
-verdicts and this CPU time of ngspice (`Total analysis time` of each run, summed by bench) in
-1082 s of wall time. The same three sign-off runs with two cores (`signoff run -j 2` of each
-configuration, by hand, started at commit b498357, with the same circuits, benches and figures)
-took 3470 s of wall time, inside CI's 120-minute limit on a two-core machine:
-
-| configuration | bench | runs | ngspice CPU, s, 8 cores | ngspice CPU, s, 2 cores |
-|---|---|---|---|---|
-| trecho | model | 16 | 1402.0 | 1455.3 |
-| trecho | offset | 120 | 1268.6 | 1417.4 |
-| trecho | sfdr | 4 | 1234.7 | 1252.6 |
-| trecho | ramp | 4 | 1177.6 | 1253.3 |
-| trecho | startup | 4 | 334.8 | 283.6 |
-| trecho | function | 4 | 200.4 | 224.2 |
-| trecho | settle | 4 | 60.0 | 52.4 |
-| trecho | power | 1 | 21.4 | 26.0 |
-| trecho | loop | 4 | 22.0 | 22.8 |
-| trecho | noise | 1 | 4.3 | 5.9 |
-| trecho_core | loop | 4 | 23.8 | 23.1 |
-| trecho_schematic | bootsw | 4 | 132.9 | 121.3 |
-| trecho_schematic | headroom | 4 | 71.9 | 64.0 |
-| all | | 174 | 5954.4 (99.2 core-minutes) | 6201.9 (103.4 core-minutes) |
-
-The model bench's 16 runs are its four decks at four corners. In CI the transistors' tone that it
-runs once more took 1166 s of its 1402 (270 to 317 s a corner), the level bench 44 to 59 s a
-corner, noise and jitter 2 to 8 s each. The whole is 99.2 core-minutes against the budget of
-about 100, and 103.4 on two cores. The planted faults' reruns are not in the table: the
-two circuit faults rerun function and settle at four corners (216 s of wall time in the two-core
-run). Verdicts: trecho SIGNOFF PASS, trecho_core SIGNOFF PASS, trecho_schematic SIGNOFF OPEN
-(headroom and bootsw_stress, pending); pytest 338 passed. The CPU time of a run moves with the
-load beside it (two earlier clean-clone runs, before the model, read 74.0 and 82.9 core-minutes).
+{CI}
 
 ## Ports
 

@@ -394,7 +394,42 @@ about 45 mV within 1 ns of the flip and was 15.5 mV above 0.6 V at the read inst
 bench's 50 mV steps left 22.7 and 23.5 mV after 3 ns, mostly the flip's own transient (18.6 mV in a
 hold without a step).
 
-{IBIAS}
+**ibias 15 % off its nominal.** `make ibias CORNER=...` (the function bench with 42.5 and 57.5 uA
+into ibias, core extracted) at the five corners, 2026-12-25, on the circuit of the README:
+
+| function bench | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| err_mv at 42.5 uA | 1.661 | 1.518 | 1.372 | 1.707 | 3.865 |
+| err_mv at 50 uA (row function) | 1.710 | 1.708 | 1.654 | 1.683 | 4.005 |
+| err_mv at 57.5 uA | 1.714 | 1.979 | 1.760 | 1.677 | 4.148 |
+| out_cm_err_mv at 42.5 / 57.5 uA | 6.49 / 5.26 | 4.79 / 6.45 | 5.10 / 4.54 | 4.01 / 1.55 | 14.21 / 14.57 |
+
+The settle bench at both currents is rows ibias_low and ibias_high (README). The datasheet states
+42.5 to 57.5 uA as the range these runs cover.
+
+**Mismatch sets of the function bench at the slow corners.** `signoff sim signoff/trecho.toml
+function --corner slow_hot,slow_cold --samples 30` (seeds 1 to 30, the offset row's): err_mv at most
+3.96 mV (slow_hot, sample 18) and 5.01 mV (slow_cold, sample 27), mean 2.20 and 2.42 mV; out_cm_err_mv
+at most 11.4 and 12.8 mV. The function figure holds the sample's offset too: sample 27's offset is
+-4.22 mV in the offset run, so the one sample over 4.7 mV is the offset row's tail, not settling.
+No row holds this set.
+
+**The common-mode step.** benches/cmstep.sp steps the outputs' common mode by about 50 mV at the
+start of a hold, each sign, and reads the common mode 3 ns later against its value at the end of the
+hold (`signoff sim signoff/trecho.toml cmstep --corner ...`):
+
+| cmstep, mV | typ | slow_hot | slow_cold | fast_cold | fast_hot | slow_cold, sample 18 |
+|---|---|---|---|---|---|---|
+| rising step, error 3 ns later | 7.6 | 4.0 | 6.5 | 7.4 | 8.0 | 6.5 |
+| falling step, error 3 ns later | 11.1 | 7.2 | 10.0 | 10.5 | 10.9 | 9.6 |
+| no step (the hold's own transient) | 9.4 | 5.9 | 8.4 | 8.9 | 9.4 | 8.2 |
+
+Sample 18 is the settle run's worst at slow_cold (`--samples 18`, its sample 18). The aim of 3 mV
+within 3 ns is missed at every corner (listed in signoff/pending), and mostly by the hold's own
+transient: the clock edges take the outputs' common mode 35 to 53 mV down at the flip (the edge
+table above), and the second loop, crossing at 80 to 150 MHz, has not taken it all back 3 ns later.
+The step itself moves the reading by 2 mV at most, either way.
+
 ## Switches and clocks
 
 **Plain P1s at a fixed vcmi of 0.25 V left the stage no room** (a case of the second review).
@@ -455,6 +490,28 @@ b, at turn-on with b 0.6 V below a at slow_cold (7.5 mV, 7.8 before); xmp, t to 
 turn-on (7.5 mV at slow_cold, 15.9 mV under vdd before: z lags bp behind the wider xmk1p); t to bp across xcb when the
 kick starts (1.4 to 2.2 mV, as before); z above vdd at turn-off (1.2 to 2.1 mV, as before).
 
+**More hold time from the clock path.** At slow_hot the output started to move about 0.85 ns after
+clk fell, while the early gap was 695 ps against the 50 ps it needs. Three recorded attempts at the
+clock generator (function and settle benches, extracted, 2026-12-25; clk to p2 from its block bench):
+a2 and a3 taken out of the chain from a1 to p1 (clk to p2 at slow_hot 856 to 739 ps, settle 1.485 to
+1.596 mV: worse, the 4 ns read then sat on an overshoot); and a wider a1 and NOR1 pull-down (659 ps,
+1.575 mV); and a wider b1 and p2 driver (639 ps, 1.430 mV, kept). The bootstrap cell's wider xmk1p
+then loaded p1b, P1c opened later and nonoverlap fell to 48.8 ps at fast_hot: the p1b driver and its
+stage went to 5/14 um and 2/5 um (nonoverlap 105 ps there), and the p1 path to 3/8 um and 12/30 um so
+that p1 releases NOR2 sooner. On the final circuit the early gap is 212 to 456 ps (at least 150 ps,
+the aim, at every corner) and nonoverlap 82 to 400 ps; settle at slow_hot 0.23 mV. The planted clock
+fault (the second NOR fed back from p1e) reads nonoverlap 23.6 ps at fast_cold and -7.8 ps at
+fast_hot in a patched copy (-15.5 ps at fast_hot in the README's signoff run, two corners under
+50 ps) and is caught there; before, it read below 50 ps at every corner.
+
+**Boosted gates and bias nodes, read once.** Hand runs of the function deck at slow_cold and
+fast_hot, every node below saved: P1c's gate gcp sits 0.96 V (slow_cold) and 1.15 V (fast_hot)
+above its input in the on phase, 0.89 and 0.87 vdd; P2's gate g2p 0.97 and 1.15 V above outp in
+hold. P2's gate is still rising 1 ns after clk falls at slow_cold (0.36 V at 36 ns), the slowest
+turn-on of the switches. vbtp, vbcp and vbcn move 5.5, 10.7 and 8.6 mV peak to peak with the clock
+at slow_cold, 9.3, 22.2 and 11.8 mV at fast_hot, and vcm1 6 and 10 mV; their means sit at the
+operating points of the loop bench.
+
 **A switch that locked off.** With xmg1's gate on t, a discharged bootstrap capacitor (t low while
 g is high, as at a transient's DC operating point) kept xmg1 off, so g never fell and the charge
 device xmc never recharged t: in an offset sample at slow_cold P2 on the n side stayed off, the
@@ -467,27 +524,35 @@ which pulls g down in the off phase whatever t is; stress, Ron and timing unchan
 the schematic, leaf cells as written (no wire-load estimates), at the crossings the ranges allow:
 slow and cold (ss, 1.08 V, -40 C, wcs); fast and hot at the low supply (ff, 1.08 V,
 105 C, bcs); slow transistors with best-case passives (ss, 1.08 V, 105 C, bcs); fast transistors
-with worst-case passives (ff, 1.32 V, -40 C, wcs). Run of 2026-12-25 on the circuit of this
-README (the clock generator's block bench rerun after its loads took the switch's new port):
+with worst-case passives (ff, 1.32 V, -40 C, wcs). At fast_hot_low, where the PMOS cascodes leave
+saturation (third review, T13), it also runs the sfdr, settle and ramp benches. Run of 2026-12-25
+on the five-corner circuit of this README (`signoff run crossings/trecho_crossings.toml -j 4`, 249 s
+of wall time):
 
 | row | typ | slow_cold | fast_hot_low | slow_hot_bcs | fast_cold_wcs |
 |---|---|---|---|---|---|
-| function (mV) | 0.878 | 1.841 | 1.720 | 1.034 | 0.864 |
-| early_gap (ps) | 308.3 | 430.3 | 314.8 | 447.8 | 224.6 |
-| nonoverlap (ps) | 165.6 | 340.7 | 155.1 | 302.5 | 91.5 |
-| pm_dm (deg) | 79.8 | 81.0 | 76.1 | 71.9 | 88.7 |
-| pm_cm1 (deg) | 63.5 | 62.6 | 66.4 | 62.1 | 65.8 |
-| pm_cm2 (deg) | 75.9 | 74.6 | 77.4 | 69.5 | 84.4 |
-| headroom (mV) | -7.9 | 38.3 | -130.8 | -29.7 | -4.7 |
+| function (mV) | 0.970 | 1.276 | 3.056 | 1.342 | 0.832 |
+| sfdr (dB) | - | - | 78.27 | - | - |
+| settle (mV) | - | - | 0.233 | - | - |
+| inl (mV) | - | - | 0.076 | - | - |
+| early_gap (ps) | 201.5 | 261.3 | 211.5 | 280.0 | 157.4 |
+| nonoverlap (ps) | 159.4 | 343.7 | 144.1 | 299.9 | 79.6 |
+| pm_dm (deg) | 79.4 | 80.1 | 76.5 | 71.5 | 88.2 |
+| pm_cm1 (deg) | 75.5 | 78.5 | 74.3 | 73.8 | 77.7 |
+| pm_cm2 (deg) | 74.1 | 74.8 | 73.3 | 69.0 | 77.1 |
+| headroom (mV) | -39.6 | 9.2 | -146.1 | -64.7 | -28.2 |
 | p1s_ron (ohm) | 58.0 | 50.5 | 68.2 | 55.1 | 66.0 |
-| bootsw_stress (mV) | -22.3 | -79.8 | -16.6 | -25.5 | -19.3 |
-| clkgen early (ps) | 162.4 | 257.6 | 164.0 | 259.4 | 106.6 |
-| clkgen nonoverlap2 (ps) | 177.6 | 280.9 | 178.5 | 278.8 | 119.3 |
-| clkgen p2 window (ns) | 4.67 | 4.49 | 4.68 | 4.49 | 4.79 |
+| bootsw_stress (mV) | -7.6 | -59.1 | -4.9 | -7.6 | -4.6 |
+| clkgen early at vdd/2 (ps, block bench, no row) | 75.8 | 117.6 | 79.1 | 121.0 | 50.3 |
+| clkgen nonoverlap2 (ps) | 154.4 | 245.2 | 153.6 | 241.9 | 103.4 |
+| clkgen p2 window (ns) | 4.81 | 4.71 | 4.82 | 4.71 | 4.88 |
 
-Every loop, function and switch row holds at every crossing. Not met there, and listed in
-signoff/pending: headroom at fast_hot_low (-130.8 mV at cmfb1's diode cascode, -106 mV at the PMOS
-cascodes; see the headroom notes) and the bootstrap stress (its own row).
+Every loop, function, switch and clock row holds at every crossing, and sfdr, settle and INL hold at
+fast_hot_low although the PMOS cascodes there are 105 mV out of saturation. Not met there, and
+listed in signoff/pending: headroom (at fast_hot_low the replica's NMOS cascode XMNCR -146.1 mV and
+cmfb1's diode cascode XMC3 -144.0 mV, diode cascodes by design, and the PMOS cascodes -105.4 mV;
+see the headroom notes) and the bootstrap stress (its own row). The crossing run of the four-corner
+circuit read function 0.86 to 1.84 mV and headroom -130.8 mV at fast_hot_low.
 
 **The clock generator's block bench found no operating point at slow_cold.** Gmin and source
 stepping and ngspice's transient fallback failed with its six switch loads. Cause: the sampling
@@ -593,23 +658,40 @@ the corner's netlist) took 288 and 287 s of CPU against 292 s at 100 ps, and rea
 dB against 75.44 dB: ngspice's error control, not the output step, sets the time points, and an
 HD3 near -75 dBc moves by about 1.5 dB with them. The deck keeps its 100 ps.
 
-**The model with the bias fault.** tests/faults/bias_vbtp_mirror_halved.patch draws vbtp's sink
-at half width, so every PMOS source on vbtp, the first stage's tail among them, runs at half its
-current. The model bench on the patched copy (`signoff sim ... model --corner typ,slow_hot`):
+**The fit's gates and the start term.** The fit now fails on an rms misfit above 0.05 LSB
+(234 uV), a gain outside 0.95 to 1.05, or a parameter within 1 % of an end of its range, and every
+parameter of the model is required. On the five-corner circuit the settling at the read instant is
+linear at typ, fast_cold and fast_hot (V_lin 0.1 to 0.43 V), where the read values cannot tell the
+start term from the gain: the first fits stopped with start_delay at 0 (typ, slow_cold) and
+start_fraction at 0 (fast_cold, fast_hot), and the gate stopped the model bench at four corners.
+A start_delay range of -2 to 2 ns only moved the stop to -2 ns (with start_fraction near 0.02 to
+0.04, the misfit 8.5 against 8.8 uV at typ). Those lower ends are physical, not arbitrary: a
+start_fraction of 0 is a hold that settles from the reset, and a start_delay of 0 a start that
+follows the sampled value without its slope. A fit that stops there is now done again without that
+part of the term, and the rest is gated; an upper end still fails. With that, every corner's fit
+passes (misfit 4.5 to 49.0 uV) and model_sfdr reads 0.23 to 1.90 dB (README).
+
+**The model with the bias fault.** The planted slip that moves the model was vbtp's sink at half
+width, the first stage's tail at half its current; its fit had a gain of 1.494 and 3.7 mV rms misfit
+at slow_hot on the four-corner circuit, which the new gates refuse. It is now the sink at three
+quarters of its width (tests/faults/bias_vbtp_mirror_three_quarters.patch), the tail at three
+quarters of its current: the settle row catches it (the README's signoff run: 8.43 mV at slow_hot,
+two corners over 2.3 mV), and its fit passes the gates. The model bench on a patched copy of the final
+circuit (`signoff sim signoff/trecho.toml model --corner typ,slow_hot`):
 
 | figure | typ | typ, fault | slow_hot | slow_hot, fault |
 |---|---|---|---|---|
-| transistors' SFDR, dB | 75.44 | 44.94 (HD2) | 60.39 | 35.01 |
-| model's SFDR, dB | 75.37 | 45.27 | 59.30 | 35.24 |
-| model's SNDR, 7 bits, dB | 43.69 | 41.21 | 43.65 | 34.34 |
-| tau, ns | 0.39 | 0.90 | 0.50 | 1.49 |
-| gain at the read instant | 0.9983 | 1.085 | 0.9978 | 1.494 |
-| fit misfit, rms uV | 10.9 | 1621 | 77.4 | 3726 |
+| transistors' SFDR, dB | 82.32 | 66.33 | 65.11 | 51.06 |
+| model's SFDR, dB | 83.54 | 66.77 | 65.34 | 50.98 |
+| model's SNDR, 7 bits, dB | 43.78 | 43.76 | 43.73 | 42.63 |
+| tau, ns | 0.303 | 0.514 | 0.436 | 0.754 |
+| gain at the read instant | 0.99711 | 0.99809 | 0.99824 | 1.00207 |
+| fit misfit, rms uV | 8.8 | 14.4 | 49.0 | 27.8 |
 
-The settle row catches the fault at every corner (19.1, 62.9, 61.5, 5.5 mV against 2.3 mV at
-typ, slow_cold, slow_hot, fast_cold). The model's parameters lose their meaning far from a settled
-hold (a gain of 1.49 at the read instant, a misfit of mV), but its SFDR still follows the
-transistors' within 0.4 dB, and its SNDR drops below the stretch row's 42 dB at slow_hot.
+The fault moves the model's tau and SFDR with the transistors' (within 0.5 dB), and its SNDR at
+slow_hot toward the stretch row's 42 dB. On the schematic the model bench stops at fast_hot (the
+level bench has no full-scale flat hold within 10 mV of 0.3 V there for the decay time), which is
+not in any configuration; the extracted bench runs at every corner.
 
 ## CI time
 
