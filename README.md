@@ -41,7 +41,7 @@ not built yet is listed in `signoff/pending`.
 Each cell reads extracted / schematic. Extracted: the drawn core's C-only extraction, fingers
 merged (layout/merge_fingers.py), with the clock generator and the bias as schematics, from
 `signoff run` of signoff/trecho.toml and signoff/trecho_core.toml on 2026-12-25 at commit
-{RUNCOMMIT} (the same figures as the CI run below). Schematic: every cell as its schematic (the
+06f0717 (the same figures as the CI run below). Schematic: every cell as its schematic (the
 core's schematic has no wire-load estimates; the clock wires at the top level keep their 20 fF), from
 `signoff sim signoff/trecho.toml BENCH --schematic` of every bench at the five corners, the same
 circuit, the same day. Model: the behavioural model with its parameters from block benches at
@@ -104,7 +104,10 @@ fast_hot; the first stage's tail at three quarters of its current
 slow_cold, with the model's figures with and without it in the design notes. The crossings run
 (outside CI, `make crossings`) is recorded in the design notes.
 
-{CI}
+CI (`.ci/run` on a clean clone of main) prints its verdicts, its wall time and the ngspice CPU time
+of each bench (`Total analysis time` of each run, summed by bench). The run that the figures above
+come from, `signoff run signoff/trecho.toml` alone with a schematic run beside it, took 1016 s of
+wall time and 118.2 core-minutes of ngspice on 8 cores (the model bench 32.0 of them).
 
 ## Ports
 
