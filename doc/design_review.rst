@@ -6,7 +6,9 @@ case, its severity, the fix (or the reason for none), the test or run that shows
 run gave. The findings come from the first review of the plan (R1 to R13), a second reading (S1 and
 S2), the review of the first circuit and of the drawn core's plan (R14 to R20, D1 to D8), the third
 review of the signed-off circuit beyond its corners (T1 to T14) and one reviewer's reading of the
-second-pass plan (P1 to P5). Runs named ``extracted`` are the ``signoff run`` of each configuration
+second-pass plan (P1 to P5), and one reviewer's reading of the common-mode change (C1 to C10), who
+had no part in it; that reading came after the change was built and run, not before it, and its
+findings stand as open items where this pass did not act on them. Runs named ``extracted`` are the ``signoff run`` of each configuration
 whose figures stand in the README (the drawn core's C-only extraction); ``schematic`` figures are the
 README's schematic runs (``signoff sim ... --schematic``); other runs are named where they appear.
 The rows T1 to P5 cite the runs of the five-corner circuit; the rows before them keep the figures of
@@ -368,3 +370,73 @@ or a figure read wrongly; low, a loss of margin or of record.
      - the half-rate rows, the unseen tone and the 300-sample offset run are make targets or later work; both circuit faults stay in schematic cells (clock generator, bias)
      - CPU table printed by CI; faults check
      - ngspice CPU of the CI run in the README; both faults caught
+   * - C1
+     - The vbnl replica does not copy the real NMOS half
+     - its NMOS cascode runs at 0.36 of the real cascode's density and in triode (its drain is a diode's Vgs); the fixed loads carry 7 % under the replica's density at typ, and 34 fingers, not 32, centre o1 on that error, which moves with the corner (o1 27.2 mV under vcm1 at fast_hot)
+     - medium
+     - recorded; a replica load held at the loads' Vds (a small servo, or a cascode kept in saturation) is left for the core's redraw
+     - loop bench operating points at five corners
+     - open, listed in signoff/pending (replica_load_vds)
+   * - C2
+     - The replica's tail has less margin than the real tail
+     - the replica pair at twice the pair's density leaves the replica's tail 9.2 mV at slow_cold (the real tail 45.5 mV)
+     - medium
+     - recorded; the replica pair at the pair's density costs about 16 fF more on each summing node; a common-mode step that lifts the sums above vcmi is not yet in the cmstep bench
+     - headroom bench (schematic)
+     - open, listed in signoff/pending (replica_tail_margin)
+   * - C3
+     - The summing nodes' excursion was read at the read instant only
+     - from p1's fall to P2's close the sums sit 63 to 124 mV under vcmi, where the pair has about 30 mV at slow_hot
+     - medium
+     - the design notes corrected: the read-instant figure named as such, the whole-hold excursion from the edge runs given
+     - hand runs of the function deck at five corners (design notes)
+     - corrected in the design notes
+   * - C4
+     - Budgets claimed but not shown
+     - o1 within I_steer / (2 gm2), drift under mismatch, cmfb2's range against its need in uA, recovery with the worst sample at other corners
+     - medium
+     - the design notes give o1's budget (16 to 22 mV: missed at fast_hot, -27.2 mV) and what reaches cmfb2 against its range at fast_hot (130 against 270 uA a side); drift under mismatch and the recovery at other corners were not run
+     - design notes (Budgets of the plan read against this circuit)
+     - partly shown; the rest open in signoff/pending (cm_budgets_unshown)
+   * - C5
+     - The DC-gain budget is missed and the replicas' own mismatch is not averaged
+     - cmfb1 27.3 dB at slow_hot, cmfb2 21.9 to 25.6 dB; XMTR, XMNLR and XMNL1/2 are single instances, so the kit's per-instance length draw does not average in them
+     - medium
+     - recorded; the replica's tail and load as several instances, as the real tail is, are left for the core's redraw
+     - loop bench; settle_mismatch
+     - open, listed in signoff/pending (cm_loop_dc_gain, replica_instances)
+   * - C6
+     - Two rows close to their limits at fast_hot
+     - out_cm_mismatch 26.85 of 30 mV; function 4.0 of 4.7 mV
+     - medium
+     - the function figure's cause named in the design notes (the differential loop's 40.5 dB at fast_hot, 1 / (A beta) of 4 mV); out_cm_mismatch's mean and sigma at fast_hot not yet printed
+     - function and offset benches at fast_hot
+     - met with little margin; recorded
+   * - C7
+     - The o1-fed sinks conduct when ibias is absent
+     - vdd before ibias: o1 floats, and the replica can turn the second stage's sinks on with M2
+     - low
+     - not run in this pass: a start-up case with ibias late comes with power-down (Step 2), where o1 is pulled to vdd
+     - startup bench with ibias late (to come)
+     - open, listed in signoff/pending (startup_ibias_late)
+   * - C8
+     - vbnl depends on floating summing nodes with the clock stopped in hold
+     - a late clock leaves the first stage's loads on the sums' leakage level until the first sampling phase
+     - low
+     - recorded; the first sampling phase recovers it
+     - none run
+     - recorded
+   * - C9
+     - The transmission gate's charge cancellation has limits, and the output reset's kick sets the recovery aim
+     - at slow_cold the gate's PMOS has no channel; the output reset still moves the outputs' common mode 35 to 53 mV at every hold
+     - low
+     - recorded; charge compensation on the output reset is a candidate for the recovery aim
+     - cmstep bench
+     - open, listed in signoff/pending (cm_step_recovery)
+   * - C10
+     - Margins and stale comments
+     - pm_cm2 58.9 deg at fast_cold under the 60 deg aim; beta 0.644; comments in ota1, cmfb2 and clkgen no longer matched the netlist; the clock fault caught at two corners only
+     - low
+     - comments corrected (no netlist change: the extraction compared equal); the rest recorded
+     - reading
+     - comments corrected

@@ -31,8 +31,8 @@ XMC3P p1eb p1e vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 * no longer overlap P1c clearly.
 XMC6N a4 a1 vss vss sg13_lv_nmos w=2u l=0.13u
 XMC6P a4 a1 vdd vdd sg13_lv_pmos w=5u l=0.13u
-* p1b driver (a4 is high while sampling): about 90 fF, six switches' xmg2 and xmk1p; p1b rising
-* turns P1c off, so its edge sets the nonoverlap at fast_hot
+* p1b driver (a4 is high while sampling): about 90 fF, three bootstrapped switches' xmg2, xmb and
+* xmk1p and the o1 reset's PMOS; p1b rising turns P1c off, so its edge sets the nonoverlap at fast_hot
 XMC7N p1b a4 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 XMC7P p1b a4 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2
 * p1: one stage later than p1b (a5 = /a4), about 110 fF

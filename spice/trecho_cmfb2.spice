@@ -21,7 +21,7 @@ XM4A1 nd2 ap sa sa sg13_lv_pmos w=40u l=0.13u ng=8          ; 50 uA at 1.2 uA/um
 XM4A2 vcmc2 ar sa sa sg13_lv_pmos w=40u l=0.13u ng=8
 XM4B1 nd2 an sb sb sg13_lv_pmos w=40u l=0.13u ng=8
 XM4B2 vcmc2 ar sb sb sg13_lv_pmos w=40u l=0.13u ng=8
-* mirror load, L = 0.3 um: output resistance with Vdsat small enough for vcmc2's range
+* mirror load: output resistance with Vdsat small enough for vcmc2's range
 XMD4 nd2 nd2 vss vss sg13_lv_nmos w=16u l=0.6u ng=4          ; 100 uA at balance; L = 0.6 um, so that vcmc2 away from nd2 (the steered sinks set it) costs little offset
 XMM4 vcmc2 nd2 vss vss sg13_lv_nmos w=16u l=0.6u ng=4          ; 1:1 onto vcmc2
 .ends trecho_cmfb2

@@ -47,11 +47,11 @@ XMPC2 o1p vbcp dpp dpp sg13_lv_pmos w=156u l=0.13u ng=24
 * NMOS cascodes: 12 fingers of 5 um, 5.8 uA/um (low Vdsat)
 XMNC1 o1n vbcn dln vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
-* NMOS loads, L = 0.5 um, all at 2.1 uA/um (low Vdsat): a fixed part of 32 fingers of 4 um at the
-* vbnl density (267 uA), which tracks the tail through the replica below, and a part of 10 fingers
-* steered by cmfb1 (83 uA at balance, against cmfb1's diode of 12 at 100 uA). The steered share
-* sets the first-stage common-mode loop's DC gain, which holds o1 within about 10 mV of vcm1: the
-* second stage's current moves by about 20 uA for each mV of o1.
+* NMOS loads, L = 0.5 um, about 2 uA/um (low Vdsat): a fixed part of 34 fingers of 4 um on vbnl,
+* which follows the tail through the replica below (263 uA at typ, 7 % under the replica's density:
+* the loads see 0.21 V of Vds, the replica's load 0.23 V, so 34 fingers and not 32 put o1 at vcm1),
+* and a part of 10 fingers steered by cmfb1 (83 uA at balance, against cmfb1's diode of 12 at
+* 100 uA). The steered share sets the first-stage common-mode loop's DC gain and range.
 XMNL1 dln vbnl vss vss sg13_lv_nmos w=136u l=0.5u ng=34
 XMNL2 dlp vbnl vss vss sg13_lv_nmos w=136u l=0.5u ng=34
 XMNL3 dln vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
@@ -67,6 +67,6 @@ XMPRP2 dr sp tr tr sg13_lv_pmos w=6.5u l=0.13u              ; at twice the pair'
 XMPRN1 dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u              ; higher leaves the replica's tail 0.5 %
 XMPRN2 dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u              ; short; differential cancels at dr
 XMPCR vbnl vbcp dr dr sg13_lv_pmos w=78u l=0.13u ng=12      ; PMOS cascode replica, the pair's Vsd
-XMNCR vbnl vbcn kr vss sg13_lv_nmos w=80u l=0.13u ng=16     ; NMOS cascode replica at 0.7 of the cascode's density: it works in triode at fast and hot
+XMNCR vbnl vbcn kr vss sg13_lv_nmos w=80u l=0.13u ng=16     ; NMOS cascode replica at 0.36 of the cascode's density: its drain is a diode's Vgs, so it works in triode, least so when wide
 XMNLR kr vbnl vss vss sg13_lv_nmos w=80u l=0.5u ng=20       ; twenty of the loads' 4 um fingers at 2.1 uA/um
 .ends trecho_ota1

@@ -104,10 +104,35 @@ fast_hot; the first stage's tail at three quarters of its current
 slow_cold, with the model's figures with and without it in the design notes. The crossings run
 (outside CI, `make crossings`) is recorded in the design notes.
 
-CI (`.ci/run` on a clean clone of main) prints its verdicts, its wall time and the ngspice CPU time
-of each bench (`Total analysis time` of each run, summed by bench). The run that the figures above
-come from, `signoff run signoff/trecho.toml` alone with a schematic run beside it, took 1016 s of
-wall time and 118.2 core-minutes of ngspice on 8 cores (the model bench 32.0 of them).
+CI (`.ci/run` on a clean clone of main at commit 0051314, `HOME= bash .ci/run`, 2026-12-25, 8
+cores) was green in 950 s of wall time: pytest 431 passed; trecho SIGNOFF PASS (20 of 20 rows,
+faults 2 of 2 caught), trecho_core SIGNOFF PASS (DRC, LVS, extraction, core_pm_dm, layout fault
+caught), trecho_schematic SIGNOFF OPEN (headroom and bootsw_stress, pending). Its figures equal
+the run above. The ngspice CPU time it printed (`Total analysis time` of each run, summed by bench):
+
+| configuration | bench | runs | ngspice CPU, s |
+|---|---|---|---|
+| trecho | model | 20 | 1404.8 |
+| trecho | sfdr | 5 | 1148.8 |
+| trecho | ramp | 5 | 1085.7 |
+| trecho | offset | 150 | 1078.6 |
+| trecho | settle | 75 | 781.8 |
+| trecho | startup | 5 | 302.2 |
+| trecho | function | 5 | 167.5 |
+| trecho | loop | 5 | 18.9 |
+| trecho | power | 1 | 16.6 |
+| trecho | noise | 1 | 3.2 |
+| trecho_core | loop | 5 | 17.3 |
+| trecho_schematic | bootsw | 5 | 123.8 |
+| trecho_schematic | headroom | 5 | 59.0 |
+| all | | 287 | 6208.2 (103.5 core-minutes) |
+
+The budget is 150 core-minutes of ngspice and 30 minutes of wall time on 8 cores. The model bench's
+20 runs are its four decks at five corners; settle's 75 are five corners, ten at 42.5 and 57.5 uA
+(rows ibias_low and ibias_high) and 60 mismatch samples (settle_mismatch); offset's 150 are 30
+samples at five corners, which out_cm_mismatch reads too. The planted faults' reruns are not in the
+table. The CPU time of a run moves with the load beside it: the README's run, with a schematic run
+beside it, read 118.2 core-minutes for trecho alone.
 
 ## Ports
 
@@ -119,7 +144,7 @@ Ports of `trecho`, the top level:
 | inp, inn | in | analog input, common mode 0.6 V, full scale 0.6 Vpp differential (one LSB 4.7 mV) |
 | outp, outn | out | held output, common mode 0.6 V, valid from 4 ns after clk falls to the end of hold |
 | clk | in | 100 MHz, 50 % duty: sample while high, hold while low |
-| ibias | in | 50 uA from the user into a diode-connected NMOS |
+| ibias | in | 50 uA from the user into a diode-connected NMOS (42.5 to 57.5 uA covered by the rows ibias_low and ibias_high) |
 | vcm | in | 0.6 V reference (the ladder's midpoint), attenuator load only |
 
 Ports of `trecho_core`, the drawn block, in order:

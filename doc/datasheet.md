@@ -22,7 +22,7 @@ currents. The circuit and each block's design are in the README and in the desig
 | outp, outn | out | held output, common mode 0.6 V, into the flash's comparator preamplifiers |
 | clk | in | 100 MHz, 50 % duty, rail to rail: sample while high, hold while low |
 | ibias | in | 50 uA into the IP's diode-connected NMOS, from your reference |
-| vcm | in | 0.6 V reference (the flash ladder's midpoint), attenuator load only |
+| vcm | in | 0.6 V reference (the flash ladder's midpoint); its load is one attenuator, 40 kohm of rppd to vss with 120 fF across each half, so behind the bench's 500 ohm it sits about 7 mV under 0.6 V, which the outputs' common mode follows |
 
 ## Operating conditions
 

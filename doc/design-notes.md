@@ -381,10 +381,23 @@ to 26 mV down. The largest step comes when p1 falls, as P1c's boosted gate falls
 the floating bottom plates while the output reset and the o1 reset open: on the summing nodes' Cs +
 Cp (about 1.1 pF a side) the -99 mV at fast_cold is about 110 fC a side. When P2 turns on the
 bottom plates meet the outputs, and the sums come back part of the way. No edge lifts the summing
-nodes above vcmi in a hold: the largest excursion in any hold
-at the read instant (function.sum_cm_excursion_mv) is 10.7 to 23.4 mV below vcmi (the signoff run in the README), so the tail keeps
-at least its margin at vcmi (50 mV at fast_hot, 45 mV at slow_cold, headroom bench), and the pair,
-which the downward excursion takes room from, keeps 30 mV at slow_hot.
+No edge lifts the summing nodes above vcmi in a hold, so the tail keeps at least its
+margin at vcmi (50 mV at fast_hot, 45 mV at slow_cold, headroom bench). Downward they go far: after
+P1s and P1c open, and before P2 closes the loop, the sums sit 63 mV (slow_hot) to 124 mV (fast_cold)
+under vcmi, and the pair, which has about 30 mV of margin at slow_hot, has none in that window; P2
+brings them back within 10.7 to 23.4 mV of vcmi by the read instant (function.sum_cm_excursion_mv,
+the README's run), the read-instant figure only, not the excursion over the whole hold.
+
+**Budgets of the plan read against this circuit.** o1 within I_steer / (2 gm2) of vcm1: with
+I_steer 0.5 mA and gm2 12 to 16 mS that is 16 to 22 mV, met at every corner without mismatch but
+at fast_hot (-27.2 mV), and at slow_cold up to about 2.5 sigma of o1's 5 mV spread. The budget
+was written for a second stage whose sinks cmfb2 alone had to fit to M2; with two thirds of them
+following M2, a third of o1's error reaches cmfb2, about 130 uA a side at fast_hot against the
+270 uA a side that vcmc2 has left there. The output common mode's drift through a 40 ns hold is
+5.8 to 8.1 mV at the five corners (settle.out_cm_drift_mv, limit 10); it was not read under
+mismatch. The function row at fast_hot reads 4.0 mV (1.7 mV at the other corners): the PMOS
+cascodes are 130 mV out of saturation there, the differential loop's DC gain is 40.5 dB against 50
+to 54 dB elsewhere, and 1 / (A beta) of a 0.28 V step is about 4 mV of gain error.
 
 **Before the fixes, at the other corners.** The same circuit read, at 42.5 uA into ibias, settle
 3.38 and 2.68 mV at slow_hot and slow_cold (rows ibias_low), and with 30 mismatch samples mean +
