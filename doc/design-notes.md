@@ -326,7 +326,9 @@ lies within about -10 to +12 mV of vcm1, so both the mean and the spread of o1 h
    draw averages; the fixed loads at 34 fingers (32); the vcm1 replica 5 % denser than the second
    stage, so that o1 sits 4 mV lower. o1's spread over 30 slow_hot samples fell from 8.5 to 5.0 mV
    rms, its mean to +4.2 mV, and settle_mismatch (mean + 3 sigma) to 1.97 and 1.77 mV at slow_hot
-   and slow_cold (three attempts above this one are below).
+   and slow_cold on the circuit of that step, before the transmission gate, the two-thirds split
+   and the longer mirror (1.46 and 1.38 mV with every fix, README). The attempts before it at the
+   slow corners are among those below.
 
 Attempts that did not hold, each run in the loop bench at five corners or the settle bench's 30
 samples at the slow corners:
