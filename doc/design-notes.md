@@ -298,7 +298,7 @@ mV at 4 ns. With the fixed loads shifted so that o1 sat 5 mV low on average, the
 turned to -0.81: then the NMOS half ran out. At slow_hot a sample settles within 2.3 mV while o1
 lies within about -10 to +12 mV of vcm1, so both the mean and the spread of o1 had to come down.
 
-**Fixes, in the order they were made.**
+**Fixes** (the figures of each are from the circuit of its step):
 1. The fixed loads' gate vbnl comes from a replica of one side's stack inside trecho_ota1 whose pair
    sits on the summing nodes themselves: tail, pair, PMOS cascode, NMOS cascode and load, at the
    stage's densities (vbnl is no longer a port of trecho_bias or trecho_core). In hold the replica's
