@@ -591,7 +591,8 @@ one n-well at the tail node with an N+ ring on ts and a P+ ring outside. The oth
 from their cells' device lists as rows, like devices paired and mirrored about the block's axis,
 each net on one Metal3 track a side and Metal4 straps where a net is used on both sides; the blocks
 meet across a Metal4 channel. Clock lines run at the top of the channel, away from the summing
-nodes. Area 487 x 347 um (signoff figure 1.72e5 um2).
+nodes. Area 487 x 347 um (signoff figure 1.72e5 um2) when first drawn; 474.5 x 430.6 um (2.04e5 um2) with the
+replicas and the transmission-gate reset of the five-corner circuit (README).
 
 **Failures met while drawing.** Via arrays over 3 x 3 need 0.29 um space (V3.b1, V4.b1). Single
 pmos PCells at 1.2 um pitch left 0.03 um pSD gaps: one pSD rectangle a row. A gate riser's via past
