@@ -139,6 +139,13 @@ def trial_parameters(x, pedestal):
                       clock=CLOCK)
 
 
+def inner_range(name):
+    """BOUNDS[name] drawn in by BOUND_MARGIN of its span at each end: where a fitted value can be trusted."""
+    low, high = BOUNDS[name]
+    margin = BOUND_MARGIN * (high - low)
+    return low + margin, high - margin
+
+
 def check_fit(gain, residual, values):
     """Fail on a gain outside GAIN_RANGE, a residual (V rms) above RESIDUAL_LIMIT, or a value of bounded() near a bound."""
     # Negate each test so that a NaN fails too
@@ -149,8 +156,8 @@ def check_fit(gain, residual, values):
                            f"more than 0.05 LSB ({RESIDUAL_LIMIT * 1e6:.1f} uV)")
     for name, value in values.items():
         low, high = BOUNDS[name]
-        margin = BOUND_MARGIN * (high - low)
-        if not low + margin <= value <= high - margin:
+        inner_low, inner_high = inner_range(name)
+        if not inner_low <= value <= inner_high:
             raise MeasureError(f"the level fit's {name} = {value:.4g} lies within 1 % of a bound of its range {low:g} to {high:g}")
 
 
@@ -186,8 +193,7 @@ def fit_read(level, slope, read, pedestal, offset, gain, start=("start_fraction"
 
 def at_lower_bound(values, name):
     """True if values[name] lies within BOUND_MARGIN of the lower end of its range."""
-    low, high = BOUNDS[name]
-    return name in values and values[name] < low + BOUND_MARGIN * (high - low)
+    return name in values and values[name] < inner_range(name)[0]
 
 
 def decay_time(wave, begin, final, level):
