@@ -3,7 +3,10 @@ Trecho loop: phase margins in hold
 * each output. Bench-only DC paths (noiseless, 10 Mohm): the summing nodes to vcmi and P2's boosted
 * gates to vdd + 0.6 V. No margin is printed (and the log says why) if a summing node is more than
 * 10 mV off vcmi, P2 is open, or the outputs or o1 are off their common mode; device saturation is
-* the headroom bench's, on the schematic.
+* the headroom bench's, on the schematic. M2's gates float in hold behind the level shift and reach
+* vbias2 through lib/hold.spice's 10 Mohm: no margin is printed if a gate is more than 2 mV off
+* vbias2 or M2 carries more than 15 % off its 1.5 mA design. M2's current is read by its device name
+* in the extracted core (xxa2_xmp2a, layout/merge_fingers.py), so this bench runs on the extraction.
 * Tian's injection at each break, two runs a loop: the differential and second-stage common-mode
 * loops at the second stage's drains (yp/outp), the first-stage common-mode loop at the first
 * stage's drains (x1p/o1p). The post forms the return ratio, checks its low-frequency sign and
@@ -72,6 +75,20 @@ if abs((v(o1p) + v(o1n)) / 2 - v(xh.vcm1)) > 50m
   echo "loop: o1's common mode is more than 50 mV off vcm1"
   set ok = 0
 end
+* M2's gates at vbias2, and M2's current at its design
+let gate2p_offset_mv = (v(xh.xcore.gate2p) - v(xh.vbias2)) * 1000
+let gate2n_offset_mv = (v(xh.xcore.gate2n) - v(xh.vbias2)) * 1000
+let m2p_current_ma = abs(@n.xh.xcore.xxa2_xmp2a.nsg13_lv_pmos[ids]) * 1000
+let m2n_current_ma = abs(@n.xh.xcore.xxa2_xmp2b.nsg13_lv_pmos[ids]) * 1000
+print gate2p_offset_mv gate2n_offset_mv m2p_current_ma m2n_current_ma
+if abs(gate2p_offset_mv) > 2 or abs(gate2n_offset_mv) > 2
+  echo "loop: an M2 gate is more than 2 mV off vbias2"
+  set ok = 0
+end
+if abs(m2p_current_ma - 1.5) > 0.225 or abs(m2n_current_ma - 1.5) > 0.225
+  echo "loop: M2 carries more than 15 % off its 1.5 mA design"
+  set ok = 0
+end
 set wr_singlescale
 set wr_vecnames
 * Six AC runs: (differential, second-stage common mode, first-stage common mode) x (voltage, current).
@@ -123,6 +140,14 @@ let vb2_re = real((v(outp) - v(outn)) / 2)
 let vb2_im = imag((v(outp) - v(outn)) / 2)
 let i2_re = real((i(vop) - i(von)) / 2)
 let i2_im = imag((i(vop) - i(von)) / 2)
+* Level shift: M2's gate over o1, differential, at the lowest frequency (the battery's DC pass)
+let shift_ratio = abs((ac1.v(xh.xcore.gate2p) - ac1.v(xh.xcore.gate2n)) / (ac1.v(o1p) - ac1.v(o1n)))
+let shift_ratio_dm = shift_ratio[0]
+print shift_ratio_dm
+if shift_ratio_dm < 0.85
+  echo "loop: the level shift passes less than 85 % of o1's differential signal"
+  set ok = 0
+end
 if $ok = 1
   wrdata loop_dm.txt vf1_re vf1_im vb1_re vb1_im i1_re i1_im vf2_re vf2_im vb2_re vb2_im i2_re i2_im
 end

@@ -596,12 +596,12 @@ def draw_mos_row(drawing, device, base):
 
 
 def draw_resistor_row(drawing, device, base):
-    """One rppd laid along x, its heads brought down to two lines."""
+    """One rppd or rsil laid along x, its heads brought down to two lines."""
     first, second = device["nets"][:2]
     parameters = device["parameters"]
-    pcell = drawing.layout.create_cell("rppd", "SG13_dev", {"w": parameters["w"], "l": parameters["l"]})
+    pcell = drawing.layout.create_cell(device["model"], "SG13_dev", {"w": parameters["w"], "l": parameters["l"]})
     if pcell is None:
-        fail("the kit's PCell rppd is missing")
+        fail(f"the kit's PCell {device['model']} is missing")
     box = pcell.dbbox()
     # Turn the body along x: (x, y) becomes (-y, x)
     transformation = pya.DTrans(pya.DTrans.R90, pya.DVector(box.top, base + DEVICE_Y - box.left))
@@ -656,7 +656,7 @@ def draw_row(drawing, device, base):
     model = device["model"]
     if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
         return draw_mos_row(drawing, device, base)
-    if model == "rppd":
+    if model in ("rppd", "rsil"):
         return draw_resistor_row(drawing, device, base)
     if model == "cap_cmim":
         return draw_mim_row(drawing, device, base)
@@ -885,7 +885,7 @@ def draw_switch(layout):
 
 CHANNEL_MARGIN = 2.0   # block edge to the first or last channel line
 UPPER_ROW = ["XP1CP", "XP2P", "XRSO", "XS", "XRS1", "XP2N", "XP1CN"]
-LOWER_ROW = ["XC1", "XA2", "XA1", "XC2"]
+LOWER_ROW = ["XC1", "XLS", "XA2", "XA1", "XC2"]
 BLOCK_SPACE = 4.0
 # Channel lines from the amplifier side up: the loop-break pairs first, side by side, so that
 # their pins sit next to each other on the edge, the outputs and o1 apart; at the top the summing
@@ -995,6 +995,7 @@ def main():
     # those above at their bottom
     blocks = {}
     for block in (draw_ota1(layout), draw_sampnet(layout), draw_block(layout, "trecho_ota2", "top"),
+                  draw_block(layout, "trecho_shift", "top"),
                   draw_block(layout, "trecho_cmfb1", "top"), draw_block(layout, "trecho_cmfb2", "top"),
                   draw_block(layout, "trecho_o1reset", "bottom", mirrored=False), draw_switch(layout)):
         blocks[block.cell.name] = block

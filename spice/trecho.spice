@@ -4,9 +4,9 @@
 .include trecho_core.spice
 .subckt trecho vdd vss inp inn outp outn clk ibias vcm
 XCLK clk p1 p1b p1e p1eb p2 p2b vdd vss trecho_clkgen
-XBIAS ibias vbtp vbcp vbcn vcmi vcm1 vdd vss trecho_bias
+XBIAS ibias vcm vbtp vbcp vbcn vcmi vcm1 vbias2 vdd vss trecho_bias
 * loop-break pins joined: yp to outp, x1p to o1p
-XCORE inp inn outp outn outp outn o1p o1n o1p o1n sump sumn vcm vcmi vcm1 vbtp vbcp vbcn
+XCORE inp inn outp outn outp outn o1p o1n o1p o1n sump sumn vcm vcmi vcm1 vbias2 vbtp vbcp vbcn
 + p1 p1b p1e p2 p2b vdd vss trecho_core
 * clock wires from the generator to the core
 CWP1 p1 vss 20f                                             ; wire load estimate

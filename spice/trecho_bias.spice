@@ -1,27 +1,48 @@
 * trecho_bias: Trecho's bias generator
-.subckt trecho_bias ibias vbtp vbcp vbcn vcmi vcm1 vdd vss
+.subckt trecho_bias ibias vcm vbtp vbcp vbcn vcmi vcm1 vbias2 vdd vss
 XMNB0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u         ; reference diode, one 4 um finger at the bench's 50 uA
 * vbtp: PMOS current-source gate
 XMNB1 vbtp ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
 XMPB1 vbtp vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; six 4 um fingers at 50 uA, 2.1 uA/um: low Vdsat for the tail
 * vcmi = vdd - Vsg of an input-pair-type diode at 10x the pair's density: the tail keeps
 * Vsd = Vsg(10x) - Vsg1, which follows the overdrive over process and temperature
-XMPR1 vcmi vcmi vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    ; 33 uA/um against the pair's 3.4; 100 uA for a low source impedance
+XMPR1 vcmi vcmi vdd vdd sg13_lv_pmos w=3.15u l=0.13u ng=2   ; 33 uA/um against the pair's 3.4; 100 uA for a low source impedance
 XMNB2 vcmi ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=2    ; 100 uA sink
 XCD1 vcmi vss cap_cmim w=45u l=45u                         ; 3.0 pF: holds vcmi against the P1s kick
 * vbcp = vdd - Vsg of a cascode-type diode at 37x the cascode's density: the tail and the pair
 * share Vsg(37x) - Vsg(cascode), about two overdrives
-XMPR2 vbcp vbcp vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; 83 uA/um against the cascode's 2.2
+XMPR2 vbcp vbcp vdd vdd sg13_lv_pmos w=1.2u l=0.2u        ; 77 uA/um against the cascode's 2.2
 XMPB4 nb6 vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6      ; 50 uA source
-XMNB6 nb6 nb6 vss vss sg13_lv_nmos w=16u l=0.5u ng=4       ; diode at 3.1 uA/um: the sink works with vbcp near 0.15 V
-XMNB3 vbcp nb6 vss vss sg13_lv_nmos w=16u l=0.5u ng=4      ; 50 uA sink
+XMNB6 nb6 nb6 vss vss sg13_lv_nmos w=96u l=0.5u ng=24      ; diode at 0.5 uA/um, weak inversion: the sink works with vbcp near 0.15 V
+XMNB3 vbcp nb6 vss vss sg13_lv_nmos w=96u l=0.5u ng=24     ; 50 uA sink
 XCD2 vbcp vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
 * vbcn = Vgs of a cascode-type diode at 9x the cascode's density: the loads keep
 * Vds = Vgs(9x) - Vgs(cascode)
 XMPB2 vbcn vbtp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6     ; 50 uA source
-XMNR3 vbcn vbcn vss vss sg13_lv_nmos w=1u l=0.13u          ; 50 uA/um against the cascode's 5.8
+XMNR3 vbcn vbcn vss vss sg13_lv_nmos w=1u l=0.13u           ; 50 uA/um against the cascode's 5.8
 XCD3 vbcn vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet cascode gate
-* vcm1: replica of the second stage at its density (15 uA/um), so that o1 = vdd - Vsg2
-XMNB4 vcm1 ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=3    ; 150 uA sink
-XMPR4 vcm1 vcm1 vdd vdd sg13_lv_pmos w=9.5u l=0.13u ng=4   ; four fingers of 2.375 um, 5 % denser than the second stage: o1 4 mV lower, for the first stage's PMOS half at slow_hot
+* vcm1, o1's level: between the levels that the first stage's cascodes hold at their sources, so
+* that the PMOS and the NMOS cascode share what the supply leaves them. Each level comes from a
+* follower of its cascode's kind, density and bulk: dp = vbcp + Vsg(PMOS cascode), the pair's
+* drains, and vl = vbcn - Vgs(NMOS cascode), the loads' drains. The followers work at a higher Vds
+* than the cascodes, and at L = 0.13 um that lowers dp by about 22 mV and lifts vl by about 40 mV
+* (DIBL): the divider takes 0.46 of dp - vl over vl, not half, for that and for cmfb1's static
+* error, which leaves o1 about 5 mV over vcm1 at slow_hot
+XMPB5 dp vbtp vdd vdd sg13_lv_pmos w=28u l=0.3u ng=7       ; 58 uA source, seven of the vbtp fingers
+XMFP dp vbcp vss dp sg13_lv_pmos w=36u l=0.2u ng=6         ; 55 uA, four of the cascode's 6.5 um fingers: 2.1 uA/um against its 2.2
+XMFN vdd vbcn vl vss sg13_lv_nmos w=8u l=0.13u ng=2        ; 47 uA at 5.9 uA/um, the cascode's 5.8
+XMNB4 vl ibias vss vss sg13_lv_nmos w=4u l=0.5u            ; 50 uA sink
+XRM1 dp vcm1 vss rppd w=0.5u l=222u                        ; 108 kohm: 514 ohm/um + 70 ohm heads; 3 uA against the followers' 50
+XRM2 vcm1 vl vss rppd w=0.5u l=167u                        ; 92 kohm
+XCD4 vcm1 vss cap_cmim w=26u l=26u                         ; 1 pF: with 50 kohm a 50 ns filter against cmfb1's kicks
+* vbias2, M2's gate level: a replica of M2 at a tenth of its current whose drain an amplifier holds
+* at vcm, the outputs' level, so that M2 carries its design current at every corner
+XMR2 d2 vbias2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4     ; four of M2's 2.5 um fingers at 150 uA
+XMNB5 d2 ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=3      ; 150 uA sink
+XMA0 ta nb6 vss vss sg13_lv_nmos w=96u l=0.5u ng=24      ; 50 uA tail at the low Vdsat of nb6
+XMA1 na d2 ta vss sg13_lv_nmos w=20u l=0.5u ng=5           ; pair in weak inversion, its sources near 0.2 V
+XMA2 vbias2 vcm ta vss sg13_lv_nmos w=20u l=0.5u ng=5
+XMA3 na na vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2           ; mirror load
+XMA4 vbias2 na vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XCD5 vbias2 vss cap_cmim w=36.5u l=36.5u                   ; 2 pF: the loop's dominant pole, and holds vbias2 at each refresh
 .ends trecho_bias

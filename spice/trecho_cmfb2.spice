@@ -1,17 +1,18 @@
 * trecho_cmfb2: second-stage common-mode feedback
 .subckt trecho_cmfb2 outp outn vcm vcmc2 vbtp vdd vss
-* attenuators
-XRTA outp ap vss rppd w=1u l=77.5u                          ; 20 kohm: 257 ohm/sq x 77.5 + 70 ohm heads
-XRBA ap vss vss rppd w=1u l=77.5u                           ; 20 kohm
-XCTA outp ap cap_cmim w=8.9u l=8.9u                         ; 120 fF
+* attenuators, ratio 0.55: the pairs' gates near 0.33 V lift their sources, so that the pair
+* devices keep their margin with vcmc2 where the steered sinks need it
+XRTA outp ap vss rppd w=1u l=69.8u                          ; 18 kohm: 257 ohm/sq x 69.8 + 70 ohm heads
+XRBA ap vss vss rppd w=1u l=85.3u                           ; 22 kohm
+XCTA outp ap cap_cmim w=9.85u l=9.85u                       ; 147 fF
 XCBA ap vss cap_cmim w=8.9u l=8.9u                          ; 120 fF: Ct Rt = Cb Rb
-XRTB outn an vss rppd w=1u l=77.5u
-XRBB an vss vss rppd w=1u l=77.5u
-XCTB outn an cap_cmim w=8.9u l=8.9u
+XRTB outn an vss rppd w=1u l=69.8u
+XRBB an vss vss rppd w=1u l=85.3u
+XCTB outn an cap_cmim w=9.85u l=9.85u
 XCBB an vss cap_cmim w=8.9u l=8.9u
-XRTR vcm ar vss rppd w=1u l=77.5u
-XRBR ar vss vss rppd w=1u l=77.5u
-XCTR vcm ar cap_cmim w=8.9u l=8.9u
+XRTR vcm ar vss rppd w=1u l=69.8u
+XRBR ar vss vss rppd w=1u l=85.3u
+XCTR vcm ar cap_cmim w=9.85u l=9.85u
 XCBR ar vss cap_cmim w=8.9u l=8.9u
 * differential-difference pairs, 50 uA a device in weak inversion: at twice its first current the
 * loop crosses well above the first stage's common-mode loop, which then keeps its phase

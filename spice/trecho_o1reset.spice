@@ -6,6 +6,6 @@
 * starts, which the hold must settle away: at 1 kohm that showed as 0.6 mV more offset sigma. At
 * turn-off the two channels' charges and the two clock edges' couplings largely cancel, where the
 * bootstrapped switch put about 40 fC on each o1 and kicked the outputs' common mode 50 to 100 mV.
-xmn a phi b vss sg13_lv_nmos w=12u l=0.13u ng=2
-xmp a phib b vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xmn a phi b vss sg13_lv_nmos w=24u l=0.13u ng=4
+xmp a phib b vdd sg13_lv_pmos w=24u l=0.13u ng=4
 .ends trecho_o1reset

@@ -42,8 +42,8 @@ XMP1B14 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 XMP1B15 dpp sn ts ts sg13_lv_pmos w=6.5u l=0.13u
 * PMOS cascodes: bulk at source (lower Vsg, so that the pair keeps its Vsd at slow corners), as
 * the bias diode XMPR2 that sets their gate
-XMPC1 o1n vbcp dpn dpn sg13_lv_pmos w=156u l=0.13u ng=24
-XMPC2 o1p vbcp dpp dpp sg13_lv_pmos w=156u l=0.13u ng=24
+XMPC1 o1n vbcp dpn dpn sg13_lv_pmos w=240u l=0.2u ng=40
+XMPC2 o1p vbcp dpp dpp sg13_lv_pmos w=240u l=0.2u ng=40
 * NMOS cascodes: 12 fingers of 5 um, 5.8 uA/um (low Vdsat)
 XMNC1 o1n vbcn dln vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMNC2 o1p vbcn dlp vss sg13_lv_nmos w=60u l=0.13u ng=12
@@ -66,7 +66,7 @@ XMPRP1 dr sp tr tr sg13_lv_pmos w=6.5u l=0.13u              ; two pair instances
 XMPRP2 dr sp tr tr sg13_lv_pmos w=6.5u l=0.13u              ; at twice the pair's density: Vsg 25 mV
 XMPRN1 dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u              ; higher leaves the replica's tail 0.5 %
 XMPRN2 dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u              ; short; differential cancels at dr
-XMPCR vbnl vbcp dr dr sg13_lv_pmos w=78u l=0.13u ng=12      ; PMOS cascode replica, the pair's Vsd
+XMPCR vbnl vbcp dr dr sg13_lv_pmos w=120u l=0.2u ng=20     ; PMOS cascode replica, the pair's Vsd
 XMNCR vbnl vbcn kr vss sg13_lv_nmos w=80u l=0.13u ng=16     ; NMOS cascode replica at 0.36 of the cascode's density: its drain is a diode's Vgs, so it works in triode, least so when wide
 XMNLR kr vbnl vss vss sg13_lv_nmos w=80u l=0.5u ng=20       ; twenty of the loads' 4 um fingers at 2.1 uA/um
 .ends trecho_ota1

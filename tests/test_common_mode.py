@@ -6,7 +6,7 @@ import pytest
 from measure import MeasureError
 from measure.common_mode import distance_at_read, drift, step_recovery
 from measure.wave import HOLD_READ, Transient, find_holds
-from test_post import LOW, VDD, clock
+from test_post import EDGE, LOW, VDD, clock
 
 MARGIN = 0.5e-9
 
@@ -109,24 +109,33 @@ DELAY = 0.07e-9  # the kick crosses its midpoint this long after the hold begins
 KICK_EDGE = 20e-12
 
 
-def step_wave(rise_err, fall_err, quiet_err, height=(50e-3, -50e-3), order=("quiet", "rise", "fall"), kick=None):
+def step_wave(rise_err, fall_err, quiet_err, height=(50e-3, -50e-3), order=("quiet", "rise", "fall"), kick=None,
+              before=0.6, delays=None, ramp=None):
     """Two ordinary holds, then three stretched ones, undisturbed, stepped up and stepped down in the given order.
 
-    In each stretched hold outcm settles to 0.6 V; 3 ns after the step instant (begin + DELAY) it is
-    0.6 V + the hold's error; a step jumps by its height within the kick's edge and falls back within 0.3 ns.
+    In each stretched hold outcm settles to 0.6 V; from 1 ns before the hold begins to the step instant
+    (begin + the hold's delay, DELAY unless delays names it) it is before; 3 ns after the step instant
+    it is 0.6 V + the hold's error; a step jumps by its height within the kick's edge and falls back
+    within 0.3 ns. With ramp (V/s), outcm in the undisturbed hold runs instead on a straight line of
+    that slope through the whole hold, reaching 0.6 V at MARGIN before its end.
     Returns the transient and the step instants.
     """
     clk, begins, ends = clock([LOW, LOW, STRETCH, STRETCH, STRETCH])
     stop = clk[-1][0]
     errors = {"quiet": quiet_err, "rise": rise_err, "fall": fall_err}
+    delays = {"quiet": DELAY, "rise": DELAY, "fall": DELAY, **(delays or {})}
     level = 1.0 if order.index("fall") < order.index("rise") else 0.0
     outcm, kick_points, instants = [(0.0, 0.6)], [(0.0, level)], {}
     for name, begin, end in zip(order, begins[2:], ends[2:]):
-        t = begin + DELAY
+        t = begin + delays[name]
         instants[name] = t
         jump = {"quiet": 0.0, "rise": height[0], "fall": height[1]}[name]
-        outcm += [(t - KICK_EDGE / 2, 0.6), (t + KICK_EDGE / 2, 0.6 + jump), (t + 0.3e-9, 0.6 + errors[name]),
-                  (t + 3e-9, 0.6 + errors[name]), (end - MARGIN - 2e-9, 0.6), (end, 0.6)]
+        if name == "quiet" and ramp is not None:
+            outcm += [(begin, 0.6 + ramp * (end - MARGIN - begin)), (end, 0.6 - ramp * MARGIN)]
+        else:
+            outcm += [(begin - 2e-9, 0.6), (begin - 1e-9, before), (t - KICK_EDGE / 2, before),
+                      (t + KICK_EDGE / 2, before + jump), (t + 0.3e-9, 0.6 + errors[name]),
+                      (t + 3e-9, 0.6 + errors[name]), (end - MARGIN - 2e-9, 0.6), (end, 0.6)]
         if name != "quiet":
             after = 1.0 if name == "rise" else 0.0
             kick_points += [(t - KICK_EDGE / 2, level), (t + KICK_EDGE / 2, after)]
@@ -146,6 +155,31 @@ def test_step_recovery_reads_each_direction_3ns_after_its_step(order, rise_err, 
     assert found["quiet_err"] == pytest.approx(1.5e-3, abs=1e-9)
     assert found["rise_step"] == pytest.approx(48e-3, abs=1e-9)
     assert found["fall_step"] == pytest.approx(-53e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("quiet", "rise", "fall"), ("fall", "quiet", "rise")])
+@pytest.mark.parametrize("before", [0.62, 0.58])
+def test_step_height_is_taken_against_the_common_mode_just_before_it(order, before):
+    # U10: the common mode sits off 0.6 V before each step, so 0.6 V is no reference
+    wave, _ = step_wave(2e-3, -5e-3, 1.5e-3, height=(48e-3, -53e-3), order=order, before=before)
+    found = step_recovery(wave, find_holds(wave, VDD), "outcm", "kick", 3e-9, MARGIN, 15e-9)
+    assert found["rise_step"] == pytest.approx(48e-3, abs=1e-9)
+    assert found["fall_step"] == pytest.approx(-53e-3, abs=1e-9)
+    # Check the recoveries, read against the settled 0.6 V
+    assert found["rise_err"] == pytest.approx(2e-3, abs=1e-9) and found["fall_err"] == pytest.approx(5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("quiet", "rise", "fall"), ("rise", "fall", "quiet")])
+@pytest.mark.parametrize("ramp", [0.5e6, -0.5e6])
+def test_quiet_hold_is_read_at_the_steps_mean_delay(order, ramp):
+    # U10: the undisturbed hold ramps, so only the steps' mean delay gives this reading
+    delays = {"rise": 0.1e-9, "fall": 0.7e-9}
+    wave, _ = step_wave(2e-3, -5e-3, 0.0, order=order, delays=delays, ramp=ramp)
+    found = step_recovery(wave, find_holds(wave, VDD), "outcm", "kick", 3e-9, MARGIN, 15e-9)
+    # Read 3 ns after the steps' mean delay of 0.4 ns; a hold lasts STRETCH plus one clock edge
+    expected = abs(ramp) * (STRETCH + EDGE - MARGIN - 0.4e-9 - 3e-9)
+    assert found["quiet_err"] == pytest.approx(expected, abs=1e-9)
+    assert found["rise_err"] == pytest.approx(2e-3, abs=1e-9) and found["fall_err"] == pytest.approx(5e-3, abs=1e-9)
 
 
 def test_step_recovery_is_read_at_the_time_asked():

@@ -12,7 +12,7 @@ from measure import MeasureError
 from model import bench
 from model.trecho_model import figures
 from test_clock import TOTAL as JITTER_FS, log as jitter_log
-from test_parameters import TRUTH, level_bench
+from test_parameters import MISFIT, STILL_SETTLING, TRUTH, level_bench, unabsorbed
 from test_post import LOW, VDD, holds_file
 
 
@@ -145,10 +145,10 @@ def write_transient(path, wave):
     write(path, "\n".join(lines) + "\n")
 
 
-def stage_runs(folder, tone_lows=None, noise_log=f"vn_in_uv = {NOISE_UV}\n", levels=True):
-    """The four runs: the level bench, the noise and jitter logs and the 8 + 128 holds of the tone."""
+def stage_runs(folder, tone_lows=None, noise_log=f"vn_in_uv = {NOISE_UV}\n", levels=True, level_wave=None):
+    """The four runs: the level bench (level_wave, or TRUTH's), the noise and jitter logs and the 8 + 128 holds of the tone."""
     if levels:
-        write_transient(folder / "levels" / "tran.txt", level_bench(TRUTH))
+        write_transient(folder / "levels" / "tran.txt", level_bench(TRUTH) if level_wave is None else level_wave)
     write(folder / "levels" / "stdout.txt", "Note: levels done\n")
     write(folder / "noise" / "stdout.txt", f"Circuit: Trecho noise\n{noise_log}")
     write(folder / "jitter" / "stdout.txt", jitter_log())
@@ -207,6 +207,19 @@ def test_the_bench_runs_end_to_end(bench_run, capsys):
     assert abs(abs(expected["sfdr_4096_db"] - 80.0) - answer) > 1.0
     assert found["sfdr_delta_db"] == pytest.approx(answer, abs=0.1)
     assert found["model_sfdr_4096_db"] == pytest.approx(expected["sfdr_4096_db"], abs=0.05)
+
+
+def test_the_bench_prints_a_known_misfit(bench_run, capsys):
+    # U7: a level bench 20 uV rms off its model at the read instant, in a pattern no parameter takes up
+    wave = level_bench(STILL_SETTLING, misses=unabsorbed(STILL_SETTLING, MISFIT))
+    status, found, err, out = bench_run(capsys, level_wave=wave)
+    print("\n".join(err))
+    assert status == 0, err
+    # Check the figure, the file and the log line, all in uV
+    print(f"checking fit_rms_uv {found['fit_rms_uv']:.3f} against {MISFIT * 1e6:.1f} uV")
+    assert found["fit_rms_uv"] == pytest.approx(MISFIT * 1e6, abs=0.5)
+    assert json.loads((out / "figures.json").read_text())["fit_rms_uv"] == pytest.approx(MISFIT * 1e6, abs=0.5)
+    assert f"model: level bench fitted with an rms residual of {MISFIT * 1e6:.1f} uV at the read instant" in err
 
 
 @pytest.mark.parametrize("staging, words", [

@@ -1,5 +1,6 @@
 """The model's parameters from a synthetic level bench (model.parameters)."""
 
+from dataclasses import replace
 import math
 
 import numpy as np
@@ -9,7 +10,7 @@ from measure import MeasureError
 from measure.wave import Transient
 from model.levels import grid
 from model.parameters import BOUNDS, check_fit, from_levels, least_squares, polynomial
-from model.trecho_model import Parameters, final_value, start_value
+from model.trecho_model import Parameters, final_value, settled, start_value
 
 VDD = 1.2
 EDGE = 50e-12
@@ -21,11 +22,12 @@ TRUTH = Parameters(offset=-0.8e-3, gain=0.998, pedestal={(2, 0): 2e-4, (3, 0): 4
                    start_fraction=0.9, start_delay=0.3e-9, clock=100e6)
 
 
-def level_bench(truth, holds=None, flat_output=False, sign=1.0, read_error=0.0):
+def level_bench(truth, holds=None, flat_output=False, sign=1.0, read_error=0.0, misses=None):
     """A level bench's transient: each hold settles as the model says, its error decaying with tau.
 
     sign multiplies the output. read_error * (v / 0.3)^2 is added to it from 3.5 to 4.5 ns into each
-    hold, around the read instant only, a shape that the model's settling cannot take up.
+    hold, around the read instant only, a shape that the model's settling cannot take up; misses[k],
+    if given, is added there in hold k.
     """
     samples = grid() if holds is None else grid()[:holds]
     time = np.arange(0.0, len(samples) * (SAMPLE + HOLD) + SAMPLE + 2e-9, STEP)
@@ -55,8 +57,42 @@ def level_bench(truth, holds=None, flat_output=False, sign=1.0, read_error=0.0):
         vod[hold] = sign * (final if flat_output else final - error)
         # Add the error at the read instant
         near = (time > begin + 3.5e-9) & (time < begin + 4.5e-9)
-        vod[near] += read_error * (level / 0.3) ** 2
+        vod[near] += read_error * (level / 0.3) ** 2 + (0.0 if misses is None else misses[index])
     return Transient(time=time, clk=clk, vid=vid, vod=vod)
+
+
+# A truth that still settles at the read instant, by up to 0.23 mV. TRUTH's settling there is at most
+# 6.3 uV, too little to hold V_lin and K against a 20 uV misfit: its fit runs ln K to its bound.
+STILL_SETTLING = replace(TRUTH, slew_rate=0.02 / TRUTH.tau, settle_time=6 * TRUTH.tau)
+MISFIT = 20e-6  # V rms
+
+
+def unabsorbed(truth, rms):
+    """A miss per hold at the read instant, rms in size, that no parameter of the read fit can take up.
+
+    They are +-1 alternating from hold to hold, less its projection on the derivatives of the read
+    values with respect to offset, gain, start_fraction, start_delay, ln V_lin and ln K at truth,
+    scaled to rms. Truth then stays a stationary point of the fit of its read values plus these
+    misses, with an rms residual of rms.
+    """
+    level, slope = np.array(grid()).T
+    linear, ratio = math.log(truth.slew_rate * truth.tau), -truth.settle_time / truth.tau
+    point = np.array([truth.offset, truth.gain, truth.start_fraction, truth.start_delay, linear, ratio])
+
+    def read(x):
+        offset, gain, fraction, delay, log_linear, log_ratio = x
+        trial = replace(truth, offset=offset, gain=gain, start_fraction=fraction, start_delay=delay,
+                        slew_rate=math.exp(log_linear) / truth.tau, settle_time=-truth.tau * log_ratio)
+        return settled(trial, final_value(trial, level, slope), start_value(trial, level, slope))
+
+    # Take each derivative by central differences
+    steps = np.array([1e-6, 1e-6, 1e-6, 1e-12, 1e-6, 1e-6])
+    columns = [(read(point + step * unit) - read(point - step * unit)) / (2 * step) for step, unit in zip(steps, np.eye(6))]
+    basis, _ = np.linalg.qr(np.column_stack([column / np.linalg.norm(column) for column in columns]))
+    # Project the alternating signs off them
+    pattern = (-1.0) ** np.arange(len(level))
+    misses = pattern - basis @ (basis.T @ pattern)
+    return misses * rms / np.sqrt(np.mean(misses ** 2))
 
 
 def test_the_fit_gives_back_the_parameters():
@@ -72,6 +108,22 @@ def test_the_fit_gives_back_the_parameters():
     linear = found["slew_rate"] * found["tau"]
     assert linear == pytest.approx(TRUTH.slew_rate * TRUTH.tau, rel=0.05)
     assert math.exp(-found["settle_time"] / found["tau"]) == pytest.approx(math.exp(-TRUTH.settle_time / TRUTH.tau), rel=0.05)
+
+
+def test_a_known_misfit_is_the_residual():
+    # U7: the residual is the rms misfit, neither halved nor dropped
+    misses = unabsorbed(STILL_SETTLING, MISFIT)
+    print(f"checking a misfit of {MISFIT * 1e6:.1f} uV rms, misses {np.round(misses * 1e6, 1)} uV")
+    found, residual = from_levels(level_bench(STILL_SETTLING, misses=misses), VDD)
+    print(f"the fit's residual: {residual * 1e6:.4f} uV rms")
+    assert residual == pytest.approx(MISFIT, abs=0.5e-6)
+    # Check the misses moved no parameter
+    assert found["offset"] == pytest.approx(STILL_SETTLING.offset, abs=0.1e-6)
+    assert found["gain"] == pytest.approx(STILL_SETTLING.gain, abs=1e-6)
+    assert found["start_fraction"] == pytest.approx(STILL_SETTLING.start_fraction, rel=1e-4)
+    assert found["start_delay"] == pytest.approx(STILL_SETTLING.start_delay, rel=1e-4)
+    assert found["slew_rate"] * found["tau"] == pytest.approx(STILL_SETTLING.slew_rate * STILL_SETTLING.tau, rel=1e-4)
+    assert found["settle_time"] / found["tau"] == pytest.approx(STILL_SETTLING.settle_time / STILL_SETTLING.tau, rel=1e-4)
 
 
 def test_a_doubled_cubic_term_is_seen():

@@ -7,6 +7,10 @@
 * 1.1 pF on each summing node is an 11 us time constant, against 5 ns holds.
 RDP xdut.sump xdut.vcmi 10meg noisy=0
 RDN xdut.sumn xdut.vcmi 10meg noisy=0
+* The same for M2's gates, which float in hold behind the level shift's batteries (about 4 pF, a
+* 40 us time constant)
+RG2P xdut.xcore.gate2p xdut.vbias2 10meg noisy=0
+RG2N xdut.xcore.gate2n xdut.vbias2 10meg noisy=0
 * A first guess for the hold operating point (a guess only: ngspice solves from it and keeps
 * nothing of it). Without it, at slow_cold gmin and source stepping fail and the transient
 * fallback leaves the summing nodes unsettled, or fails.

@@ -52,7 +52,7 @@ XCK ck0 clk vddl 0 clkdrv
 XDUT clk p1 p1b p1e p1eb p2 p2b vdd 0 trecho_clkgen
 * vcmi for P1s's channels
 Iib vddl ibias 50u
-XBIAS ibias vbtp vbcp vbcn vcmi vcm1 vdd 0 trecho_bias
+XBIAS ibias cm vbtp vbcp vbcn vcmi vcm1 vbias2 vdd 0 trecho_bias
 * sampling network on p1e, bottom plates at the input common mode
 Vcm cm 0 0.6
 XS cm cm sump sumn vcmi p1e 0 trecho_sampnet
