@@ -9,9 +9,9 @@ XMP2B outn gate2n vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40
 * what the steered half must. A differential swing moves the replica's halves oppositely and cancels.
 XMP2RA nr2 gate2p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4     ; four of M2's 2.5 um fingers on each side:
 XMP2RB nr2 gate2n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4     ; 300 uA, a tenth of both M2, for a fast nr2
-XMN2R nr2 nr2 vss vss sg13_lv_nmos w=24u l=0.5u ng=6          ; six of the sinks' 4 um fingers
-XMN2A outp nr2 vss vss sg13_lv_nmos w=80u l=0.5u ng=20        ; 1.0 mA: twenty 4 um fingers, two thirds of M2
-XMN2B outn nr2 vss vss sg13_lv_nmos w=80u l=0.5u ng=20
+XMN2R nr2 nr2 vss vss sg13_lv_nmos w=12u l=0.5u ng=3          ; three of the sinks' 4 um fingers
+XMN2A outp nr2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10        ; 1.0 mA: ten 4 um fingers, two thirds of M2
+XMN2B outn nr2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 XMN3A outp vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10     ; 0.5 mA at balance, gate from cmfb2's high-impedance output
 XMN3B outn vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 * Miller compensation through Rz, top plate (PLUS) on the resistor side. M2 runs at its design current
