@@ -20,7 +20,7 @@ import numpy as np
 from measure import CommandLine, MeasureError, command
 from measure.common_mode import distance_at_read, drift, step_recovery
 from measure.fit import inl
-from measure.headroom import headroom
+from measure.headroom import headroom, stack, under
 from measure.loop import loop_figures
 from measure.spectrum import sfdr
 from measure.wave import Transient, find_holds, held_values, largest, need_holds, sampled_values, sampling_kick
@@ -178,10 +178,44 @@ def loop(args):
     return figures
 
 
+def _stack_points(args):
+    """{label: show table} from the --stack-point LABEL=FILE options."""
+    points = {}
+    for text in args.stack_point or []:
+        label, _, name = text.partition("=")
+        if not label or not name:
+            raise MeasureError(f"--stack-point {text!r} is not LABEL=FILE")
+        if label in points:
+            raise MeasureError(f"--stack-point {label} is given twice")
+        points[label] = _folder(args) / name
+    return points
+
+
 def headroom_kind(args):
-    """Hold operating point: the least Vds - Vdsat of the amplifier, CMFB and bias devices."""
-    figures, worst = headroom(_folder(args) / args.file, args.prefix)
+    """Hold operating point: the least Vds - Vdsat of the amplifier, CMFB and bias devices.
+
+    Lists on stderr every device under --under mV, least first. With --stack-prefix and
+    --stack-point, also the least margin of the stack's devices over those points.
+    """
+    # check the stack's options before reading anything
+    points = _stack_points(args)
+    if bool(points) != bool(args.stack_prefix):
+        raise MeasureError("--stack-prefix and --stack-point go together")
+    path = _folder(args) / args.file
+    figures, worst = headroom(path, args.prefix)
     print(f"headroom: the least margin is {figures['min_margin_mv']:.1f} mV, at {worst}", file=sys.stderr)
+    # list every device name under the limit
+    low = under(path, args.prefix, args.under * 1e-3)
+    print(f"headroom: {len(low)} device names under {args.under:g} mV, least first:", file=sys.stderr)
+    for name, margin, shared in low:
+        print(f"headroom:   {margin * 1e3:8.1f} mV  {name}" + f" ({shared} devices)" * (shared > 1), file=sys.stderr)
+    # take the stack's least over the operating points
+    if points:
+        found, device, label, least = stack(points, args.stack_prefix)
+        for point, (name, margin) in least.items():
+            print(f"headroom: the stack's least margin at {point} is {margin * 1e3:.1f} mV, at {name}", file=sys.stderr)
+        print(f"headroom: stack_margin_mv is {found['stack_margin_mv']:.1f} mV, at {device}, at {label}", file=sys.stderr)
+        figures |= found
     return figures
 
 
@@ -230,6 +264,10 @@ def parser():
     sub = kind("headroom", headroom_kind, transient=False)
     sub.add_argument("--file", default="devices.txt", help="ngspice show table in the run folder (default: devices.txt)")
     sub.add_argument("--prefix", action="append", required=True, help="instance path of devices that count (repeat)")
+    sub.add_argument("--under", type=float, default=50.0, help="list on stderr every device under this margin, mV (default 50)")
+    sub.add_argument("--stack-prefix", action="append", help="instance path of a stack device (repeat); with --stack-point, "
+                     "print stack_margin_mv, the least margin of these devices over the points")
+    sub.add_argument("--stack-point", action="append", help="LABEL=FILE: an operating point's show table in the run folder (repeat)")
     sub = kind("loop", loop, transient=False)
     sub.add_argument("--only", help="comma list of the loops to read, of dm, cm1, cm2 (default all three)")
     return top

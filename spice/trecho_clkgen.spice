@@ -31,18 +31,22 @@ XMC3P p1eb p1e vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 * no longer overlap P1c clearly.
 XMC6N a4 a1 vss vss sg13_lv_nmos w=2u l=0.13u
 XMC6P a4 a1 vdd vdd sg13_lv_pmos w=5u l=0.13u
-* p1b driver (a4 is high while sampling): about 90 fF, three bootstrapped switches' xmg2, xmb and
-* xmk1p and the o1 reset's PMOS; p1b rising turns P1c off, so its edge sets the nonoverlap at fast_hot
+* p1b driver (a4 is high while sampling): about 110 fF of gate, three bootstrapped switches' xmb,
+* xmg2 and xmk1p (16 um each) and the o1 reset's 24 um PMOS, and 20 fF of wire; p1b rising turns
+* P1c off, so its edge sets the nonoverlap at fast_hot
 XMC7N p1b a4 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 XMC7P p1b a4 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2
-* p1: one stage later than p1b (a5 = /a4), about 110 fF
+* p1: one stage later than p1b (a5 = /a4), about 150 fF of gate: three bootstrapped switches'
+* xmkick, xmz and xmk1 (18.5 um each), the o1 reset's 24 um NMOS and the level shift's two 8 um
+* refresh switches
 * p1 falling releases NOR2 and so starts P2: both stages wide, for hold time at the slow corners
 XMC8N a5 a4 vss vss sg13_lv_nmos w=3u l=0.13u
 XMC8P a5 a4 vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMC9N p1 a5 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 XMC9P p1 a5 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6
 * ---- hold phase ----
-* p2b = /n2 directly, about 35 fF; p2 two stages after n2, one later than p2b (short path: every
+* p2b = /n2 directly, about 50 fF of gate (two bootstrapped switches' xmb, xmg2 and 7 um xmk1p);
+* p2 two stages after n2, one later than p2b (short path: every
 * stage here is taken from the hold time)
 XMD1N p2b n2 vss vss sg13_lv_nmos w=2u l=0.13u
 XMD1P p2b n2 vdd vdd sg13_lv_pmos w=5u l=0.13u
