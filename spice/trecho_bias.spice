@@ -31,17 +31,17 @@ XCD3 vbcn vss cap_cmim w=12u l=12u                         ; 0.2 pF: quiet casco
 XMPB5 dp vbtp vdd vdd sg13_lv_pmos w=28u l=0.3u ng=7       ; 58 uA source, seven of the vbtp fingers
 XMFP dp vbcp vss dp sg13_lv_pmos w=36u l=0.2u ng=6         ; 55 uA, four of the cascode's 6.5 um fingers: 2.1 uA/um against its 2.2
 XMFN vdd vbcn vl vss sg13_lv_nmos w=8u l=0.13u ng=2        ; 47 uA at 5.9 uA/um, the cascode's 5.8
-XMNB4 vl ibias vss vss sg13_lv_nmos w=4u l=0.5u            ; 50 uA sink
-XRM1 dp vcm1 vss rppd w=0.5u l=222u                        ; 108 kohm: 514 ohm/um + 70 ohm heads; 3 uA against the followers' 50
-XRM2 vcm1 vl vss rppd w=0.5u l=167u                        ; 92 kohm
+XMNB4 vl nb6 vss vss sg13_lv_nmos w=96u l=0.5u ng=24       ; 50 uA sink at nb6's low Vdsat: vl is near 0.25 V at slow_hot
+XRM1 dp vcm1 vss rppd w=0.5u l=214u                        ; 108 kohm: 514 ohm/um + 70 ohm heads; 3 uA against the followers' 50
+XRM2 vcm1 vl vss rppd w=0.5u l=175u                        ; 92 kohm
 XCD4 vcm1 vss cap_cmim w=26u l=26u                         ; 1 pF: with 50 kohm a 50 ns filter against cmfb1's kicks
 * vbias2, M2's gate level: a replica of M2 at a tenth of its current whose drain an amplifier holds
 * at vcm, the outputs' level, so that M2 carries its design current at every corner
 XMR2 d2 vbias2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4     ; four of M2's 2.5 um fingers at 150 uA
 XMNB5 d2 ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=3      ; 150 uA sink
 XMA0 ta nb6 vss vss sg13_lv_nmos w=96u l=0.5u ng=24      ; 50 uA tail at the low Vdsat of nb6
-XMA1 na d2 ta vss sg13_lv_nmos w=20u l=0.5u ng=5           ; pair in weak inversion, its sources near 0.2 V
-XMA2 vbias2 vcm ta vss sg13_lv_nmos w=20u l=0.5u ng=5
+XMA1 na d2 ta vss sg13_lv_nmos w=10u l=0.5u ng=5           ; pair at 2.5 uA/um: a higher Vgs keeps its sources low, for XMA2 with vbias2 near 0.36 V
+XMA2 vbias2 vcm ta vss sg13_lv_nmos w=10u l=0.5u ng=5
 XMA3 na na vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2           ; mirror load
 XMA4 vbias2 na vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XCD5 vbias2 vss cap_cmim w=36.5u l=36.5u                   ; 2 pF: the loop's dominant pole, and holds vbias2 at each refresh

@@ -60,13 +60,21 @@ XMNL4 dlp vcmc1 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 * themselves, not on vcmi: in hold the sums float and follow the output common mode through Cs, and
 * a higher sum takes Vsd from the tail. The replica's tail loses the same share, so the fixed loads
 * follow the tail and the first-stage common mode does not run away with the sums.
-XMTR tr vbtp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=20       ; 167 uA: twenty of the tail's 4 um fingers, whose
-* mismatch sets the first stage's common-mode current (five fingers left o1 8 mV rms off vcm1)
+* 167 uA: twenty of the tail's 4 um fingers, whose mismatch sets the first stage's common-mode
+* current (five fingers left o1 8 mV rms off vcm1), as four instances as the tail is
+XMTRA tr vbtp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=5
+XMTRB tr vbtp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=5
+XMTRC tr vbtp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=5
+XMTRD tr vbtp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=5
 XMPRP1 dr sp tr tr sg13_lv_pmos w=6.5u l=0.13u              ; two pair instances a summing node (16 fF),
 XMPRP2 dr sp tr tr sg13_lv_pmos w=6.5u l=0.13u              ; at twice the pair's density: Vsg 25 mV
 XMPRN1 dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u              ; higher leaves the replica's tail 0.5 %
 XMPRN2 dr sn tr tr sg13_lv_pmos w=6.5u l=0.13u              ; short; differential cancels at dr
 XMPCR vbnl vbcp dr dr sg13_lv_pmos w=120u l=0.2u ng=20     ; PMOS cascode replica, the pair's Vsd
 XMNCR vbnl vbcn kr vss sg13_lv_nmos w=80u l=0.13u ng=16     ; NMOS cascode replica at 0.36 of the cascode's density: its drain is a diode's Vgs, so it works in triode, least so when wide
-XMNLR kr vbnl vss vss sg13_lv_nmos w=80u l=0.5u ng=20       ; twenty of the loads' 4 um fingers at 2.1 uA/um
+* twenty of the loads' 4 um fingers at 2.1 uA/um, as four instances
+XMNLRA kr vbnl vss vss sg13_lv_nmos w=20u l=0.5u ng=5
+XMNLRB kr vbnl vss vss sg13_lv_nmos w=20u l=0.5u ng=5
+XMNLRC kr vbnl vss vss sg13_lv_nmos w=20u l=0.5u ng=5
+XMNLRD kr vbnl vss vss sg13_lv_nmos w=20u l=0.5u ng=5
 .ends trecho_ota1
