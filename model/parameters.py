@@ -11,7 +11,9 @@ the value at the read instant (4 ns in) and the settled value (0.5 ns before the
     start_fraction,   final = offset + gain v + pedestal(v, s)
     start_delay,      start = start_fraction (v + s start_delay)
     V_lin, K          read  = final - V_lin asinh(sinh((final - start) / V_lin) K)
-    tau           the decay time of the full-scale holds' error, 2 to 3 ns into the hold
+    tau           the time constant of the full-scale holds' settling: how long their error takes to
+                  fall from 15 mV to 2 mV for good (from the last time it is 15 mV or more to the last
+                  time it is 2 mV or more), over ln 7.5
     slew_rate = V_lin / tau,  settle_time = -tau ln K
 
 Offset and gain are those at the read instant: they take in the loop's slow linear tail, which
@@ -21,12 +23,14 @@ and K alone; tau only names the time scale.
 The fit fails rather than hand the model parameters it cannot trust: an rms misfit at the read
 instant above 0.05 LSB of the 7-bit converter (234 uV), a gain outside 0.95 to 1.05 (an inverted
 output fits a gain near -1), or a bounded parameter within 1 % of its range from either end, where
-the fit stopped at the bound and not at a minimum. The ranges are start_fraction 0 to 1,
-start_delay 0 to 2 ns, ln V_lin -30 to 30 and ln K -60 to 0. The lower ends of the start term's
-ranges are physical, not arbitrary: a start_fraction at 0 is a hold that settles from the reset (0 V),
-and a start_delay at 0 is one whose start follows the sampled value without its slope. A fit that
-stops there is done again without that part of the term, and the parameters it still fits are
-gated. At any other end the fit fails.
+the fit stopped at the bound and not at a minimum. The ranges are start_fraction 0 to 2,
+start_delay 0 to 2 ns, ln V_lin -30 to 30 and ln K -60 to 0. A start_fraction at 0 is a hold that
+settles from the reset (0 V), one at 1 a hold that starts at the sampled value, and one above 1 a
+hold that starts beyond its final value, as a loop that overshoots does; a start_delay at 0 is a
+start that follows the sampled value without its slope. The fit takes the whole start term, else
+the term without its delay, else no start term: the first of the three that the gates pass. Where
+the read values cannot tell the start term from the gain (a start near the sampled value), the
+whole term can trade with the gain past its gate, and the simpler fit is taken.
 """
 
 import math
@@ -40,12 +44,13 @@ from model.trecho_model import CLOCK, PEAK, Parameters, final_value, settled, st
 
 STRETCHED = 10e-9               # a hold longer than this is one of the bench's samples
 SLOPE_SPAN = 0.2e-9             # the slope is taken over +-this around the hold's start
-DECAY_WINDOW = (2e-9, 3e-9)     # where the full-scale error decays with the loop's time constant
+DECAY_LEVELS = (15e-3, 2e-3)    # V: a single pole's error falls between them in tau ln 7.5 (0.7 % off
+                                # it at V_lin = 50 mV); an overshoot is followed to its envelope
 TERMS = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (1, 1), (2, 1))
 SAMPLES = 15
 DELAY_LIMIT = 2e-9              # s, the most that P1c can open after the sampling instant
 UNUSED_TAU = 1e-9               # s, a time scale for the fit, which sees only V_lin and K
-BOUNDS = {"start_fraction": (0.0, 1.0), "start_delay": (0.0, DELAY_LIMIT), "ln V_lin": (-30.0, 30.0), "ln K": (-60.0, 0.0)}
+BOUNDS = {"start_fraction": (0.0, 2.0), "start_delay": (0.0, DELAY_LIMIT), "ln V_lin": (-30.0, 30.0), "ln K": (-60.0, 0.0)}
 BOUND_MARGIN = 0.01             # of a range: a fitted value this close to either end failed to fit
 LSB = 0.6 / 128                 # V, of the 7-bit converter
 RESIDUAL_LIMIT = 0.05 * LSB     # V rms, at the read instant
@@ -53,7 +58,8 @@ GAIN_RANGE = (0.95, 1.05)
 
 
 def samples(wave, vdd):
-    """Level (V), slope (V/ns), read and settled values (V) of each stretched hold, and its start (s)."""
+    """Level (V), slope (V/ns), read and settled values (V) of each stretched hold, its start and the
+    instant its settled value is read (s)."""
     holds = find_holds(wave, vdd)
     stretched = holds.select(np.isfinite(holds.end) & (holds.end - holds.begin > STRETCHED))
     if len(stretched) != SAMPLES:
@@ -63,7 +69,7 @@ def samples(wave, vdd):
     slope = (wave.at(wave.vid, begin + SLOPE_SPAN) - wave.at(wave.vid, begin - SLOPE_SPAN)) / (2 * SLOPE_SPAN * 1e9)
     read = wave.at(wave.vod, begin + HOLD_READ)
     final = wave.at(wave.vod, stretched.end - SETTLE_END_MARGIN)
-    return level, slope, read, final, begin
+    return level, slope, read, final, begin, stretched.end - SETTLE_END_MARGIN
 
 
 def polynomial(level, slope, final):
@@ -196,16 +202,35 @@ def at_lower_bound(values, name):
     return name in values and values[name] < inner_range(name)[0]
 
 
-def decay_time(wave, begin, final, level):
-    """Time constant of the error of the full-scale flat holds over DECAY_WINDOW."""
+def last_time_above(time, error, level):
+    """The last time |error| is at level or more, between samples; fails if it still is at the end."""
+    above = np.flatnonzero(np.abs(error) >= level)
+    if len(above) == 0:
+        return time[0]
+    last = above[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the error is still {level * 1e3:g} mV or more at the end of the hold")
+    # Interpolate |error| between the last sample at the level or above and the next one
+    first, second = abs(error[last]), abs(error[last + 1])
+    return time[last] + (first - level) / (first - second) * (time[last + 1] - time[last])
+
+
+def decay_time(wave, begin, final, level, end):
+    """Time constant of the full-scale flat holds' settling, from DECAY_LEVELS."""
     taus = []
-    for start, settled_value, value in zip(begin, final, level):
+    for start, settled_value, value, stop in zip(begin, final, level, end):
         if abs(abs(value) - PEAK) > 0.01:
             continue
-        early, late = wave.at(wave.vod, start + np.array(DECAY_WINDOW)) - settled_value
-        if early * late <= 0 or abs(late) >= abs(early):
-            raise MeasureError(f"the hold at {start:.4g} s does not decay between {DECAY_WINDOW[0]:g} and {DECAY_WINDOW[1]:g} s after it begins")
-        taus.append((DECAY_WINDOW[1] - DECAY_WINDOW[0]) / math.log(early / late))
+        inside = (wave.time > start) & (wave.time <= stop)
+        time, error = wave.time[inside], wave.vod[inside] - settled_value
+        try:
+            upper, lower = (last_time_above(time, error, threshold) for threshold in DECAY_LEVELS)
+        except MeasureError as failure:
+            raise MeasureError(f"the hold at {start:.4g} s does not decay: {failure}") from None
+        if not lower > upper:
+            raise MeasureError(f"the hold at {start:.4g} s does not decay from {DECAY_LEVELS[0] * 1e3:g} mV "
+                               f"to {DECAY_LEVELS[1] * 1e3:g} mV")
+        taus.append((lower - upper) / math.log(DECAY_LEVELS[0] / DECAY_LEVELS[1]))
     if not taus:
         raise MeasureError("the level bench has no full-scale flat hold to take the decay time from")
     return float(np.mean(taus))
@@ -213,19 +238,25 @@ def decay_time(wave, begin, final, level):
 
 def from_levels(wave, vdd):
     """Keyword arguments of Parameters (all but noise and jitter), and the fit's rms residual (V)."""
-    level, slope, read, final, begin = samples(wave, vdd)
+    level, slope, read, final, begin, end = samples(wave, vdd)
     coefficients = polynomial(level, slope, final)
     offset, gain = coefficients.pop((0, 0)), coefficients.pop((1, 0))
-    x, residual = fit_read(level, slope, read, coefficients, offset, gain)
-    # Fit again without a part of the start term that stopped at its physical end
-    if at_lower_bound(bounded(x), "start_fraction"):
-        x, residual = fit_read(level, slope, read, coefficients, offset, gain, start=())
-    elif at_lower_bound(bounded(x), "start_delay"):
-        x, residual = fit_read(level, slope, read, coefficients, offset, gain, start=("start_fraction",))
-    fitted = trial_parameters(x, coefficients)
-    check_fit(fitted.gain, residual, bounded(x))
+    # Take the whole start term, else drop its delay, else the whole term: the first fit that the
+    # gates pass. A part that stopped at its physical lower end fails the bound gate, and so does a
+    # start term that trades with the gain where the read values cannot tell them apart.
+    failures = []
+    for start in (("start_fraction", "start_delay"), ("start_fraction",), ()):
+        x, residual = fit_read(level, slope, read, coefficients, offset, gain, start=start)
+        fitted = trial_parameters(x, coefficients)
+        try:
+            check_fit(fitted.gain, residual, bounded(x))
+            break
+        except MeasureError as failure:
+            failures.append(f"with {' and '.join(start) or 'no start term'}: {failure}")
+    else:
+        raise MeasureError("; ".join(failures))
     flat = np.abs(slope) < 0.01
-    tau = decay_time(wave, begin[flat], final[flat], level[flat])
+    tau = decay_time(wave, begin[flat], final[flat], level[flat], end[flat])
     linear = fitted.slew_rate * fitted.tau
     found = {
         "offset": float(fitted.offset),

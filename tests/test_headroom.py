@@ -252,7 +252,7 @@ def test_bench_prefixes_select_exactly_the_stack():
         if line.upper().startswith("XM"):
             instance, model = line.split()[0].lower(), line.split()[5]
             devices[instance] = f"n.xh.xcore.xa1.{instance}.n{model}"[:21]
-    assert len(devices) == 52 and EXPECTED <= set(devices)
+    assert len(devices) == 58 and EXPECTED <= set(devices)
     prefixes = tuple(bench_options("--stack-prefix"))
     chosen = {instance for instance, name in devices.items() if name.startswith(prefixes)}
     assert chosen == EXPECTED

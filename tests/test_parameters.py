@@ -9,7 +9,7 @@ import pytest
 from measure import MeasureError
 from measure.wave import Transient
 from model.levels import grid
-from model.parameters import BOUNDS, check_fit, from_levels, least_squares, polynomial
+from model.parameters import BOUNDS, DECAY_LEVELS, check_fit, decay_time, from_levels, least_squares, polynomial
 from model.trecho_model import Parameters, final_value, settled, start_value
 
 VDD = 1.2
@@ -214,9 +214,9 @@ def test_the_bound_gate(name, position, passes):
     (lambda: level_bench(TRUTH), None),
     (lambda: level_bench(TRUTH, sign=-1.0), "gain -0.998 lies outside"),
     (lambda: level_bench(TRUTH, read_error=2e-3), "misses the values at the read instant"),
-    (lambda: level_bench(Parameters(**{**TRUTH.__dict__, "start_fraction": 0.995})), "start_fraction = 0.995 lies within 1 %"),
+    (lambda: level_bench(Parameters(**{**TRUTH.__dict__, "start_fraction": 1.99})), "start_fraction = 1.99 lies within 1 %"),
     (lambda: level_bench(Parameters(**{**TRUTH.__dict__, "start_delay": 1.99e-9})), "start_delay = 1.99e-09 lies within 1 %"),
-], ids=["truth", "negated", "read error", "fraction near 1", "delay near 2 ns"])
+], ids=["truth", "negated", "read error", "fraction near 2", "delay near 2 ns"])
 def test_the_fit_is_gated(bench, words):
     print(f"checking the fit {'passes' if words is None else 'fails with ' + repr(words)}")
     if words is None:
@@ -236,3 +236,56 @@ def test_a_start_part_at_its_physical_end_is_dropped(name):
     assert found["gain"] == pytest.approx(0.998, abs=1e-5)
     if name == "start_delay":
         assert found["start_fraction"] == pytest.approx(TRUTH.start_fraction, abs=1e-3)
+
+
+# The start term beyond the sampled value, and the settling's time constant
+
+def test_a_start_beyond_the_sample_is_given_back():
+    # An overshooting loop starts its hold beyond the final value: start_fraction above 1
+    beyond = Parameters(**{**TRUTH.__dict__, "start_fraction": 1.3})
+    print("checking that start_fraction 1.3 comes back")
+    found, residual = from_levels(level_bench(beyond), VDD)
+    assert residual < 1e-6 and found["start_fraction"] == pytest.approx(1.3, rel=0.02)
+
+
+def ringing_hold(tau, period, peak):
+    """Time and error of a hold whose error rings down as peak exp(-t/tau) cos(2 pi t / period)."""
+    time = np.arange(0.0, 12e-9, 5e-12)
+    return time, peak * np.exp(-time / tau) * np.cos(2 * np.pi * time / period)
+
+
+def last_above_by_scan(time, error, level):
+    """The last instant |error| >= level, on a grid 100 times finer (a known answer by brute force)."""
+    fine = np.linspace(time[0], time[-1], 100 * len(time))
+    return fine[np.flatnonzero(np.abs(np.interp(fine, time, error)) >= level)[-1]]
+
+
+@pytest.mark.parametrize("peak", [0.3, -0.3])
+def test_the_decay_follows_a_ringing_envelope(peak):
+    time, error = ringing_hold(0.5e-9, 1.6e-9, peak)
+    wave = Transient(time=time, clk=np.zeros_like(time), vid=np.full_like(time, peak), vod=error + peak)
+    upper, lower = (last_above_by_scan(time, error, level) for level in DECAY_LEVELS)
+    expected = (lower - upper) / math.log(DECAY_LEVELS[0] / DECAY_LEVELS[1])
+    found = decay_time(wave, [time[0] - 1e-12], [peak], [peak], [time[-1]])
+    print(f"checking a ringing hold: {found * 1e9:.4f} ns against {expected * 1e9:.4f} ns by scan")
+    assert found == pytest.approx(expected, rel=2e-3)
+    # the envelope's own decay is slower than the first crossing of 2 mV would say
+    first_below = time[np.flatnonzero(np.abs(error) < DECAY_LEVELS[1])[0]]
+    assert lower > first_below + 0.5e-9
+
+
+def test_the_decay_of_a_single_pole():
+    time = np.arange(0.0, 12e-9, 5e-12)
+    error = 0.3 * np.exp(-time / 0.4e-9)
+    wave = Transient(time=time, clk=np.zeros_like(time), vid=np.full_like(time, 0.3), vod=error + 0.3)
+    found = decay_time(wave, [time[0] - 1e-12], [0.3], [0.3], [time[-1]])
+    print(f"checking a single pole of 0.4 ns: {found * 1e9:.4f} ns")
+    assert found == pytest.approx(0.4e-9, rel=1e-3)
+
+
+def test_a_hold_still_off_at_its_end_fails():
+    time = np.arange(0.0, 12e-9, 5e-12)
+    error = 0.3 * np.exp(-time / 4e-9)
+    wave = Transient(time=time, clk=np.zeros_like(time), vid=np.full_like(time, 0.3), vod=error + 0.3)
+    with pytest.raises(MeasureError, match="does not decay: the error is still 2 mV or more at the end"):
+        decay_time(wave, [time[0] - 1e-12], [0.3], [0.3], [time[-1]])

@@ -24,7 +24,8 @@ not built yet is listed in `signoff/pending`.
                    P1s (plain, on p1e) to vcmi and across             +------------+
   \______________________________ trecho_core (drawn) ______________________________/
  clk   --> trecho_clkgen --> p1 (P1c, resets), p1e (P1s, falls first), p2 (P2), complements
- ibias --> trecho_bias   --> tail, cascode and load biases; vcm1 (o1 reference); vcmi (summing nodes)
+ ibias --> trecho_bias   --> tail, cascode and load biases; vcm1 (o1 reference); vcmi (summing nodes);
+                             vbias2 (M2's gate level, from a replica of M2 held at vcm)
  vcm   --> trecho_cmfb2 (0.6 V reference, attenuator load only)
 ```
 
@@ -157,12 +158,13 @@ Ports of `trecho_core`, the drawn block, in order:
 | o1p, o1n | first-stage outputs as the second stage, cmfb1 and the o1 reset see them |
 | x1p, x1n | the first stage's drains; joined to o1p, o1n in trecho |
 | sump, sumn | summing nodes |
-| vcm, vcmi, vcm1, vbtp, vbcp, vbcn | references and biases from trecho_bias, vcm from the pin |
+| vcm, vcmi, vcm1, vbias2, vbtp, vbcp, vbcn | references and biases from trecho_bias, vcm from the pin |
 | p1, p1b, p1e, p2, p2b | clock phases from trecho_clkgen |
 | vdd, vss | supply |
 
 Each loop-break pair (yp beside outp, x1p beside o1p) sits side by side on the core's right edge.
-Each bootstrapped switch's boosted gate is a net of the core (gcp, gcn, g2p, g2n, gro).
+Each bootstrapped switch's boosted gate is a net of the core (gcp, gcn, g2p, g2n, gro), and so are M2's
+gates behind the level shift (gate2p, gate2n).
 
 ## Files
 
@@ -172,9 +174,10 @@ Each bootstrapped switch's boosted gate is a net of the core (gcp, gcn, g2p, g2n
 | spice/trecho_bootsw.spice | clock-bootstrapped NMOS switch (P1c, P2, the output reset), boosted gate as a port |
 | spice/trecho_o1reset.spice | the first-stage reset, a transmission gate across o1p and o1n |
 | spice/trecho_sampnet.spice | Cs (8 cap_cmim units a side) and the plain P1s switches |
-| spice/trecho_bias.spice | biases from ibias, each Vds from a diode of the protected kind at a higher density; vcmi, vcm1 |
+| spice/trecho_bias.spice | biases from ibias, each Vds from a diode of the protected kind at a higher density; vcmi; vcm1 between the first stage's cascode source levels; vbias2 from a replica of M2 whose drain an amplifier holds at vcm |
 | spice/trecho_ota1.spice | telescopic first stage, PMOS input pair of 16 instances a side; its fixed loads follow a replica of the stack whose pair sits on the summing nodes |
-| spice/trecho_ota2.spice | PMOS common-source second stage, Miller Cc through Rz; two thirds of its sinks follow a replica of M2 on o1 |
+| spice/trecho_shift.spice | the level shift between the stages: a 4.4 pF switched-capacitor battery a side, refreshed to vbias2 while p1 resets o1 |
+| spice/trecho_ota2.spice | PMOS common-source second stage on gate2p and gate2n, Miller Cc from o1 through Rz (rppd and rsil); two thirds of its sinks follow a replica of M2 on M2's gates |
 | spice/trecho_cmfb1.spice | first-stage common-mode feedback (DDA pairs into a cascoded diode at the control node) |
 | spice/trecho_cmfb2.spice | second-stage common-mode feedback (attenuators into a mirror-loaded DDA) |
 | spice/trecho_core.spice, trecho.spice | levels: instances (and clock-wire estimates at trecho) |
