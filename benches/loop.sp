@@ -5,8 +5,8 @@ Trecho loop: phase margins in hold
 * 10 mV off vcmi, P2 is open, or the outputs or o1 are off their common mode; device saturation is
 * the headroom bench's, on the schematic. M2's gates float in hold behind the level shift and reach
 * vbias2 through lib/hold.spice's 10 Mohm: no margin is printed if a gate is more than 2 mV off
-* vbias2 or M2 carries more than 15 % off its 1.5 mA design. M2's current is read by its device name
-* in the extracted core (xxa2_xmp2a, layout/merge_fingers.py), so this bench runs on the extraction.
+* vbias2, and the post (--m2) fails if M2 carries more than 15 % off its 1.5 mA design, from the
+* operating point's table of device currents (m2.txt).
 * Tian's injection at each break, two runs a loop: the differential and second-stage common-mode
 * loops at the second stage's drains (yp/outp), the first-stage common-mode loop at the first
 * stage's drains (x1p/o1p). The post forms the return ratio, checks its low-frequency sign and
@@ -78,17 +78,14 @@ end
 * M2's gates at vbias2, and M2's current at its design
 let gate2p_offset_mv = (v(xh.xcore.gate2p) - v(xh.vbias2)) * 1000
 let gate2n_offset_mv = (v(xh.xcore.gate2n) - v(xh.vbias2)) * 1000
-let m2p_current_ma = abs(@n.xh.xcore.xxa2_xmp2a.nsg13_lv_pmos[ids]) * 1000
-let m2n_current_ma = abs(@n.xh.xcore.xxa2_xmp2b.nsg13_lv_pmos[ids]) * 1000
-print gate2p_offset_mv gate2n_offset_mv m2p_current_ma m2n_current_ma
+print gate2p_offset_mv gate2n_offset_mv
 if abs(gate2p_offset_mv) > 2 or abs(gate2n_offset_mv) > 2
   echo "loop: an M2 gate is more than 2 mV off vbias2"
   set ok = 0
 end
-if abs(m2p_current_ma - 1.5) > 0.225 or abs(m2n_current_ma - 1.5) > 0.225
-  echo "loop: M2 carries more than 15 % off its 1.5 mA design"
-  set ok = 0
-end
+* device currents for the post's check of M2
+set width=400
+show all : ids > m2.txt
 set wr_singlescale
 set wr_vecnames
 * Six AC runs: (differential, second-stage common mode, first-stage common mode) x (voltage, current).

@@ -17,6 +17,7 @@ import math
 import numpy as np
 
 from measure import MeasureError
+from measure.headroom import read_show
 from measure.wave import read_table
 
 COLUMNS = ["vf1_re", "vf1_im", "vb1_re", "vb1_im", "i1_re", "i1_im",
@@ -86,3 +87,35 @@ def loop_figures(path):
     """margins() of the loop file at path."""
     frequency, phasors = read_injections(path)
     return margins(frequency, tian_return_ratio(**phasors))
+
+
+# M2, the second stage's PMOS, as ngspice's `show` names it in the hold benches (names cut to 21
+# characters): the schematic's instance, or the extraction's device after the fingers are merged
+M2_NAMES = {"m2p": ("n.xh.xcore.xa2.xmp2a.", "n.xh.xcore.xxa2_xmp2a"),
+            "m2n": ("n.xh.xcore.xa2.xmp2b.", "n.xh.xcore.xxa2_xmp2b")}
+M2_DESIGN = 1.5e-3   # A, each side
+M2_TOLERANCE = 0.15  # of the design
+
+
+def m2_currents(path):
+    """m2p_current_ma and m2n_current_ma from a `show all : ids` table; fails unless each side's M2
+    is there once and carries its design current within M2_TOLERANCE."""
+    devices = read_show(path)
+    figures = {}
+    for side, names in M2_NAMES.items():
+        found = [values.get("ids") for name, values in devices if name in names]
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {len(found)} devices named {' or '.join(names)}, one expected")
+        try:
+            current = abs(float(found[0]))
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}: {side}'s ids reads {found[0]!r}") from None
+        if not math.isfinite(current):
+            raise MeasureError(f"{path}: {side}'s ids is not finite")
+        figures[f"{side}_current_ma"] = current * 1e3
+    for side in M2_NAMES:
+        current = figures[f"{side}_current_ma"] * 1e-3
+        if abs(current - M2_DESIGN) > M2_TOLERANCE * M2_DESIGN:
+            raise MeasureError(f"{side} carries {current * 1e3:.3f} mA, more than {M2_TOLERANCE * 100:.0f} % off its "
+                               f"{M2_DESIGN * 1e3:g} mA design")
+    return figures

@@ -21,7 +21,7 @@ from measure import CommandLine, MeasureError, command
 from measure.common_mode import distance_at_read, drift, step_recovery
 from measure.fit import inl
 from measure.headroom import headroom, stack, under
-from measure.loop import loop_figures
+from measure.loop import loop_figures, m2_currents
 from measure.spectrum import sfdr
 from measure.wave import Transient, find_holds, held_values, largest, need_holds, sampled_values, sampling_kick
 
@@ -175,6 +175,9 @@ def loop(args):
         except MeasureError as error:
             raise MeasureError(f"loop {name}: {error}") from None
         figures |= {f"pm_{name}_deg": found["pm_deg"], f"ugf_{name}_hz": found["ugf_hz"], f"t0_{name}_db": found["t0_db"]}
+    # Check M2's current at the operating point
+    if args.m2:
+        figures |= m2_currents(folder / args.m2)
     return figures
 
 
@@ -270,6 +273,7 @@ def parser():
     sub.add_argument("--stack-point", action="append", help="LABEL=FILE: an operating point's show table in the run folder (repeat)")
     sub = kind("loop", loop, transient=False)
     sub.add_argument("--only", help="comma list of the loops to read, of dm, cm1, cm2 (default all three)")
+    sub.add_argument("--m2", help="show table of ids at the operating point: M2's current, checked against its design")
     return top
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import margins, tian_return_ratio
+from measure.loop import margins, tian_return_ratio, m2_currents
 
 FREQUENCY = np.logspace(3, 11, 8 * 20 + 1)  # 20 points a decade, as the decks' ac dec 20
 
@@ -146,3 +146,60 @@ def test_loop_that_never_crosses_one_fails():
         margins(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e6))
     with pytest.raises(MeasureError, match="never crosses 1"):
         margins(FREQUENCY, 1e6 / (1 + 1j * FREQUENCY / 1e9))
+
+
+# M2's current from the operating point's table of device currents
+
+def ids_table(devices):
+    """One `show all : ids` block of PSP103 devices: devices is [(name, ids)], names cut to 21."""
+    names = " ".join(f"{name[:21]:>21}" for name, _ in devices)
+    models = " ".join(f"{'xh.xcore.m:sg':>21}" for _ in devices)
+    values = " ".join(f"{value:>21}" for _, value in devices)
+    return (" Resistor: Simple linear resistor\n     device r.xh.rdp\n      model R\n        ids ?\n\n"
+            f" PSP103VA: A simulator independent device loaded with OSDI\n     device {names}\n      model {models}\n"
+            f"        ids {values}\n\n")
+
+
+EXTRACTED = ("n.xh.xcore.xxa2_xmp2a.nsg13_lv_pmos", "n.xh.xcore.xxa2_xmp2b.nsg13_lv_pmos")
+SCHEMATIC = ("n.xh.xcore.xa2.xmp2a.nsg13_lv_pmos", "n.xh.xcore.xa2.xmp2b.nsg13_lv_pmos")
+REPLICAS = [("n.xh.xcore.xxa2_xmp2ra.nsg13_lv_pmos", "-0.00015"), ("n.xh.xcore.xa2.xmp2ra.nsg13_lv_pmos", "-0.00015")]
+
+
+@pytest.mark.parametrize("names", [EXTRACTED, SCHEMATIC], ids=["extracted", "schematic"])
+def test_m2_currents_are_read_by_name(tmp_path, names):
+    path = tmp_path / "m2.txt"
+    path.write_text(ids_table(REPLICAS + [(names[0], "-0.0016"), (names[1], "0.0014")]))
+    found = m2_currents(path)
+    print(f"read {found}")
+    assert found == {"m2p_current_ma": pytest.approx(1.6), "m2n_current_ma": pytest.approx(1.4)}
+
+
+@pytest.mark.parametrize("p, n, side", [("0.0018", "0.0015", "m2p"), ("0.0015", "0.0018", "m2n"),
+                                        ("0.0012", "0.0015", "m2p"), ("0.0015", "0.0012", "m2n")])
+def test_m2_off_its_design_fails(tmp_path, p, n, side):
+    path = tmp_path / "m2.txt"
+    path.write_text(ids_table([(EXTRACTED[0], p), (EXTRACTED[1], n)]))
+    with pytest.raises(MeasureError, match=f"{side} carries .* more than 15 % off"):
+        m2_currents(path)
+
+
+def test_m2_at_the_edges_of_its_tolerance(tmp_path):
+    path = tmp_path / "m2.txt"
+    path.write_text(ids_table([(EXTRACTED[0], "0.001724"), (EXTRACTED[1], "0.001276")]))
+    assert m2_currents(path)["m2p_current_ma"] == pytest.approx(1.724)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "missing"),
+    ("", "empty"),
+    ("garbled", "0 devices named"),
+    (ids_table([(EXTRACTED[0], "0.0015")]), "0 devices named n.xh.xcore.xa2.xmp2b."),
+    (ids_table([(EXTRACTED[0], "0.0015"), (EXTRACTED[1], "0.0015"), (SCHEMATIC[1], "0.0015")]), "2 devices named"),
+    (ids_table([(EXTRACTED[0], "abc"), (EXTRACTED[1], "0.0015")]), "m2p's ids reads 'abc'"),
+], ids=["missing", "empty", "garbled", "one side", "twice", "not a number"])
+def test_a_bad_m2_table_fails(tmp_path, text, words):
+    path = tmp_path / "m2.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=words):
+        m2_currents(path)
