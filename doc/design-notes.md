@@ -37,9 +37,9 @@ at the stage's densities, whose pair sits on the summing nodes (two instances on
 summing nodes follow the outputs' common mode through Cs, and the replica's tail then loses the
 same share of its current as the real tail, so the loads follow it.
 
-**trecho_o1reset.** A transmission gate across o1p and o1n while sampling. o1 sits at 0.38 to
-0.80 V over the corners, so a plain switch conducts there, and its small channel puts little charge
-on o1 at turn-off.
+**trecho_o1reset.** A transmission gate across o1p and o1n while sampling. o1 sits at 0.42 to
+0.51 V over the corners (vcm1, below), so a plain switch conducts there, and its small channel puts
+little charge on o1 at turn-off.
 
 **trecho_bias.** Every Vds that a bias sets comes from a diode-connected device of the same kind
 as the device it protects, run at a higher current density (the wide-swing cascode bias): the
@@ -48,8 +48,17 @@ and no resistor enters it. vcmi = vdd - Vsg of an input-pair-type diode at 10 ti
 density, so the tail keeps Vsg(10x) - Vsg1; vbcp = vdd - Vsg of a cascode-type diode at 37 times
 the cascode's density, which leaves tail and pair about two overdrives together; vbcn = Vgs of a
 cascode-type diode at 9 times the NMOS cascode's density, so the loads keep Vgs(9x) - Vgs(cascode).
-vcm1 is a replica of the second stage, four fingers at 150 uA, 5 % denser than the stage so that o1
-sits a few mV lower (the first stage's PMOS half at slow_hot).
+vcm1, o1's level, lies between the levels the two cascodes hold at their sources: a PMOS follower on
+vbcp gives the pair's drain level dp, an NMOS follower on vbcn the loads' drain level vl, each of
+its cascode's kind, density and bulk, and a divider of two rppd takes 0.45 of dp - vl over vl, so
+that the two cascodes share what the supply leaves them. vbias2, M2's gate level, comes from a
+replica of M2 at a tenth of its current whose drain a small amplifier (NMOS pair, mirror load,
+2 pF) holds at vcm, the outputs' level, so that M2 carries its design current at every corner.
+
+**trecho_shift.** A switched-capacitor battery a side between o1 and M2's gate: while p1 resets o1,
+an NMOS switch sets each gate to vbias2, so the 4.4 pF battery takes vbias2 - vcm1, and in hold it
+floats and passes 0.90 to 0.93 of o1's moves to the gate (M2's gate loads it with Cgs2 and Cgd2
+(1 + A2)). M2's gates, gate2p and gate2n, are named nets of trecho_core.
 
 **trecho_cmfb1.** Two PMOS differential-difference pairs, each comparing one first-stage output
 with vcm1, in weak inversion directly on o1. The reference devices' drains meet in a cascoded NMOS
@@ -59,12 +68,13 @@ the o1-gated devices carry less, the reference devices more, vcmc1 rises, the lo
 o1 falls. A pair's source follows its lower gate, the fixed reference, so the tails keep their room
 whatever o1 does; a differential swing moves the two pairs oppositely and cancels in the sum.
 
-**trecho_ota2 and trecho_cmfb2.** A PMOS common source a side (o1p drives outp), Miller Cc through
-Rz (Rz gm2 about 1.4). Two thirds of its NMOS sinks follow a replica of M2 whose gates sit on o1p
-and o1n, so that an error in o1's common mode moves M2 and the sinks alike and does not reach the
-outputs; the other third is steered by cmfb2. cmfb2 senses
-each output and vcm through equal R-C attenuators (ratio 0.5, flat in frequency), so its PMOS pairs
-see about 0.3 V; a mirror-loaded DDA whose high-impedance output vcmc2 is the loop's dominant pole
+**trecho_ota2 and trecho_cmfb2.** A PMOS common source a side (gate2p drives outp), Miller Cc from
+o1 through Rz (rppd in series with rsil, whose temperature coefficient follows gm2). Two thirds of
+its NMOS sinks follow a replica of M2 whose gates sit on M2's gates and whose diode sits near the
+outputs' level (0.52 to 0.61 V), so that an error in the gates' common mode moves M2 and the sinks
+alike and does not reach the outputs; the other third is steered by cmfb2. cmfb2 senses
+each output and vcm through R-C attenuators (ratio 0.55, flat in frequency), so its PMOS pairs
+see about 0.33 V; a mirror-loaded DDA whose high-impedance output vcmc2 is the loop's dominant pole
 gates the steered loads; its mirror is at L = 0.6 um, because vcmc2 sits where the steered sinks
 need it, not at the mirror diode's voltage. The second stage's output resistance is about 700 ohm,
 so a diode-loaded pair there left a loop gain near 1.
@@ -398,8 +408,10 @@ following M2, a third of o1's error reaches cmfb2, about 130 uA a side at fast_h
 270 uA a side that vcmc2 has left there. The output common mode's drift through a 40 ns hold is
 5.8 to 8.1 mV at the five corners (settle.out_cm_drift_mv, limit 10); it was not read under
 mismatch. The function row at fast_hot reads 4.0 mV (1.7 mV at the other corners): the PMOS
-cascodes are 130 mV out of saturation there, the differential loop's DC gain is 40.5 dB against 50
-to 54 dB elsewhere, and 1 / (A beta) of a 0.28 V step is about 4 mV of gain error.
+cascodes are 130 mV out of saturation there, the differential loop gain at DC, t0 = A beta, is
+40.5 dB against 50 to 54 dB elsewhere, and 1 / t0 of a 0.28 V step is about 2.6 mV of gain error.
+(This paragraph is the common-mode circuit's; the stage interface below took t0 at fast_hot to
+55.2 dB.)
 
 **Before the fixes, at the other corners.** The same circuit read, at 42.5 uA into ibias, settle
 3.38 and 2.68 mV at slow_hot and slow_cold (rows ibias_low), and with 30 mismatch samples mean +
@@ -444,6 +456,143 @@ within 3 ns is missed at every corner (listed in signoff/pending), and mostly by
 transient: the clock edges take the outputs' common mode 35 to 53 mV down at the flip (the edge
 table above), and the second loop, crossing at 80 to 150 MHz, has not taken it all back 3 ns later.
 The step itself moves the reading by 2 mV at most, either way.
+
+## The stage interface
+
+o1's level and M2's gate level are set apart. Figures in this section are from `signoff sim
+signoff/trecho.toml BENCH --corner ...` on the extracted core and `signoff sim
+signoff/trecho_schematic.toml headroom` on the schematic, 2026-12-26, on the circuit named in each
+paragraph, and from hand runs of the decks those runs wrote (named as such). The rows of the final
+circuit are in the README's run.
+
+**How it failed.** o1 was held at vcm1 = vdd - Vsg2, a diode replica of M2. The five-device stack
+needs about the same o1 at every corner, while vdd - Vsg2 ran from 0.38 to 0.79 V: at fast_hot the
+PMOS half (tail, pair, cascode) had 0.555 V for three Vdsat of 0.193 V, its cascode worked in triode
+and the differential loop gain fell to 40.5 dB. The same diode set M2's current at Vsd = Vsg instead
+of the outputs' level, 1.19 to 2.35 mA against 1.5 mA.
+
+**What was built.**
+- vcm1 between the cascodes' source levels (trecho_bias): a PMOS follower on vbcp gives dp, the
+  pair's drain level, an NMOS follower on vbcn gives vl, the loads' drain level, and two rppd of
+  110 and 90 kohm put vcm1 at 0.45 of dp - vl over vl. The followers work at a higher Vds than
+  the cascodes, and at L = 0.13 um their DIBL lowers dp by about 22 mV and lifts vl by about 40 mV
+  (hand run of the headroom deck at five corners), which the 0.45 takes back.
+- vbias2 from a replica of M2 (four of its fingers at 150 uA) whose drain a small amplifier holds
+  at vcm; M2 carries 1.55, 1.52, 1.51, 1.58 and 1.58 mA (typ, slow_hot, slow_cold, fast_cold,
+  fast_hot; loop bench, 1.5 mA design, 15 % allowed).
+- A switched-capacitor battery a side (trecho_shift), 4.4 pF, refreshed to vbias2 by an 8 um NMOS
+  while p1 resets o1. The loop bench prints its pass at 200 kHz: 0.910, 0.926, 0.924, 0.899 and
+  0.898 (the same corners; 85 % needed).
+- nr2's replica on M2's gates, its diode at twice the sinks' former density so that it sits near
+  the outputs' level (0.56, 0.61, 0.60, 0.52, 0.52 V, headroom bench); cmfb2's attenuators at
+  0.55, so that its pairs keep 91.6 mV or more (fast_hot) where they had 23 mV.
+- The PMOS cascodes at L = 0.2 um (they set the first stage's output resistance): t0_dm at
+  slow_hot from 49.8 to 51.7 dB.
+
+**Why a switched-capacitor battery.** A resistive shift needs a DC current, and o1 is the
+telescopic stage's high-impedance output: the current would come out of the first stage's common
+mode, and the resistor's corner against M2's loaded gate capacitance (about 0.5 pF) puts a
+pole-zero doublet into the settling that the bypass capacitor must hide. A source follower shifts
+a whole Vgs, which moves with the corner. The battery passes DC through its charge, which the
+refresh sets every sampling phase while o1 is reset anyway, so it works from the first cycle after
+start-up (row startup, 20th hold) and needs no bias of its own. Its cost is its pass, C / (C +
+Cgs2 + Cgd2 (1 + A2)): 3.4 pF passed 0.87 to 0.89, and 4.4 pF takes 0.2 dB more of t0_dm at
+slow_hot for 2,000 um2 more capacitor. Over the settle bench's 40 ns hold the gates' difference
+stays within 0.1 mV from 5 ns on (hand run of the settle deck at slow_cold, gates saved). With clk
+stopped in hold the gates drift with M2's gate leakage: 0.85 mV at typ and 1.88 mV at fast_hot
+through the loop bench's 10 Mohm, 85 and 188 pA, so about 0.02 and 0.04 mV/us on the 4.7 pF of
+battery and gate.
+
+**The refresh switch.** A transmission gate put its PMOS's gate leakage on the floating gate: the
+loop bench read the gates 3.04 mV (8 um PMOS) and 2.45 mV (4 um) off vbias2 at fast_hot, against its
+2 mV check; the NMOS alone reads 1.88 mV. vbias2 sits 0.5 to 0.7 V under vdd at every corner, so the
+NMOS has about 0.15 V of overdrive everywhere. At slow_cold it is about 1.2 kohm, and the batteries
+still follow o1's last motion at the end of sampling (gate difference 14 mV against o1's 7 mV, hand
+run of the settle deck): that part of the battery acts as a small offset at M2's input for one hold,
+divided by the first stage's gain of about 120. A 32 um switch made the settle figure worse there
+(1.19 against 1.02 mV, hand run); listed in signoff/pending (interface_aims).
+
+**The o1 reset.** o1 now sits at 0.45 V at slow_cold (0.39 V before), where the 12 um transmission
+gate's NMOS has little overdrive and its PMOS none: o1's difference was 27.6 mV at the end of
+sampling (hand run of the settle deck). At 24 um it is 7 mV.
+
+**Headroom of the stack, three attempts at vcm1** (headroom bench, schematic, margins of tail,
+pair, PMOS cascode, NMOS cascode and load at slow_hot, the tightest corner):
+1. vcm1 = vbcn less the Vgs of an NMOS follower at L = 0.2 um and 0.125 uA/um: the NMOS cascode kept
+   Vgs(cascode) - Vgs(follower) - Vdsat, 48 to 61 mV at every corner on probe decks, but the PMOS
+   cascode had 6.4 mV at slow_hot; the follower at four times the density gave 47 and 49 mV on the
+   two cascodes at slow_hot but 23 mV on the NMOS cascode at fast_hot, where o1 sits 22 mV under
+   vcm1 (the replica's error, replica_load_vds).
+2. The midpoint of dp and vl (0.5): 41, 35, 30, 66, 43 mV, from the followers' DIBL; 0.46: 41, 36,
+   44, 52, 42 mV.
+3. 0.43 to 0.45 with the vcmi and vbcp diodes moved (3.15 um and 1.2 um at L = 0.2 um, with the
+   cascodes) and the load replica's sink on nb6: the stack keeps 46.1, 33.8, 28.5, 54.8 and 47.1 mV
+   (typ, slow_hot, slow_cold, fast_cold, fast_hot) with the outputs at full scale as well (own row
+   stack_headroom). At ff, 1.08 V, 105 C the NMOS cascodes keep -1.3 mV (crossings below): o1's
+   22 mV under vcm1 there and the input pair's 120 mV of margin, set by narrow diodes that track
+   it differently over process, are left (pending crossing_fast_hot_low).
+
+**The settling and Rz.** With M2 at its design current at every corner, gm2 at slow_cold is about
+13 % higher than it was (1.19 mA there before), and the compensation zero moved: settle at
+slow_cold read 1.02 mV with Rz = 150 ohm of rppd (0.50 mV before the change), and 0.50 mV with
+M2 run at 1.19 mA in a hand run. The settle bench with Rz swept at each corner (hand runs) wants
+a smaller Rz cold than hot. Attempts: Rz 125 ohm of rppd (slow_cold 0.03, slow_hot 2.73 mV); Cc
+1.8 pF (pm_dm 67.8 degrees or more, but slow_hot 5.26 and slow_cold 2.62 mV); Rz as rppd in series
+with rsil, whose 3100 ppm/K makes Rz rise with temperature: 65 with 83 ohm and 50 with 100 ohm (worst
+0.79 and 1.15 mV at slow_hot); kept: 65 ohm of rppd and 75 ohm of rsil (settle 0.53, 0.30, 0.13, 0.07 and
+0.88 mV, typ to fast_hot). The response overshoots by 1 to 4 % at typ and the fast corners
+(pm_dm 62 to 71 degrees), which the model's settling does not carry (below).
+
+**Other repairs.** The replica's tail and load as four instances each (review C5); the vbcp sink
+XMNB3 and the vl sink on nb6, a diode at 0.5 uA/um (XMNB3 42 mV at slow_hot, was -28 mV); the
+vbias2 amplifier's pair at 2.5 uA/um, so that its sources stay low enough for XMA2 (49 mV at
+slow_hot); cmfb1's pairs at 120 um (its tails at slow_cold from -5.6 to -3.8 mV, still short).
+
+**The model on the stage-interface circuit** (row model_sfdr, three attempts, `signoff sim
+signoff/trecho.toml model` at five corners):
+1. The decay time from the full-scale error 2 to 3 ns into the hold stopped the bench at four
+   corners: the error now crosses zero in that window. tau is now the envelope's, from the last
+   time the error is 15 mV or more to the last time it is 2 mV or more, over ln 7.5 (exact for a
+   single pole, tests/test_parameters.py).
+2. The fit then failed at slow_hot (the start term traded with the gain to 1.135) and at slow_cold
+   (start_fraction at 1, the upper end of its range). start_fraction now runs to 2, a start beyond
+   the final value as an overshooting loop makes, and the fit takes the first of the whole start
+   term, the term without its delay, or none, that its gates pass. Every corner fits (31, 135, 42,
+   11 and 32 uV rms), and model_sfdr reads 9.54, 7.87, 0.48, 0.88 and 10.20 dB (typ to fast_hot).
+3. At typ and fast_hot the transistors' SFDR is HD2, -79.8 and -80.5 dBc on the extraction and
+   -102 dBc on the schematic (`signoff sim ... sfdr --schematic`): the extraction's unequal outputs
+   (131 against 140 fF) and pair drains (142 against 111 fF) turn the common mode's excursion into an
+   even-order error at the read instant (the level bench's even part, -65 uV at 0.3 V, falls to -18
+   uV without the outputs' wiring capacitance and to -1 uV without any, hand runs). A prototype with
+   read-instant v^2 and v^3 terms fitted to the level bench put the model within 3.1 and 3.7 dB at
+   typ and fast_hot (and 1.5 to 2.3 dB at slow_hot), not within 3 dB; it was not kept. The even
+   read-instant term is Step 3's (review U6), and the outputs' asymmetry goes with the core drawn
+   again. model_sfdr stands in signoff/pending.
+
+**Crossings** (`signoff run crossings/trecho_crossings.toml`, schematic, leaf cells as written,
+2026-12-26; the loop and headroom benches again with `signoff sim crossings/trecho_crossings.toml
+loop headroom` after the loop post read M2's current by name):
+
+| row | typ | slow_cold | fast_hot_low | slow_hot_bcs | fast_cold_wcs |
+|---|---|---|---|---|---|
+| function (mV) | 0.595 | 1.168 | 1.011 | 1.195 | 0.353 |
+| sfdr (dB) | - | - | 86.12 | - | - |
+| settle (mV) | - | - | 0.137 | - | - |
+| inl (mV) | - | - | 0.051 | - | - |
+| early_gap (ps) | 207.1 | 270.0 | 216.9 | 288.8 | 161.2 |
+| nonoverlap (ps) | 160.3 | 344.9 | 145.4 | 302.0 | 80.1 |
+| pm_dm (deg) | 71.8 | 75.5 | refused | 68.5 | 75.2 |
+| pm_cm1 (deg) | 77.9 | 80.1 | refused | 76.6 | 79.5 |
+| pm_cm2 (deg) | 73.1 | 72.8 | refused | 72.6 | 72.9 |
+| t0_dm (dB) | 56.0 | 55.7 | refused | 52.0 | 58.6 |
+| stack_headroom (mV) | 46.1 | 28.5 | -18.5 | 33.8 | 54.8 |
+| headroom (mV) | -40.1 | -3.8 | -146.4 | -65.3 | -28.7 |
+| p1s_ron (ohm) | 60.7 | 52.6 | 71.3 | 57.4 | 69.3 |
+| bootsw_stress (mV) | -7.6 | -59.1 | -4.9 | -7.6 | -4.6 |
+
+At fast_hot_low the loop bench refuses: M2's gates sit 3.3 mV off vbias2 through its 10 Mohm (gate
+leakage of 0.33 nA; in operation the refresh resets it every cycle). The function, sfdr, settle and
+INL rows hold at every crossing.
 
 ## Switches and clocks
 
