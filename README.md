@@ -26,7 +26,7 @@ not built yet is listed in `signoff/pending`.
  clk   --> trecho_clkgen --> p1 (P1c, resets), p1e (P1s, falls first), p2 (P2), complements
  ibias --> trecho_bias   --> tail, cascode and load biases; vcm1 (o1 reference); vcmi (summing nodes);
                              vbias2 (M2's gate level, from a replica of M2 held at vcm)
- vcm   --> trecho_cmfb2 (0.6 V reference, attenuator load only)
+ vcm   --> trecho_cmfb2 (0.6 V reference, attenuator load) and trecho_bias (vbias2 amplifier, a gate)
 ```
 
 - Sampling (clk high): each Cs tracks its input through a bootstrapped NMOS (P1c); P1s holds the
@@ -39,101 +39,112 @@ not built yet is listed in `signoff/pending`.
 
 ## Results
 
-Each cell reads extracted / schematic. Extracted: the drawn core's C-only extraction, fingers
-merged (layout/merge_fingers.py), with the clock generator and the bias as schematics, from
-`signoff run` of signoff/trecho.toml and signoff/trecho_core.toml on 2026-12-25 at commit
-06f0717 (the same figures as the CI run below). Schematic: every cell as its schematic (the
-core's schematic has no wire-load estimates; the clock wires at the top level keep their 20 fF), from
-`signoff sim signoff/trecho.toml BENCH --schematic` of every bench at the five corners, the same
-circuit, the same day. Model: the behavioural model with its parameters from block benches at
+Every figure is from the clean-clone CI run of 2026-12-26 at commit d386bea (`HOME= bash .ci/run`,
+the stage-interface circuit): the drawn core's C-only extraction, fingers merged
+(layout/merge_fingers.py), with the clock generator and the bias as schematics. The schematic
+column of earlier passes (`signoff sim ... --schematic` of every bench) was not run again for this
+circuit. values.csv labels these extracted figures "schematic": that is the configuration's kind
+(models), not the netlist. Model: the behavioural model with its parameters from block benches at
 each corner on the extracted core, against the transistors' tone for model_sfdr. The own rows
-headroom, p1s_ron and bootsw_stress read device operating points and exist on the schematic only
-(`signoff run signoff/trecho_schematic.toml`, leaf cells as written). Offset is the sigma of 30
-fixed-seed mismatch samples at each corner; out_cm_mismatch is the worst of the same 30 samples;
-settle_mismatch is mean + 3 sigma of 30 samples (signoff's seeds 1 to 30). Noise is an estimate from
-.noise in hold plus the sampled kT/C (ngspice has no periodic noise analysis). "-" is a corner that
-the row does not name.
+headroom, stack_headroom, p1s_ron and bootsw_stress read device operating points and exist on the
+schematic only (`signoff run signoff/trecho_schematic.toml`, leaf cells as written). Offset is the
+sigma of 30 fixed-seed mismatch samples at each corner; out_cm_mismatch is the worst of the same 30
+samples and out_cm_mismatch_3sigma their mean + 3 sigma; settle_mismatch is mean + 3 sigma of 30
+samples (signoff's seeds 1 to 30). Noise is an estimate from .noise in hold plus the sampled kT/C
+(ngspice has no periodic noise analysis). "-" is a corner that the row does not name.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| sfdr | >= 50 dB | 82.32 / 82.88 | 65.11 / 68.94 | 70.05 / 71.23 | 90.65 / 91.66 | 85.60 / 88.12 | met |
-| sfdr_typ_stretch | >= 60 dB, stretch | 82.32 / 82.88 | - | - | - | - | stretch, met |
-| settle | <= 2.3 mV | 0.315 / 0.187 | 0.230 / 0.876 | 0.497 / 0.592 | 0.145 / 0.029 | 0.309 / 0.173 | met |
-| inl | <= 1 mV | 0.070 / 0.059 | 0.302 / 0.223 | 0.207 / 0.182 | 0.031 / 0.019 | 0.035 / 0.028 | met |
-| pm_dm | >= 55 deg | 74.78 / 79.38 | 73.18 / 77.68 | 75.11 / 80.07 | 75.81 / 80.47 | 75.97 / 80.13 | met |
-| pm_cm1 | >= 55 deg | 72.64 / 75.50 | 74.99 / 77.90 | 75.45 / 78.46 | 70.09 / 72.84 | 71.55 / 73.89 | met |
-| pm_cm2 | >= 55 deg | 61.68 / 74.13 | 64.56 / 76.81 | 61.96 / 74.82 | 58.87 / 71.37 | 65.25 / 75.54 | met |
-| core_pm_dm | >= 55 deg, core alone | 74.78 / - | 73.18 / - | 75.11 / - | 75.81 / - | 75.97 / - | met |
-| offset | <= 2 mV, sigma of 30 | 1.364 / 1.374 | 1.333 / 1.274 | 1.719 / 1.589 | 1.510 / 1.558 | 1.832 / 1.885 | met |
-| noise | <= 300 uV rms, estimate | 270.0 / 276.1 | - | - | - | - | met |
-| power | <= 10 mW | 6.986 / 6.834 | - | - | - | - | met |
-| function_typ | <= 4.7 mV | 1.710 / 0.970 | - | - | - | - | met |
-| function | <= 4.7 mV | 1.710 / 0.970 | 1.708 / 1.805 | 1.654 / 1.276 | 1.683 / 0.778 | 4.005 / 3.063 | met |
-| startup | <= 4.7 mV | 1.574 / 0.751 | 1.374 / 1.447 | 1.422 / 1.003 | 1.575 / 0.556 | 3.642 / 2.615 | met |
-| model_sfdr | <= 3 dB | 1.222 (model) | 0.229 (model) | 0.837 (model) | 1.904 (model) | 0.705 (model) | met |
-| model_sndr_stretch | >= 42 dB, stretch | 43.78 (model) | 43.73 (model) | 43.83 (model) | 43.69 (model) | 43.51 (model) | stretch, met |
-| early_gap | >= 50 ps, own | 303.3 / 201.5 | 456.3 / 290.8 | 419.1 / 261.3 | 212.0 / 150.5 | 249.9 / 183.2 | met |
-| nonoverlap | >= 50 ps, own | 181.3 / 159.4 | 327.3 / 287.6 | 400.2 / 343.7 | 104.3 / 86.7 | 81.9 / 63.5 | met |
-| out_cm | <= 30 mV, own | 5.943 / 0.669 | 5.809 / 2.387 | 5.025 / 1.478 | 2.584 / 1.717 | 14.340 / 9.493 | met |
-| out_cm_mismatch | <= 30 mV every sample of 30, own | 9.860 / 6.032 | 10.663 / 9.430 | 8.393 / 9.329 | 10.509 / 9.257 | 26.852 / 22.536 | met |
-| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.462 / 1.591 | 1.383 / 1.140 | - | - | met |
-| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.304 / 0.279 | 0.108 / 1.144 | 0.198 / 0.823 | 0.218 / 0.066 | 0.391 / 0.251 | met |
-| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.272 / 0.126 | 0.453 / 0.711 | 0.576 / 0.441 | 0.090 / 0.009 | 0.243 / 0.123 | met |
-| headroom | >= 50 mV, own | -39.6 (schematic) | -64.7 (schematic) | 9.2 (schematic) | -28.2 (schematic) | -154.1 (schematic) | missed, pending |
-| p1s_ron | <= 100 ohm, own | 58.0 (schematic) | 55.1 (schematic) | 50.5 (schematic) | 66.0 (schematic) | 73.2 (schematic) | met |
+| sfdr | >= 50 dB | 79.79 | 68.06 | 76.33 | 81.30 | 80.45 | met |
+| sfdr_typ_stretch | >= 60 dB, stretch | 79.79 | - | - | - | - | stretch, met |
+| settle | <= 2.3 mV | 0.535 | 0.298 | 0.127 | 0.067 | 0.884 | met |
+| inl | <= 1 mV | 0.081 | 0.214 | 0.048 | 0.068 | 0.083 | met |
+| pm_dm | >= 55 deg | 66.67 | 70.89 | 70.62 | 62.15 | 62.34 | met |
+| pm_cm1 | >= 55 deg | 75.52 | 77.52 | 77.63 | 73.30 | 73.79 | met |
+| pm_cm2 | >= 55 deg | 66.25 | 70.94 | 67.81 | 62.57 | 65.71 | met |
+| core_pm_dm | >= 55 deg, core alone | 66.67 | 70.89 | 70.62 | 62.15 | 62.34 | met |
+| offset | <= 2 mV, sigma of 30 | 1.514 | 1.451 | 1.660 | 1.534 | 1.682 | met |
+| noise | <= 300 uV rms, estimate | 273.5 | - | - | - | - | met |
+| power | <= 10 mW | 7.066 | - | - | - | - | met |
+| function_typ | <= 4.7 mV | 1.597 | - | - | - | - | met |
+| function | <= 4.7 mV | 1.597 | 1.066 | 0.921 | 1.269 | 2.084 | met |
+| startup | <= 4.7 mV | 1.577 | 0.621 | 0.702 | 1.199 | 2.060 | met |
+| model_sfdr | <= 3 dB | 9.543 (model) | 7.871 (model) | 0.477 (model) | 0.876 (model) | 10.200 (model) | missed, pending |
+| model_sndr_stretch | >= 42 dB, stretch | 43.72 (model) | 43.57 (model) | 43.62 (model) | 43.46 (model) | 43.63 (model) | stretch, met |
+| early_gap | >= 50 ps, own | 308.7 | 464.4 | 425.3 | 215.8 | 254.5 | met |
+| nonoverlap | >= 50 ps, own | 193.2 | 348.4 | 422.0 | 111.6 | 89.0 | met |
+| loop_gain_dc | >= 50 dB, own | 55.44 | 52.03 | 55.13 | 57.62 | 55.17 | met |
+| out_cm | <= 30 mV, own | 9.60 | 15.21 | 11.24 | 2.63 | 10.65 | met |
+| out_cm_mismatch | <= 30 mV every sample of 30, own | 11.71 | 20.47 | 16.22 | 9.64 | 22.14 | met |
+| out_cm_mismatch_3sigma | <= 30 mV, mean + 3 sigma of 30, own | 14.57 | 22.11 | 16.66 | 11.80 | 23.11 | met |
+| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.127 | 0.781 | - | - | met |
+| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.279 | 1.368 | 1.177 | 0.670 | 1.509 | met |
+| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.362 | 0.407 | 0.257 | 0.129 | 0.420 | met |
+| stack_headroom | >= 25 mV, own | 46.1 (schematic) | 33.8 (schematic) | 28.5 (schematic) | 54.8 (schematic) | 47.1 (schematic) | met |
+| headroom | >= 50 mV, own | -40.1 (schematic) | -65.3 (schematic) | -3.8 (schematic) | -28.7 (schematic) | -150.3 (schematic) | missed, pending |
+| p1s_ron | <= 100 ohm, own | 60.7 (schematic) | 57.4 (schematic) | 52.6 (schematic) | 69.3 (schematic) | 76.9 (schematic) | met |
 | bootsw_stress | >= 0 mV, own | -7.6 (schematic) | -8.5 (schematic) | -59.1 (schematic) | -3.2 (schematic) | -4.0 (schematic) | missed, pending |
 
-Other figures of the same runs (extracted):
+Other figures of the same run (extracted):
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.57 | 1.65 | 1.94 | 3.98 | 3.53 |
-| summing nodes' common mode from vcmi at the read instant, largest, mV (function) | -15.3 | -10.7 | -13.3 | -23.4 | -12.2 |
-| output common mode's drift through a 40 ns hold, mV (settle) | 7.98 | 7.33 | 6.06 | 5.77 | 8.06 |
-| common-mode loops' DC gain, cmfb1 / cmfb2, dB (loop) | 30.9 / 24.7 | 27.3 / 23.2 | 32.3 / 25.6 | 34.2 / 25.5 | 28.4 / 21.9 |
-| vcmi, V (loop) | 0.480 | 0.327 | 0.295 | 0.639 | 0.689 |
-| Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 441.5 fF, beta 0.644 | - | - | - | - |
+| M2's current, mA (loop bench; 1.5 mA design, 15 % allowed) | 1.550 | 1.522 | 1.512 | 1.576 | 1.576 |
+| level shift's pass, gate over o1 at 200 kHz (loop; 0.85 needed) | 0.910 | 0.924 | 0.921 | 0.896 | 0.898 |
+| M2's gates from vbias2 through the bench's 10 Mohm, mV (loop; 2 mV allowed) | 0.85 | 0.45 | 0.36 | 1.35 | 1.88 |
+| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.62 | 1.67 | 2.05 | 4.05 | 3.43 |
+| summing nodes' common mode from vcmi at the read instant, largest, mV (function) | -15.6 | -4.7 | -11.8 | -25.9 | -17.9 |
+| output common mode's drift through a 40 ns hold, mV (settle) | -9.30 | -9.75 | -5.02 | -6.54 | -13.62 |
+| common-mode loops' DC gain, cmfb1 / cmfb2, dB (loop) | 31.0 / 26.9 | 27.8 / 25.3 | 33.1 / 27.8 | 34.2 / 27.6 | 28.0 / 25.0 |
+| vcmi, V (loop) | 0.487 | 0.335 | 0.301 | 0.646 | 0.696 |
+| Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 393.0 fF, beta 0.670 | - | - | - | - |
 
 The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout deck, one thread),
-LVS matched, C-only extraction, area 204,350 um2 (signoff's figure; the GDS's outline is 474.5 x
-430.6 um), SIGNOFF PASS; the project's own check of LU.b and of the space beside wide lines
+LVS matched, C-only extraction, area 289,356 um2 (signoff's figure; the GDS's outline is 635.9 x
+455.0 um, from 474.5 x 430.6 um before the level shift's two 4.4 pF batteries and the wider cmfb1
+and cmfb2), SIGNOFF PASS; the project's own check of LU.b and of the space beside wide lines
 (layout/rule_check.py) passes; the planted layout fault (tests/faults/cs_unit_bottom_plate_swapped.patch)
-is caught by LVS. The planted circuit faults: the second NOR fed back from p1e
-(tests/faults/clkgen_nor_fed_from_p1e.patch), caught by the nonoverlap row at fast_cold and
-fast_hot; the first stage's tail at three quarters of its current
-(tests/faults/bias_vbtp_mirror_three_quarters.patch), caught by the settle row at slow_hot and
-slow_cold, with the model's figures with and without it in the design notes. The crossings run
-(outside CI, `make crossings`) is recorded in the design notes.
+is caught by LVS. The core is still drawn by layout/trecho_core.py from the cells' schematics; it is
+drawn again by hand in a later pass (signoff/pending, core_floorplan). The planted circuit faults:
+the second NOR fed back from p1e (tests/faults/clkgen_nor_fed_from_p1e.patch), caught by the
+nonoverlap row at three corners (-19.8 ps at fast_hot); the first stage's tail at three quarters
+of its current (tests/faults/bias_vbtp_mirror_three_quarters.patch), caught by the settle row at two
+corners (6.68 mV at slow_hot). The crossings run (outside CI, `make crossings`) is recorded in the
+design notes.
 
-CI (`.ci/run` on a clean clone of main at commit 0051314, `HOME= bash .ci/run`, 2026-12-25, 8
-cores) was green in 950 s of wall time: pytest 431 passed; trecho SIGNOFF PASS (20 of 20 rows,
-faults 2 of 2 caught), trecho_core SIGNOFF PASS (DRC, LVS, extraction, core_pm_dm, layout fault
-caught), trecho_schematic SIGNOFF OPEN (headroom and bootsw_stress, pending). Its figures equal
-the run above. The ngspice CPU time it printed (`Total analysis time` of each run, summed by bench):
+CI (`.ci/run` on a clean clone of main at commit d386bea, `HOME= bash .ci/run`, 2026-12-26, 8
+cores) was green in 1990 s of wall time: pytest 473 passed; trecho SIGNOFF OPEN (21 of 22 rows met,
+model_sfdr pending; faults 2 of 2 caught), trecho_core SIGNOFF PASS (DRC, LVS, extraction,
+core_pm_dm, layout fault caught), trecho_schematic SIGNOFF OPEN (headroom and bootsw_stress,
+pending; stack_headroom and p1s_ron met). Its figures are the tables above. The ngspice CPU time it
+printed (`Total analysis time` of each run, summed by bench), with two and at times three other
+ngspice runs of this work beside it on the same 8 cores:
 
 | configuration | bench | runs | ngspice CPU, s |
 |---|---|---|---|
-| trecho | model | 20 | 1404.8 |
-| trecho | sfdr | 5 | 1148.8 |
-| trecho | ramp | 5 | 1085.7 |
-| trecho | offset | 150 | 1078.6 |
-| trecho | settle | 75 | 781.8 |
-| trecho | startup | 5 | 302.2 |
-| trecho | function | 5 | 167.5 |
-| trecho | loop | 5 | 18.9 |
-| trecho | power | 1 | 16.6 |
-| trecho | noise | 1 | 3.2 |
-| trecho_core | loop | 5 | 17.3 |
-| trecho_schematic | bootsw | 5 | 123.8 |
-| trecho_schematic | headroom | 5 | 59.0 |
-| all | | 287 | 6208.2 (103.5 core-minutes) |
+| trecho | model | 20 | 2698.9 |
+| trecho | sfdr | 5 | 2553.2 |
+| trecho | ramp | 5 | 2375.8 |
+| trecho | offset | 150 | 2347.9 |
+| trecho | settle | 75 | 1503.9 |
+| trecho | startup | 5 | 648.6 |
+| trecho | function | 5 | 379.6 |
+| trecho | power | 1 | 33.3 |
+| trecho | loop | 5 | 26.0 |
+| trecho | noise | 1 | 7.6 |
+| trecho_core | loop | 5 | 35.2 |
+| trecho_schematic | bootsw | 5 | 185.1 |
+| trecho_schematic | headroom | 5 | 118.6 |
+| all | | 287 | 12913.5 (215.2 core-minutes) |
 
-The budget is 150 core-minutes of ngspice and 30 minutes of wall time on 8 cores. The model bench's
-20 runs are its four decks at five corners; settle's 75 are five corners, ten at 42.5 and 57.5 uA
-(rows ibias_low and ibias_high) and 60 mismatch samples (settle_mismatch); offset's 150 are 30
-samples at five corners, which out_cm_mismatch reads too. The planted faults' reruns are not in the
-table. The CPU time of a run moves with the load beside it: the README's run, with a schematic run
-beside it, read 118.2 core-minutes for trecho alone.
+The budget is 150 core-minutes of ngspice and 30 minutes of wall time on 8 cores, and this run,
+loaded, exceeded both. The CPU time of a run moves with the load beside it: the sfdr bench at typ
+read 501 s in this run and 319 s alone (`signoff sim signoff/trecho.toml sfdr --corner typ`), and
+on the common-mode circuit 230 s a run; the stage-interface circuit costs about 1.4 times as much a
+transient. The model bench's 20 runs are its four decks at five corners; settle's 75 are five
+corners, ten at 42.5 and 57.5 uA (rows ibias_low and ibias_high) and 60 mismatch samples
+(settle_mismatch); offset's 150 are 30 samples at five corners, which out_cm_mismatch and
+out_cm_mismatch_3sigma read too. The planted faults' reruns are not in the table.
 
 ## Ports
 
@@ -146,7 +157,7 @@ Ports of `trecho`, the top level:
 | outp, outn | out | held output, common mode 0.6 V, valid from 4 ns after clk falls to the end of hold |
 | clk | in | 100 MHz, 50 % duty: sample while high, hold while low |
 | ibias | in | 50 uA from the user into a diode-connected NMOS (42.5 to 57.5 uA covered by the rows ibias_low and ibias_high) |
-| vcm | in | 0.6 V reference (the ladder's midpoint), attenuator load only |
+| vcm | in | 0.6 V reference (the ladder's midpoint): cmfb2's attenuator and the gate of the vbias2 amplifier |
 
 Ports of `trecho_core`, the drawn block, in order:
 
@@ -202,6 +213,15 @@ by model/levels.py, and jitter.sp). `measure/` holds the post scripts (held valu
 line fits, settling, loop margins, headroom, vcmi's kick, common modes, the clock path's jitter,
 CPU time, the datasheet's curves), which are product code with pytest cases in `tests/`. Planted
 faults are patches in `tests/faults/`.
+
+M2's gates float in hold behind the level shift: the hold benches and the transient benches'
+operating-point aids give each a bench-only, noiseless 10 Mohm to vbias2. The loop bench refuses to
+print margins if a gate sits more than 2 mV off vbias2 or the level shift passes less than 0.85 of
+o1's signal, and its post (`--m2`) fails if M2 carries more than 15 % off its 1.5 mA design, read
+from the operating point's device table on the schematic and on the extraction alike. The headroom
+bench takes three operating points, balanced and with the outputs at +-0.3 V differential (a
+bench-only DC copy of the flip-around and of the level shift), lists every device under 50 mV, and
+prints the first stage's stack margin over the three (stack_margin_mv, row stack_headroom).
 
 The rig's bias current is the parameter ibias (50 uA unless set). A row sets it with
 `at = {ibias = "42.5u"}` (rows ibias_low and ibias_high run the settle bench at 42.5 and 57.5 uA

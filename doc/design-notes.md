@@ -565,9 +565,25 @@ signoff/trecho.toml model` at five corners):
    even-order error at the read instant (the level bench's even part, -65 uV at 0.3 V, falls to -18
    uV without the outputs' wiring capacitance and to -1 uV without any, hand runs). A prototype with
    read-instant v^2 and v^3 terms fitted to the level bench put the model within 3.1 and 3.7 dB at
-   typ and fast_hot (and 1.5 to 2.3 dB at slow_hot), not within 3 dB; it was not kept. The even
-   read-instant term is Step 3's (review U6), and the outputs' asymmetry goes with the core drawn
-   again. model_sfdr stands in signoff/pending.
+   typ and fast_hot (and 1.5 to 2.3 dB at slow_hot), not within 3 dB; it was not kept. Two circuit
+   trials on copies, the sfdr bench at typ and fast_hot (extracted): the PMOS cascodes back at
+   L = 0.13 um read HD2 -82.7 and -84.3 dBc, but t0_dm 50.4 dB at slow_hot; the core's channel lines
+   of the outputs in a symmetric order (vdd, yp, outp, vss, outn, yn, vdd, which brings outp + yp
+   and outn + yn within 2.3 fF, from 18 fF) read -81.3 and -81.8 dBc. Neither takes HD2 under the
+   model's largest spur. The even read-instant term is Step 3's (review U6), and the core's symmetry
+   goes with the core drawn again; model_sfdr stands in signoff/pending.
+
+**Mismatch sets and the common-mode step.** `signoff sim signoff/trecho.toml function --corner
+slow_hot,slow_cold --samples 30` (seeds 1 to 30, the offset row's): err_mv at most 4.06 mV (slow_hot,
+sample 7) and 4.18 mV (slow_cold, sample 12), mean 1.90 and 1.99 mV; out_cm_err_mv at most 24.2 and
+23.6 mV. Settling under mismatch at the slow corners is row settle_mismatch (README's run). The
+cmstep bench at the five corners (`signoff sim signoff/trecho.toml cmstep`): 9.1, 9.4, 8.2, 6.6 and
+12.0 mV 3 ns after a rising step, 12.1, 11.9, 10.0, 9.3 and 15.4 mV after a falling one, and 10.7,
+11.0, 9.2, 7.9 and 13.8 mV in a hold without a step (typ, slow_hot, slow_cold, fast_cold, fast_hot):
+the hold's own transient, larger than on the common-mode circuit (5.9 to 9.4 mV), and the 3 mV aim
+is missed (cm_step_recovery). Read once in the settle deck at slow_cold (hand run, nodes saved):
+vbias2 moves 0.35 to 0.37 V with each refresh and settles within the hold, vcm1 holds 0.438 V within
+1.5 mV, and M2's gates' common mode follows vbias2 within 2 mV at the end of each sampling phase.
 
 **Crossings** (`signoff run crossings/trecho_crossings.toml`, schematic, leaf cells as written,
 2026-12-26; the loop and headroom benches again with `signoff sim crossings/trecho_crossings.toml
