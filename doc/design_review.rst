@@ -455,7 +455,7 @@ or a figure read wrongly; low, a loss of margin or of record.
      - medium
      - vbias2 from a replica of M2 whose drain an amplifier holds at vcm; nr2's replica on M2's gates, its diode near the outputs' level; cmfb2's attenuators at 0.55
      - loop bench (M2's current read by its post, 15 % allowed); headroom bench; own row out_cm_mismatch_3sigma
-     - M2 1.51 to 1.58 mA; cmfb2's pair device XM4A2 91.6 mV or more; out_cm_mismatch_3sigma met (README's run), its 20 mV aim missed at slow_hot (interface_aims)
+     - M2 1.51 to 1.58 mA; cmfb2's pair device XM4A2 91.6 mV or more; out_cm_mismatch_3sigma met (README's run), its 20 mV aim missed at slow_hot and fast_hot, 22.1 and 23.1 mV (interface_aims)
    * - U3
      - Without ibias the second stage is a crowbar
      - ibias at 1 nA, clk running: 10.7 mA at typ, 25.1 mA at fast_hot
