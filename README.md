@@ -39,11 +39,11 @@ not built yet is listed in `signoff/pending`.
 
 ## Results
 
-Every figure is from the clean-clone CI run of 2026-12-26 at commit d386bea (`HOME= bash .ci/run`,
-the stage-interface circuit): the drawn core's C-only extraction, fingers merged
-(layout/merge_fingers.py), with the clock generator and the bias as schematics. The schematic
-column of earlier passes (`signoff sim ... --schematic` of every bench) was not run again for this
-circuit. values.csv labels these extracted figures "schematic": that is the configuration's kind
+Every figure is from the clean-clone CI run of 2026-12-26 at commit aa59d5c (`HOME= bash .ci/run`,
+the stage-interface circuit; an earlier run at d386bea, the same circuit, printed the same
+figures): the drawn core's C-only extraction, fingers merged (layout/merge_fingers.py), with the
+clock generator and the bias as schematics. The schematic column of earlier passes (`signoff sim
+... --schematic` of every bench) was not run again for this circuit. values.csv labels these extracted figures "schematic": that is the configuration's kind
 (models), not the netlist. Model: the behavioural model with its parameters from block benches at
 each corner on the extracted core, against the transistors' tone for model_sfdr. The own rows
 headroom, stack_headroom, p1s_ron and bootsw_stress read device operating points and exist on the
@@ -112,38 +112,37 @@ of its current (tests/faults/bias_vbtp_mirror_three_quarters.patch), caught by t
 corners (6.68 mV at slow_hot). The crossings run (outside CI, `make crossings`) is recorded in the
 design notes.
 
-CI (`.ci/run` on a clean clone of main at commit d386bea, `HOME= bash .ci/run`, 2026-12-26, 8
-cores) was green in 1990 s of wall time: pytest 473 passed; trecho SIGNOFF OPEN (21 of 22 rows met,
-model_sfdr pending; faults 2 of 2 caught), trecho_core SIGNOFF PASS (DRC, LVS, extraction,
-core_pm_dm, layout fault caught), trecho_schematic SIGNOFF OPEN (headroom and bootsw_stress,
-pending; stack_headroom and p1s_ron met). Its figures are the tables above. The ngspice CPU time it
-printed (`Total analysis time` of each run, summed by bench), with two and at times three other
-ngspice runs of this work beside it on the same 8 cores:
+CI (`.ci/run` on a clean clone of main at commit aa59d5c, `HOME= bash .ci/run`, 2026-12-26, 8
+cores, with nothing else of this work running beside it but one short block bench) was green in
+1314 s of wall time: pytest 473 passed; trecho SIGNOFF OPEN (21 of 22 rows met, model_sfdr pending;
+faults 2 of 2 caught), trecho_core SIGNOFF PASS (DRC, LVS, extraction, core_pm_dm, layout fault
+caught), trecho_schematic SIGNOFF OPEN (headroom and bootsw_stress, pending; stack_headroom and
+p1s_ron met). Its figures are the tables above. The ngspice CPU time it printed (`Total analysis
+time` of each run, summed by bench):
 
 | configuration | bench | runs | ngspice CPU, s |
 |---|---|---|---|
-| trecho | model | 20 | 2698.9 |
-| trecho | sfdr | 5 | 2553.2 |
-| trecho | ramp | 5 | 2375.8 |
-| trecho | offset | 150 | 2347.9 |
-| trecho | settle | 75 | 1503.9 |
-| trecho | startup | 5 | 648.6 |
-| trecho | function | 5 | 379.6 |
-| trecho | power | 1 | 33.3 |
-| trecho | loop | 5 | 26.0 |
-| trecho | noise | 1 | 7.6 |
-| trecho_core | loop | 5 | 35.2 |
-| trecho_schematic | bootsw | 5 | 185.1 |
-| trecho_schematic | headroom | 5 | 118.6 |
-| all | | 287 | 12913.5 (215.2 core-minutes) |
+| trecho | model | 20 | 1884.0 |
+| trecho | offset | 150 | 1411.2 |
+| trecho | sfdr | 5 | 1393.8 |
+| trecho | ramp | 5 | 1360.3 |
+| trecho | settle | 75 | 1082.4 |
+| trecho | startup | 5 | 419.6 |
+| trecho | function | 5 | 266.2 |
+| trecho | power | 1 | 27.7 |
+| trecho | loop | 5 | 20.6 |
+| trecho | noise | 1 | 4.9 |
+| trecho_core | loop | 5 | 35.0 |
+| trecho_schematic | bootsw | 5 | 185.2 |
+| trecho_schematic | headroom | 5 | 112.7 |
+| all | | 287 | 8203.6 (136.7 core-minutes) |
 
-The budget is 150 core-minutes of ngspice and 30 minutes of wall time on 8 cores, and this run,
-loaded, exceeded both. The CPU time of a run moves with the load beside it: the sfdr bench at typ
-read 501 s in this run and 319 s alone (`signoff sim signoff/trecho.toml sfdr --corner typ`), and
-on the common-mode circuit 230 s a run; the stage-interface circuit costs about 1.4 times as much a
-transient. The model bench's 20 runs are its four decks at five corners; settle's 75 are five
-corners, ten at 42.5 and 57.5 uA (rows ibias_low and ibias_high) and 60 mismatch samples
-(settle_mismatch); offset's 150 are 30 samples at five corners, which out_cm_mismatch and
+The budget is 150 core-minutes of ngspice and 30 minutes of wall time on 8 cores: this run took
+136.7 core-minutes and 21.9 minutes. The CPU time of a run moves with the load beside it: an
+earlier run at d386bea, with two and at times three other ngspice runs beside it, read 215.2
+core-minutes and 1990 s for the same runs. The model bench's 20 runs are its four decks at five
+corners; settle's 75 are five corners, ten at 42.5 and 57.5 uA (rows ibias_low and ibias_high) and
+60 mismatch samples (settle_mismatch); offset's 150 are 30 samples at five corners, which out_cm_mismatch and
 out_cm_mismatch_3sigma read too. The planted faults' reruns are not in the table.
 
 ## Ports

@@ -49,7 +49,7 @@ is extracted unless it carries the label model or schematic.
 
 | label | circuit | run |
 |---|---|---|
-| extracted | the drawn core's C-only extraction, the clock generator and the bias as schematics | the clean-clone CI run of 2026-12-26 at commit d386bea, the README's run |
+| extracted | the drawn core's C-only extraction, the clock generator and the bias as schematics | the clean-clone CI run of 2026-12-26 at commit aa59d5c, the README's run (d386bea, the same circuit, printed the same figures) |
 | schematic | every leaf cell as its schematic | `signoff run signoff/trecho_schematic.toml` in the same run |
 | model | the behavioural model, its parameters from block benches on the extracted circuit | the model bench of the same run |
 
