@@ -17,7 +17,7 @@ Trecho cmstep: output common-mode step at the start of a hold, recovery 3 ns aft
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
-XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
+XDUT vdd 0 inp inn outp outn clk ibias vcm 0 trecho
 XRIG outp outn vcm ibias vddl rig
 .include lib/opstart.spice
 * clk high 0-5, 10-15, 20-25, 45-50, 70-75 ns and from 95 ns; stretched holds 25-45, 50-70 and

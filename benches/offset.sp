@@ -11,7 +11,7 @@ Trecho offset: inputs at common mode, held differential output (untrimmed, one m
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
-XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
+XDUT vdd 0 inp inn outp outn clk ibias vcm 0 trecho
 XRIG outp outn vcm ibias vddl rig
 .include lib/opstart.spice
 Vck ck0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)

@@ -14,7 +14,7 @@ Trecho settle: full-scale steps, held output 4 ns after hold begins against the 
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
-XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
+XDUT vdd 0 inp inn outp outn clk ibias vcm 0 trecho
 XRIG outp outn vcm ibias vddl rig
 .include lib/opstart.spice
 * clk high 0-5, 10-15, 20-25, 65-70 ns and from 110 ns; stretched holds 25-65 and 70-110 ns (the

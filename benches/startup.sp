@@ -11,7 +11,7 @@ Trecho startup: supply ramp with the clock running, held output at the 20th hold
 
 Vdd vdd 0 pwl(0 0 200n {vdd} 420n {vdd})
 Vddl vddl 0 {vdd}
-XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
+XDUT vdd 0 inp inn outp outn clk ibias vcm 0 trecho
 XRIG outp outn vcm ibias vddl rig
 Vck ck0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 XCK ck0 clk vddl 0 clkdrv

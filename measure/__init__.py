@@ -5,6 +5,7 @@ spectrum  SFDR and harmonics of the held values
 fit       best-fit line and INL
 loop      loop gain from Tian's double injection, phase margin
 headroom  Vds - Vdsat from ngspice's show table
+stress    largest voltage across two terminals of any device, from a listing and a raw file
 clock     aperture jitter of the sampling edge from the jitter bench's log
 cpu       ngspice CPU time of a sign-off run, by bench
 datasheet the datasheet's curves from a sign-off run

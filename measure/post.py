@@ -7,7 +7,8 @@ unparsed line, a missing column, too few holds, a NaN) it prints no figure, one 
 "measure:" on stderr, and exits with 1.
 
 Kinds: function, sfdr, ramp, settle, offset, startup, cmstep (from tran.txt), loop (loop_dm.txt,
-loop_cm1.txt, loop_cm2.txt) and headroom (devices.txt). See each subcommand's --help.
+loop_cm1.txt, loop_cm2.txt), headroom (devices.txt) and stress (listing.txt, stress.raw). See each
+subcommand's --help.
 """
 
 import math
@@ -23,6 +24,7 @@ from measure.fit import inl
 from measure.headroom import headroom, stack, under
 from measure.loop import loop_figures, m2_currents
 from measure.spectrum import sfdr
+from measure.stress import device_stress, over, worst
 from measure.wave import Transient, find_holds, held_values, largest, need_holds, sampled_values, sampling_kick
 
 LOOPS = ("dm", "cm1", "cm2")
@@ -151,14 +153,24 @@ def cmstep(args):
 
 
 def startup(args):
-    """Supply ramp ending at --after: error of the --nth hold that begins after it against --vid."""
+    """Start ending at --after: error of the --nth hold that begins after it against --vid.
+
+    With --settled M, also the distance of the --nth hold from the M-th, the value it settles to."""
     if args.nth < 1:
         raise MeasureError(f"--nth {args.nth} must be at least 1")
+    if args.settled is not None and args.settled <= args.nth:
+        raise MeasureError(f"--settled {args.settled} must come after --nth {args.nth}")
     wave, holds = _transient(args)
     holds = holds.select(holds.begin > args.after)
-    need_holds(holds, args.nth, f"startup after {args.after:g} s")
+    last = args.nth if args.settled is None else args.settled
+    need_holds(holds, last, f"startup after {args.after:g} s")
     held = held_values(wave, holds.select(slice(args.nth - 1, args.nth)))[0]
-    return {"err_mv": abs(held - args.vid) * 1e3, "held_mv": held * 1e3}
+    figures = {"err_mv": abs(held - args.vid) * 1e3, "held_mv": held * 1e3}
+    if args.settled is not None:
+        settled = held_values(wave, holds.select(slice(args.settled - 1, args.settled)))[0]
+        figures["settled_err_mv"] = abs(held - settled) * 1e3
+        figures["settled_mv"] = settled * 1e3
+    return figures
 
 
 def loop(args):
@@ -222,6 +234,50 @@ def headroom_kind(args):
     return figures
 
 
+def _stress_report(found, listed, points, args, start, stop, label, level):
+    """Print on stderr what was counted, the worst device and every device over the level."""
+    where = f" under {', '.join(args.prefix)}" if args.prefix else ""
+    end = "the end" if stop is None else f"{stop:g} s"
+    print(f"{label}: counted {len(found)} of the {listed} MOS devices and capacitors in {args.listing}{where}; "
+          f"{points} time points of {args.raw}, {start:g} s to {end}", file=sys.stderr)
+    highest = worst(found)
+    print(f"{label}: the largest is {highest.value:.4f} V, {highest.pair} of {highest.device} at {highest.time * 1e9:.3f} ns",
+          file=sys.stderr)
+    # list every device over the level
+    high = over(found, level)
+    if not high:
+        print(f"{label}: no device is over {level:g} V", file=sys.stderr)
+    else:
+        print(f"{label}: {len(high)} device{'s' * (len(high) > 1)} over {level:g} V, worst first:", file=sys.stderr)
+    for item in high:
+        print(f"{label}:   {item.value:.4f} V  {item.pair:<12}  {item.time * 1e9:9.3f} ns  {item.device}", file=sys.stderr)
+    return highest
+
+
+def stress_kind(args):
+    """Largest voltage across two terminals of any device over --from .. --to: vmax_stress_v, stress_margin_mv.
+
+    Reads the expanded netlist (`listing expand > listing.txt`) and the binary raw file (`write
+    stress.raw`) that the deck writes after its transient. The pairs are gate-drain, gate-source,
+    drain-source, a capacitor's plates, and gate-bulk while the channel is not inverted; resistors
+    do not count. Lists on stderr the worst device and every device over --over V, worst first.
+    With --before T, the same over the run's start to T, in operation before a step, as
+    vmax_operation_v and operation_margin_mv.
+    """
+    vdd = _vdd(args)
+    level = vdd if args.over is None else args.over
+    folder = _folder(args)
+    prefixes = args.prefix or ()
+    found, listed, points = device_stress(folder / args.listing, folder / args.raw, args.start, args.stop, prefixes)
+    highest = _stress_report(found, listed, points, args, args.start, args.stop, "stress", level)
+    figures = {"vmax_stress_v": highest.value, "stress_margin_mv": (vdd - highest.value) * 1e3}
+    if args.before is not None:
+        found, listed, points = device_stress(folder / args.listing, folder / args.raw, 0.0, args.before, prefixes)
+        highest = _stress_report(found, listed, points, args, 0.0, args.before, "stress in operation", level)
+        figures.update({"vmax_operation_v": highest.value, "operation_margin_mv": (vdd - highest.value) * 1e3})
+    return figures
+
+
 def parser():
     top = CommandLine(prog="measure.post", description=__doc__.split("\n\n")[0])
     kinds = top.add_subparsers(dest="kind", required=True, parser_class=CommandLine)
@@ -264,6 +320,8 @@ def parser():
     sub.add_argument("--after", type=float, required=True, help="time (s) at which the supply ramp ends")
     sub.add_argument("--nth", type=int, default=20, help="which hold after the ramp to read (default 20)")
     sub.add_argument("--vid", type=float, required=True, help="the bench's constant differential input (V)")
+    sub.add_argument("--settled", type=int, help="a later hold, read as the settled value: also print settled_err_mv, "
+                     "the --nth hold's distance from it")
     sub = kind("headroom", headroom_kind, transient=False)
     sub.add_argument("--file", default="devices.txt", help="ngspice show table in the run folder (default: devices.txt)")
     sub.add_argument("--prefix", action="append", required=True, help="instance path of devices that count (repeat)")
@@ -271,6 +329,17 @@ def parser():
     sub.add_argument("--stack-prefix", action="append", help="instance path of a stack device (repeat); with --stack-point, "
                      "print stack_margin_mv, the least margin of these devices over the points")
     sub.add_argument("--stack-point", action="append", help="LABEL=FILE: an operating point's show table in the run folder (repeat)")
+    sub = kind("stress", stress_kind, transient=False)
+    sub.add_argument("--vdd", type=float, help="supply in V, for the margin and the default --over (default: $SIGNOFF_VDD)")
+    sub.add_argument("--raw", default="stress.raw", help="binary raw file of the transient in the run folder (default: stress.raw)")
+    sub.add_argument("--listing", default="listing.txt", help="ngspice's `listing expand` in the run folder (default: listing.txt)")
+    sub.add_argument("--from", dest="start", type=float, required=True, help="start of the window, s")
+    sub.add_argument("--to", dest="stop", type=float, help="end of the window, s (default: the end of the run)")
+    sub.add_argument("--prefix", action="append", help="instance path of devices that count, such as xdut.xcore. (repeat; "
+                     "default every device)")
+    sub.add_argument("--before", type=float, help="also the same figures over the run's start to this time (s), in operation "
+                     "before a step: vmax_operation_v, operation_margin_mv")
+    sub.add_argument("--over", type=float, help="list on stderr every device over this voltage, V (default: the supply)")
     sub = kind("loop", loop, transient=False)
     sub.add_argument("--only", help="comma list of the loops to read, of dm, cm1, cm2 (default all three)")
     sub.add_argument("--m2", help="show table of ids at the operating point: M2's current, checked against its design")

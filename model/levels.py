@@ -96,7 +96,7 @@ def deck():
 
 Vdd vdd 0 {{vdd}}
 Vddl vddl 0 {{vdd}}
-XDUT vdd 0 inp inn outp outn clk ibias vcm trecho
+XDUT vdd 0 inp inn outp outn clk ibias vcm 0 trecho
 XRIG outp outn vcm ibias vddl rig
 .include ../lib/opstart.spice
 Vck ck0 0 pwl(

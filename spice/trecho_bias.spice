@@ -1,5 +1,5 @@
 * trecho_bias: Trecho's bias generator
-.subckt trecho_bias ibias vcm vbtp vbcp vbcn vcmi vcm1 vbias2 vdd vss
+.subckt trecho_bias ibias vcm vbtp vbcp vbcn vcmi vcm1 vbias2 awake sleep vdd vss
 XMNB0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u         ; reference diode, one 4 um finger at the bench's 50 uA
 * vbtp: PMOS current-source gate
 XMNB1 vbtp ibias vss vss sg13_lv_nmos w=4u l=0.5u          ; 50 uA sink
@@ -45,4 +45,16 @@ XMA2 vbias2 vcm ta vss sg13_lv_nmos w=10u l=0.5u ng=5
 XMA3 na na vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2           ; mirror load
 XMA4 vbias2 na vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XCD5 vbias2 vss cap_cmim w=36.5u l=36.5u                   ; 2 pF: the loop's dominant pole, and holds vbias2 at each refresh
+* Off state (sleep high, awake low): the mirror gates to their off rails, and M2's bias node to
+* vdd. Small devices, off in operation.
+XMOT vbtp awake vdd vdd sg13_lv_pmos w=1u l=0.13u          ; tails off
+XMOC vbcp awake vdd vdd sg13_lv_pmos w=1u l=0.13u          ; PMOS cascodes off
+* vbias2 to vdd turns M2's replica off, and M2 through the level shift's pulls: it also takes o1's
+* pull-up current through the batteries (at 1 um vbias2 sat 18 mV over vdd at fast_cold)
+XMOB vbias2 awake vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMON nb6 sleep vss vss sg13_lv_nmos w=1u l=0.13u           ; low-Vdsat sinks off
+XMOL vbcn sleep vss vss sg13_lv_nmos w=1u l=0.13u          ; NMOS cascodes off
+* The replica's drain to vdd, where it goes anyway when the bias fails: left floating it followed
+* vbias2 over vdd, and pulled down it kicked ibias 83 mV under vss through XMNB5's gate
+XMOD d2 awake vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends trecho_bias

@@ -1,8 +1,15 @@
 * trecho_clkgen: non-overlapping clock generator
-.subckt trecho_clkgen clk p1 p1b p1e p1eb p2 p2b vdd vss
-* input buffer: about 7 um of gate on the clk pin (well under its 50 fF)
-XMI0N ckb clk vss vss sg13_lv_nmos w=2u l=0.13u
-XMI0P ckb clk vdd vdd sg13_lv_pmos w=5u l=0.13u
+.subckt trecho_clkgen clk awake sleep p1 p1b p1e p2 p2b vdd vss
+* Input gate: while asleep a transmission gate cuts clk off and cki is held at vdd, so the
+* generator rests in the sampling state (p1 and p1e high, p2 low) and no node after the pin
+* toggles while clk runs. A NOR in place of the first inverter left a node of its PMOS stack
+* floating while asleep, and sleep's or clk's edges pushed it 0.16 to 0.4 V over vdd.
+XMGN cki awake clk vss sg13_lv_nmos w=4u l=0.13u            ; with the PMOS about 0.5 kohm: 10 ps into the first stage
+XMGP cki sleep clk vdd sg13_lv_pmos w=8u l=0.13u
+XMGH cki awake vdd vdd sg13_lv_pmos w=1u l=0.13u            ; cki high while asleep
+* input buffer: about 7 um of gate on cki (the pin sees the gate's 12 um of junction and channel)
+XMI0N ckb cki vss vss sg13_lv_nmos w=2u l=0.13u
+XMI0P ckb cki vdd vdd sg13_lv_pmos w=5u l=0.13u
 XMI1N ck ckb vss vss sg13_lv_nmos w=2u l=0.13u
 XMI1P ck ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
 * NOR1: n1 = NOR(ckb, p2), high while sampling
@@ -24,8 +31,6 @@ XMC1P a1 n1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 * p1e driver: about 60 ps into 100 fF
 XMC2N p1e a1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMC2P p1e a1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
-XMC3N p1eb p1e vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMC3P p1eb p1e vdd vdd sg13_lv_pmos w=1.3u l=0.13u
 * a4 = /a1, one stage. The early gap needs no more: P1c's own turn-off from p1 falling gives
 * most of it. Two more stages would move P2 later, and at typical a p2 fed back from p1e would
 * no longer overlap P1c clearly.

@@ -1,5 +1,5 @@
 * trecho_cmfb2: second-stage common-mode feedback
-.subckt trecho_cmfb2 outp outn vcm vcmc2 vbtp vdd vss
+.subckt trecho_cmfb2 outp outn vcm vcmc2 vbtp sleep vdd vss
 * attenuators, ratio 0.55: the pairs' gates near 0.33 V lift their sources, so that the pair
 * devices keep their margin with vcmc2 where the steered sinks need it
 XRTA outp ap vss rppd w=1u l=69.8u                          ; 18 kohm: 257 ohm/sq x 69.8 + 70 ohm heads
@@ -25,4 +25,6 @@ XM4B2 vcmc2 ar sb sb sg13_lv_pmos w=40u l=0.13u ng=8
 * mirror load: output resistance with Vdsat small enough for vcmc2's range
 XMD4 nd2 nd2 vss vss sg13_lv_nmos w=16u l=0.6u ng=4          ; 100 uA at balance; L = 0.6 um, so that vcmc2 away from nd2 (the steered sinks set it) costs little offset
 XMM4 vcmc2 nd2 vss vss sg13_lv_nmos w=16u l=0.6u ng=4          ; 1:1 onto vcmc2
+* Off state: the steered sinks off
+XMSC vcmc2 sleep vss vss sg13_lv_nmos w=1u l=0.13u
 .ends trecho_cmfb2

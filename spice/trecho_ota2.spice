@@ -1,5 +1,5 @@
 * trecho_ota2: second stage with Miller compensation
-.subckt trecho_ota2 gate2p gate2n o1p o1n outp outn vcmc2 vdd vss
+.subckt trecho_ota2 gate2p gate2n o1p o1n outp outn vcmc2 sleep vdd vss
 * M2, gated from o1 through the level shift (trecho_shift); its gate level vbias2 comes from a
 * replica of M2 in trecho_bias whose drain sits at the outputs' level
 XMP2A outp gate2p vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40  ; 1.5 mA: 40 fingers of 2.5 um, the vbias2 replica is four at 150 uA
@@ -24,4 +24,8 @@ XCCA za outp cap_cmim w=31.6u l=31.6u                       ; 1.5 pF
 XRZB o1n yb vss rppd w=4u l=0.74u
 XRSB yb zb vss rsil w=1u l=9.5u
 XCCB zb outn cap_cmim w=31.6u l=31.6u
+* Off state: the replica's sinks off and both outputs to vss
+XMSR nr2 sleep vss vss sg13_lv_nmos w=1u l=0.13u
+XMSP outp sleep vss vss sg13_lv_nmos w=4u l=0.13u
+XMSN outn sleep vss vss sg13_lv_nmos w=4u l=0.13u
 .ends trecho_ota2

@@ -205,6 +205,26 @@ def test_startup_reads_the_nth_hold_after_the_ramp(tmp_path, run):
     assert code == 1 and "too few holds" in err
 
 
+def test_startup_against_a_later_hold(tmp_path, run):
+    held = np.full(30, 0.2)
+    held[:5] = 0.0
+    held[7], held[12] = 0.2031, 0.2012  # the 3rd and 8th holds after hold 4
+    begins = holds_file(tmp_path, held, np.full(30, 0.2))
+    after = begins[4] + 1e-9
+    code, figures, _ = run("startup", "--after", str(after), "--nth", "3", "--vid", "0.2", "--settled", "8")
+    assert code == 0 and figures["settled_err_mv"] == pytest.approx(1.9, rel=1e-6)
+    assert figures["settled_mv"] == pytest.approx(201.2) and figures["err_mv"] == pytest.approx(3.1, rel=1e-6)
+    # swap the two: the distance keeps its size
+    held[7], held[12] = 0.2012, 0.2031
+    holds_file(tmp_path, held, np.full(30, 0.2))
+    code, figures, _ = run("startup", "--after", str(after), "--nth", "3", "--vid", "0.2", "--settled", "8")
+    assert code == 0 and figures["settled_err_mv"] == pytest.approx(1.9, rel=1e-6) and figures["err_mv"] == pytest.approx(1.2, rel=1e-6)
+    code, _, err = run("startup", "--after", str(after), "--nth", "3", "--vid", "0.2", "--settled", "3")
+    assert code == 1 and "must come after" in err
+    code, _, err = run("startup", "--after", str(after), "--nth", "3", "--vid", "0.2", "--settled", "26")
+    assert code == 1 and "too few holds" in err
+
+
 def write_loop(folder, name, gm1):
     fu = 100e6
     pole1, pole2 = fu / np.tan(np.radians(85)), fu / np.tan(np.radians(35))

@@ -24,7 +24,7 @@ Vddl vddl 0 {vdd}
 Vhalf half 0 {vdd/2}
 Vck ck0 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 XCK ck0 clk vddl 0 clkdrv
-XDUT clk p1 p1b p1e p1eb p2 p2b vdd 0 trecho_clkgen
+XDUT clk vdd 0 p1 p1b p1e p2 p2b vdd 0 trecho_clkgen
 * loads as in trecho_core: four switches on p1/p1b, two on p2/p2b, the sampling network on p1e
 Va a 0 0.6
 XL1 a b1 g1 p1 p1b vdd 0 trecho_bootsw
@@ -59,7 +59,7 @@ CW5 p2b 0 20f
 * little to set the summing nodes.
 RSP sp vcmi 10meg
 RSN sn vcmi 10meg
-.nodeset v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.n1)=0 v(xdut.a1)={vdd} v(p1e)=0 v(p1eb)={vdd}
+.nodeset v(xdut.ckb)={vdd} v(xdut.ck)=0 v(xdut.n1)=0 v(xdut.a1)={vdd} v(p1e)=0
 + v(xdut.a4)=0 v(p1b)={vdd} v(xdut.a5)={vdd} v(p1)=0
 + v(xdut.n2)={vdd} v(p2b)=0 v(xdut.b1)=0 v(p2)={vdd}
 

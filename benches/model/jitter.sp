@@ -1,8 +1,8 @@
 Trecho jitter: aperture jitter of the sampling edge, estimated from .noise of the clock path
 * An estimate, labelled as one: ngspice has no periodic noise analysis and its devices are silent
 * in a transient. The sampling instant is p1e's falling edge, which clk's falling edge starts
-* through four stages of trecho_clkgen: ckb (input inverter XMI0), n1 (NOR1, with p2 low), a1
-* (XMC1) and p1e (driver XMC2). Figures for each stage k of ckb, n1, a1, p1e:
+* through four stages of trecho_clkgen: ckb (input inverter XMI0, behind the input gate, awake),
+* n1 (NOR1, with p2 low), a1 (XMC1) and p1e (driver XMC2). Figures for each stage k of ckb, n1, a1, p1e:
 *   slope_k_v_ns  slope of the stage's output at its vdd/2 crossing on this edge, from a 1.2 ns
 *                 transient with 2 ps steps, signed (ckb and a1 rise, n1 and p1e fall)
 *   trip_k_v      the stage's input level that puts its output at vdd/2 (DC sweeps, 5 mV steps
@@ -49,10 +49,10 @@ Vhalf half 0 {vdd/2}
 * clk high (sampling) at DC, falling edge at 0.3 ns
 Vck ck0 0 dc {vdd} pulse({vdd} 0 0.3n 50p 50p 5n 10n)
 XCK ck0 clk vddl 0 clkdrv
-XDUT clk p1 p1b p1e p1eb p2 p2b vdd 0 trecho_clkgen
+XDUT clk vdd 0 p1 p1b p1e p2 p2b vdd 0 trecho_clkgen
 * vcmi for P1s's channels
 Iib vddl ibias 50u
-XBIAS ibias cm vbtp vbcp vbcn vcmi vcm1 vbias2 vdd 0 trecho_bias
+XBIAS ibias cm vbtp vbcp vbcn vcmi vcm1 vbias2 vdd 0 vdd 0 trecho_bias
 * sampling network on p1e, bottom plates at the input common mode
 Vcm cm 0 0.6
 XS cm cm sump sumn vcmi p1e 0 trecho_sampnet
@@ -79,7 +79,7 @@ RP2 p2 0 1e12 noisy=0
 * A first guess for the operating point in sampling (a guess only). Without it the operating point
 * needs source stepping, about 1 s a run.
 .nodeset v(sump)=0.45 v(sumn)=0.45 v(clk)={vdd} v(xdut.ckb)=0 v(xdut.ck)={vdd} v(xdut.n1)={vdd}
-+ v(xdut.a1)=0 v(p1e)={vdd} v(p1eb)=0 v(xdut.a4)={vdd} v(p1b)=0
++ v(xdut.a1)=0 v(p1e)={vdd} v(xdut.a4)={vdd} v(p1b)=0
 + v(xdut.a5)=0 v(p1)={vdd} v(xdut.n2)=0 v(p2b)={vdd} v(xdut.b1)={vdd} v(p2)=0
 
 .control

@@ -14,7 +14,7 @@ p2 non-overlapping: p1 (and p1e) rise only once p2 has fallen, and p2 only once 
 p1e is tapped two stages after n1, p1b three and p1 four, so at the sampling instant p1e falls (P1s
 opens) one stage before p1b rises (P1c's gate pull-down turns on), and p1 falls one stage after;
 p1 is fed back, so P2 turns on after P1c is off. Each complement leads its phase by one small stage.
-p1eb is made by a minimum inverter and drives nothing. Drivers give edges of about 60 ps into the
+Drivers give edges of about 60 ps into the
 switch gates and 20 fF of wire at typical.
 
 **trecho_bootsw.** The driven side a is the input for P1c and the amplifier output for P2 and the
