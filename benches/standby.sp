@@ -8,13 +8,14 @@ Trecho standby: the IP's supply current with the bias cut or in power-down, and 
 * clock = 0: clk stops low at its fall at 15 ns, so the step comes mid-hold with the clock still;
 * clock = 1: clk stops high at its rise at 10 ns (the step comes 7.5 ns into a stopped sampling phase);
 * clock = 2: clk runs on.
-* idd_ua: the IP's supply current averaged over the last 0.5 us of the 2 us run, in uA (the bias
-* current is not in it: in power-down it flows into the clamp from the bench supply).
+* idd_ua: the IP's supply current averaged from 0.9 to 1.2 us, in uA (the bias current is not in
+* it: in power-down it flows into the clamp from the bench supply). It still falls slowly there,
+* as the last nodes leak to their rails: 0.65 uA at 1 us and 0.23 uA at 2 us at typical.
 * The stress post reads every device of the kit (stress.raw, listing.txt): the largest voltage
 * across two terminals of any device from 17 ns on, through the step and after it, and the same in
 * operation before it (0 to 17 ns: two clock edges each way).
 * The rig's own 50 uA source runs into a bench resistor here; this deck's own source feeds ibias.
-* Simulated time: 2 us. Output step 1 ns, largest step 10 ns: ngspice's error control takes
+* Simulated time: 1.2 us. Output step 1 ns, largest step 10 ns: ngspice's error control takes
 * smaller ones through the step and at each clock edge.
 .include ../spice/trecho.spice
 .include lib/rig.spice
@@ -45,10 +46,10 @@ Rsn sn inn 50
 .control
 listing expand > listing.txt
 save allv i(Vdd)
-tran 1n 2u 0 10n
+tran 1n 1.2u 0 10n
 * write the node voltages before any measure adds its own vectors
 write stress.raw
-meas tran idd_avg avg i(Vdd) from=1.5u to=2u
+meas tran idd_avg avg i(Vdd) from=0.9u to=1.2u
 let idd_ua = -idd_avg * 1e6
 print idd_ua
 * CPU time of this run, for the CI's table
