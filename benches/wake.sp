@@ -2,9 +2,9 @@ Trecho wake: the held output after pd falls with the clock running
 * The whole circuit on transistors at the corner's supply, bias current in, clock running from
 * t = 0, pd high from the start (the operating point is taken in power-down) and falling at 20 ns
 * (100 ps edge). Constant differential input of +0.25 V (0.725 / 0.475 V).
-* The post prints the 50th hold that begins after pd falls against the 52nd (settled_err_mv), and
+* The post prints the 50th hold that begins after pd falls against the 51st (settled_err_mv), and
 * against the input (err_mv).
-* Simulated time: 540 ns. Output step 100 ps: ngspice's error control sets the step.
+* Simulated time: 530 ns. Output step 100 ps: ngspice's error control sets the step.
 .include ../spice/trecho.spice
 .include lib/rig.spice
 .include lib/clkdrv.spice
@@ -24,7 +24,7 @@ Rsn sn inn 50
 
 .control
 save v(clk) v(inp) v(inn) v(outp) v(outn)
-tran 100p 540n
+tran 100p 530n
 let clk = v(clk)
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)

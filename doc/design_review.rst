@@ -10,7 +10,8 @@ second-pass plan (P1 to P5), and one reviewer's reading of the common-mode chang
 had no part in it; that reading came after the change was built and run, not before it, and its
 findings stand as open items where this pass did not act on them; the fourth review of the circuit at
 five corners, its model and its layout (U1 to U20), and one reviewer's reading of the third-pass plan
-(V1 to V4), whose rows cite the stage-interface circuit and the README's run. Runs named ``extracted`` are the ``signoff run`` of each configuration
+(V1 to V4), whose rows cite the stage-interface circuit and the README's run; U3, V3, V4, P4 and C7
+cite the power-down circuit and its README run. Runs named ``extracted`` are the ``signoff run`` of each configuration
 whose figures stand in the README (the drawn core's C-only extraction); ``schematic`` figures are the
 README's schematic runs (``signoff sim ... --schematic``); other runs are named where they appear.
 The rows T1 to P5 cite the runs of the five-corner circuit; the rows before them keep the figures of
@@ -362,9 +363,9 @@ or a figure read wrongly; low, a loss of margin or of record.
      - Power-down left nodes and currents undefined
      - the ibias pin driven into a junction; o1 left to leakage
      - medium
-     - not in this pass (Step 2)
-     - power-down rows (to come)
-     - open, listed in signoff/pending (powerdown)
+     - pin pd: an NMOS clamps ibias to vss; the mirror gates go to their off rails, o1 and M2's gates and vbias2 to vdd, nr2, vcmc2 and both outputs to vss; the clock generator rests in the sampling state (trecho_wake and the off-state pulls)
+     - standby bench at typ and fast_hot, clk stopped low, high and running (rows pd_current, pd_current_typ, pd_stress); wake bench at typ, slow_cold and fast_hot (row wake_from_pd)
+     - supply current and wake-up met (README's run); no device over vdd not met, pending (pd_stress): the clock generator's edges, also in operation
    * - P5
      - CPU time and the planted faults' homes
      - the rows add up to about 181 core-minutes
@@ -418,9 +419,9 @@ or a figure read wrongly; low, a loss of margin or of record.
      - The o1-fed sinks conduct when ibias is absent
      - vdd before ibias: o1 floats, and the replica can turn the second stage's sinks on with M2
      - low
-     - not run in this pass: a start-up case with ibias late comes with power-down (Step 2), where o1 is pulled to vdd
-     - startup bench with ibias late (to come)
-     - open, listed in signoff/pending (startup_ibias_late)
+     - the bias detector holds the IP off until ibias arrives: o1 and M2's gates at vdd, nr2 and the outputs at vss (trecho_wake)
+     - late-bias bench, ibias 0.5 us after the supply ramp, at slow_cold and fast_hot (row late_bias_startup); standby bench with the bias cut (rows nobias_current, nobias_current_typ)
+     - met (README's run)
    * - C8
      - vbnl depends on floating summing nodes with the clock stopped in hold
      - a late clock leaves the first stage's loads on the sums' leakage level until the first sampling phase
@@ -460,9 +461,9 @@ or a figure read wrongly; low, a loss of margin or of record.
      - Without ibias the second stage is a crowbar
      - ibias at 1 nA, clk running: 10.7 mA at typ, 25.1 mA at fast_hot
      - high
-     - not built in this pass: a detector and pulls on o1, M2's gates and bias come with power-down (architecture, Third pass, Step 1c)
-     - none run in this pass
-     - open, listed in signoff/pending (startup_ibias_late, powerdown)
+     - a bias detector released by a copy of ibias and held on by default (trecho_wake), and pulls that turn every current off without bias
+     - standby bench with the bias cut mid-hold at typ, fast_cold and fast_hot, clk stopped low and high (rows nobias_current, nobias_current_typ); late-bias bench at slow_cold and fast_hot (row late_bias_startup); planted fault wake_detector_pullup_missing
+     - met (README's run; design notes, No current without bias, and power-down)
    * - U4
      - The replicas mistrack, and the headroom row prints only its least device
      - XMTR -7 mV at slow_hot; the replica pair's Vsg above the pair's; XMNLR's Vds off the loads'; XMNB3 -28 mV at slow_hot
@@ -551,13 +552,13 @@ or a figure read wrongly; low, a loss of margin or of record.
      - A pull on o1 no longer turns M2 off
      - o1 rising to vdd in a hold kicks M2's gate to about 1.47 V at fast_cold
      - medium
-     - pulls on both M2 gates and vbias2 come with power-down (Step 1c)
-     - none run in this pass
-     - open (powerdown)
+     - M2's gates pulled to vbias2 (their well on vbias2, no leak onto the floating gate), vbias2 to vdd, o1's pull slow
+     - standby bench, bias cut and power-down, stress figure read on every device (rows nobias_stress, pd_stress); loop bench at fast_hot for the gates' leak
+     - M2's gates within 9 mV of vdd at fast_hot through the step; the rows themselves stay pending on the clock generator's edges (signoff/pending)
    * - V4
      - The power-down current depends on the clock
      - gated at the NOR pair the buffers still toggle
      - low
-     - pd gated at the clock generator's first stage, with power-down (Step 1c)
-     - none run in this pass
-     - open (powerdown)
+     - a transmission gate in front of the clock generator's first stage, its input held at vdd while asleep
+     - standby bench in power-down with clk running against stopped (rows pd_current, pd_current_typ)
+     - met: the same current with clk running as stopped (README's run)

@@ -8,25 +8,34 @@ cells, the core extracted) and SIGNOFF_DIR (the run folder) set. At that corner 
    levels (benches/model/levels.sp: offset, gain, pedestal polynomial, slewing and settling),
    noise (benches/noise.sp: input-referred noise) and jitter (benches/model/jitter.sp: aperture
    jitter of the p1e edge);
-2. runs the transistors' 128-sample tone once more (benches/sfdr.sp, the deck of row sfdr), which
-   the parameters never see;
+2. takes the transistors' 128-sample tone (benches/sfdr.sp, the deck of row sfdr), which the
+   parameters never see;
 3. prints the model's figures and its SFDR against the transistors' as `name = number`.
+
+With --tone it is bench `sfdr` instead: it takes the same tone and prints row sfdr's figures as the
+post `measure.post sfdr --skip 8 --count 128` reads them, with the record's tran.txt in the run
+folder. Both benches compose the tone's deck alike, and the deck's text with its header's and cells'
+contents keys one shared run under build/tone/: whichever bench comes first at a corner simulates,
+and the other waits for it and reads its record, so the circuit's longest transient runs once.
 
 It writes parameters.json (the model's parameters at this corner) beside them. Any ngspice error,
 missing output or measurement failure ends it with exit status 1 and a line starting "model:".
 """
 
+import fcntl
+import hashlib
 import json
 import math
 import os
 from pathlib import Path
 import re
+import shutil
 import subprocess
 import sys
 
 from measure import MeasureError, command
 from measure.clock import jitter
-from measure.post import tone_record
+from measure.post import run as post_run, tone_record
 from measure.spectrum import sfdr
 from measure.wave import Transient, find_holds
 from model.parameters import from_levels
@@ -114,6 +123,39 @@ def simulate(name, deck, folder, header, netlist):
     return place, text
 
 
+def tone_key(deck, header, netlist):
+    """A hash of the tone's deck as simulated: its text with the header's and the cells' contents.
+
+    Comment lines do not count, since sign-off names the bench in its cells file's first line."""
+    text = deck_text(deck, header, netlist)
+    parts = [text] + [Path(path).read_text(errors="replace") for path in (header, netlist)]
+    kept = "\n".join(line for part in parts for line in part.splitlines()
+                     if not line.startswith("*") and not line.startswith(".include "))
+    return hashlib.sha256(kept.encode()).hexdigest()[:20]
+
+
+def shared_tone(folder, header, netlist):
+    """The tone's run folder, simulated here or taken from the bench that ran it first at this corner.
+
+    The shared runs live in $TRECHO_TONE_STORE, build/tone unless set."""
+    deck = ROOT / "benches" / "sfdr.sp"
+    store = Path(os.environ.get("TRECHO_TONE_STORE") or ROOT / "build" / "tone")
+    store.mkdir(parents=True, exist_ok=True)
+    key = tone_key(deck, header, netlist)
+    with open(store / f"{key}.lock", "w") as lock:
+        # Wait while another bench runs the same deck
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        place = store / key
+        if (place / "done").is_file():
+            say(f"tone taken from {place}, run by the bench that came first")
+            return place
+        shutil.rmtree(place, ignore_errors=True)
+        simulated, _ = simulate("tone", deck, folder, header, netlist)
+        shutil.copytree(simulated, place)
+        (place / "done").write_text("complete\n")
+        return place
+
+
 def printed(text, name, what):
     """The last `name = number` that a deck printed."""
     values = [value for key, value in VALUE_LINE.findall(text) if key == name]
@@ -156,8 +198,8 @@ def run():
     # Run the model
     model = figures(parameters)
 
-    # Run the transistors' tone once more
-    place, _ = simulate("tone", benches / "sfdr.sp", folder, header, netlist)
+    # Take the transistors' tone
+    place = shared_tone(folder, header, netlist)
     transistors = transistor_tone(place, vdd)
 
     # Print the figures
@@ -179,9 +221,26 @@ def run():
         print(f"{name} = {value:.6g}")
 
 
-def main():
+def tone():
+    """Bench sfdr: the shared tone's record into the run folder, and row sfdr's figures."""
+    folder, header, netlist, vdd = environment()
+    place = shared_tone(folder, header, netlist)
+    shutil.copyfile(place / "tran.txt", folder / "tran.txt")
+    found = post_run(["sfdr", "--dir", str(folder), "--vdd", f"{vdd!r}", "--skip", str(TONE_SKIP),
+                      "--count", str(TONE_COUNT), "--bin", str(TONE_BIN)])
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=()):
+    argv = list(argv)
+    if argv == ["--tone"]:
+        return command("model", tone)
+    if argv:
+        print(f"model: unknown arguments {' '.join(argv)} (only --tone)", file=sys.stderr)
+        return 1
     return command("model", run)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

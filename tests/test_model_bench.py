@@ -52,9 +52,10 @@ def test_a_missing_include_fails(project, tmp_path):
 
 
 FAKE = """#!/bin/sh
-# Copy the run folder's namesake under $FAKE_RUNS and print its stdout.txt
+# Copy the run folder's namesake under $FAKE_RUNS and print its stdout.txt; count the runs
 if [ -n "$FAKE_RUNS" ]; then
   stage="$FAKE_RUNS/$(basename "$PWD")"
+  echo "$(basename "$PWD")" >> "$FAKE_RUNS/count.txt"
   [ -f "$stage/stdout.txt" ] || { echo "fake ngspice has no run $stage"; exit 1; }
   [ ! -f "$stage/tran.txt" ] || cp "$stage/tran.txt" .
   cat "$stage/stdout.txt"
@@ -166,12 +167,12 @@ def bench_run(tmp_path, fake_ngspice):
     header = write(tmp_path / "header.spice", "* corner header\n")
     netlist = write(tmp_path / "netlist.spice", ".subckt trecho_core a\n.ends trecho_core\n")
     for name, value in (("SIGNOFF_DIR", out), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
-                        ("SIGNOFF_VDD", VDD), ("FAKE_RUNS", runs)):
+                        ("SIGNOFF_VDD", VDD), ("FAKE_RUNS", runs), ("TRECHO_TONE_STORE", tmp_path / "tone")):
         fake_ngspice.setenv(name, str(value))
 
-    def call(capsys, **staging):
+    def call(capsys, argv=(), **staging):
         stage_runs(runs, **staging)
-        status = bench.main()
+        status = bench.main(argv)
         printed, err = capsys.readouterr()
         found = dict(line.split(" = ") for line in printed.splitlines())
         return status, {name: float(value) for name, value in found.items()}, err.splitlines(), out
@@ -234,3 +235,34 @@ def test_the_bench_fails_on_a_bad_run(bench_run, capsys, staging, words):
     print(f"checking the bench fails with {words!r}: {err[-1]}")
     assert status == 1 and found == {}
     assert err[-1].startswith("model: ") and words in err[-1]
+
+
+def test_the_tone_runs_once_for_both_benches(bench_run, capsys, tmp_path):
+    # bench sfdr first: it simulates the tone and prints row sfdr's figures
+    status, tone, err, out = bench_run(capsys, argv=["--tone"])
+    assert status == 0, err
+    assert tone["sfdr_db"] == pytest.approx(80.0, abs=0.01) and tone["fund_bin"] == 63 and (out / "tran.txt").is_file()
+    # the model's bench then takes the same record without a run of its own
+    status, found, err, _ = bench_run(capsys)
+    assert status == 0, err
+    assert any("tone taken from" in line for line in err)
+    assert found["transistor_sfdr_db"] == pytest.approx(tone["sfdr_db"], abs=1e-4)
+    runs = (tmp_path / "runs" / "count.txt").read_text().split()
+    print("sfdr bench:", tone, "ngspice runs:", runs)
+    assert runs.count("tone") == 1 and runs.count("levels") == 1
+
+
+def test_another_corner_runs_its_own_tone(bench_run, capsys, tmp_path, monkeypatch):
+    status, _, err, _ = bench_run(capsys, argv=["--tone"])
+    assert status == 0, err
+    # a header of another corner keys another run
+    header = write(tmp_path / "header_slow.spice", "* slow\n.temp -40\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    status, _, err, _ = bench_run(capsys, argv=["--tone"])
+    assert status == 0, err
+    assert (tmp_path / "runs" / "count.txt").read_text().split().count("tone") == 2
+
+
+def test_an_unknown_argument_fails(capsys):
+    assert bench.main(["--tones"]) == 1 and "unknown arguments" in capsys.readouterr().err
+

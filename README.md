@@ -3,11 +3,13 @@
 Trecho is a fully differential, flip-around, bottom-plate sample-and-hold for a 7-bit, 100 MS/s
 flash ADC, on IHP SG13G2 (sg13_lv devices, cap_cmim capacitors, rppd resistors), for a 1.08 to
 1.32 V supply and -40 to 105 C. It samples while clk is high and holds while it is low; the held
-differential output is valid from 4 ns after the clk edge that starts the hold.
+differential output is valid from 4 ns after the clk edge that starts the hold. It draws no current
+without its bias, and a pin pd turns it off.
 
 The core (sampling network, five bootstrapped switches and the o1 reset, both amplifier stages
 and both common-mode loops) is drawn: DRC clean, LVS matched, and every bench simulates its C-only
-extraction. The clock generator and the bias stay schematic cells. A behavioural model
+extraction. The clock generator, the bias and the wake cell (bias detector and power-down) stay
+schematic cells. A behavioural model
 (model/trecho_model.py) takes its parameters from block benches at each corner and runs long
 records in seconds. doc/datasheet.md is the user's datasheet, with its curves. What is not met or
 not built yet is listed in `signoff/pending`.
@@ -27,6 +29,7 @@ not built yet is listed in `signoff/pending`.
  ibias --> trecho_bias   --> tail, cascode and load biases; vcm1 (o1 reference); vcmi (summing nodes);
                              vbias2 (M2's gate level, from a replica of M2 held at vcm)
  vcm   --> trecho_cmfb2 (0.6 V reference, attenuator load) and trecho_bias (vbias2 amplifier, a gate)
+ ibias, pd --> trecho_wake --> awake, sleep: every current off without bias or with pd high
 ```
 
 - Sampling (clk high): each Cs tracks its input through a bootstrapped NMOS (P1c); P1s holds the
@@ -157,6 +160,7 @@ Ports of `trecho`, the top level:
 | clk | in | 100 MHz, 50 % duty: sample while high, hold while low |
 | ibias | in | 50 uA from the user into a diode-connected NMOS (42.5 to 57.5 uA covered by the rows ibias_low and ibias_high) |
 | vcm | in | 0.6 V reference (the ladder's midpoint): cmfb2's attenuator and the gate of the vbias2 amplifier |
+| pd | in | power-down, active high, CMOS levels: ibias clamped to vss, every current off, outputs at vss |
 
 Ports of `trecho_core`, the drawn block, in order:
 
@@ -170,26 +174,47 @@ Ports of `trecho_core`, the drawn block, in order:
 | sump, sumn | summing nodes |
 | vcm, vcmi, vcm1, vbias2, vbtp, vbcp, vbcn | references and biases from trecho_bias, vcm from the pin |
 | p1, p1b, p1e, p2, p2b | clock phases from trecho_clkgen |
+| awake, sleep | from trecho_wake: sleep high turns the core's currents off |
 | vdd, vss | supply |
 
 Each loop-break pair (yp beside outp, x1p beside o1p) sits side by side on the core's right edge.
 Each bootstrapped switch's boosted gate is a net of the core (gcp, gcn, g2p, g2n, gro), and so are M2's
 gates behind the level shift (gate2p, gate2n).
 
+## Start-up and power-down
+
+You may bring up vdd, ibias and pd in any order. While ibias is absent (under about 8 uA) or pd is
+high, the IP is asleep: every current is off, the clock generator rests in the sampling state
+whatever clk does, o1 and M2's gates sit at vdd and both outputs at vss. With pd high an NMOS
+clamps ibias to vss, so your bias source keeps a path. The IP wakes by itself once ibias flows and
+pd is low, with clk running.
+
+| event | what you do | first valid hold |
+|---|---|---|
+| supply up | ramp vdd with ibias and clk present, pd low | the 20th hold after the ramp (row startup) |
+| bias late | ibias may arrive after vdd | the 20th hold after ibias arrives (row late_bias_startup) |
+| power-down | raise pd; ibias may stay | none while pd is high |
+| wake-up | lower pd with clk running | the 50th hold after pd falls is within 4.7 mV of its settled value (row wake_from_pd) |
+
+The standby bench (benches/standby.sp) cuts the bias or raises pd in the middle of a hold, with clk
+stopped low, stopped high or running, and prints the IP's supply current 0.9 to 1.2 us later and
+the largest voltage across any device of the IP through the step and before it (measure/stress.py).
+
 ## Files
 
 | file | block |
 |---|---|
-| spice/trecho_clkgen.spice | non-overlapping clock generator (cross-coupled NOR pair), p1, p1e, p2 and complements |
+| spice/trecho_clkgen.spice | non-overlapping clock generator (cross-coupled NOR pair), p1, p1e, p2 and complements; an input gate that holds the sampling state while asleep |
+| spice/trecho_wake.spice | bias detector (a copy of ibias against a weak pull-up) and pd: awake and sleep; pd's clamp on ibias |
 | spice/trecho_bootsw.spice | clock-bootstrapped NMOS switch (P1c, P2, the output reset), boosted gate as a port |
 | spice/trecho_o1reset.spice | the first-stage reset, a transmission gate across o1p and o1n |
 | spice/trecho_sampnet.spice | Cs (8 cap_cmim units a side) and the plain P1s switches |
-| spice/trecho_bias.spice | biases from ibias, each Vds from a diode of the protected kind at a higher density; vcmi; vcm1 between the first stage's cascode source levels; vbias2 from a replica of M2 whose drain an amplifier holds at vcm |
+| spice/trecho_bias.spice | biases from ibias, each Vds from a diode of the protected kind at a higher density; vcmi; vcm1 between the first stage's cascode source levels; vbias2 from a replica of M2 whose drain an amplifier holds at vcm; the mirror gates to their off rails and vbias2 to vdd while asleep |
 | spice/trecho_ota1.spice | telescopic first stage, PMOS input pair of 16 instances a side; its fixed loads follow a replica of the stack whose pair sits on the summing nodes |
-| spice/trecho_shift.spice | the level shift between the stages: a 4.4 pF switched-capacitor battery a side, refreshed to vbias2 while p1 resets o1 |
-| spice/trecho_ota2.spice | PMOS common-source second stage on gate2p and gate2n, Miller Cc from o1 through Rz (rppd and rsil); two thirds of its sinks follow a replica of M2 on M2's gates |
+| spice/trecho_shift.spice | the level shift between the stages: a 4.4 pF switched-capacitor battery a side, refreshed to vbias2 while p1 resets o1; o1 to vdd and M2's gates to vbias2 while asleep |
+| spice/trecho_ota2.spice | PMOS common-source second stage on gate2p and gate2n, Miller Cc from o1 through Rz (rppd and rsil); two thirds of its sinks follow a replica of M2 on M2's gates; nr2 and the outputs to vss while asleep |
 | spice/trecho_cmfb1.spice | first-stage common-mode feedback (DDA pairs into a cascoded diode at the control node) |
-| spice/trecho_cmfb2.spice | second-stage common-mode feedback (attenuators into a mirror-loaded DDA) |
+| spice/trecho_cmfb2.spice | second-stage common-mode feedback (attenuators into a mirror-loaded DDA); vcmc2 to vss while asleep |
 | spice/trecho_core.spice, trecho.spice | levels: instances (and clock-wire estimates at trecho) |
 | layout/trecho_core.py | the core's layout: kit PCells one at a time, straight routes; writes build/gds/trecho_core.gds |
 | layout/rule_check.py | the project's own check of two kit rules (LU.b, space beside wide lines) on the GDS |
@@ -204,13 +229,13 @@ doc/design_review.rst.
 ## Benches and measurement
 
 `benches/` holds one plain ngspice deck per figure (function, sfdr, settle, ramp, loop, offset,
-noise, power, startup, cmstep) and the headroom bench; `benches/lib/` the bench-only cells (flash
+noise, power, startup, cmstep, standby, latebias, wake) and the headroom bench; `benches/lib/` the bench-only cells (flash
 load, clock driver, the rig of 50 ohm a side, 500 ohm vcm source and 50 uA bias, the hold-state
 wiring of trecho_core and trecho_bias, and the transient benches' operating-point aids) and
 `benches/blocks/` the block benches; `benches/model/` the model's block benches (levels.sp, written
 by model/levels.py, and jitter.sp). `measure/` holds the post scripts (held values, spectra,
 line fits, settling, loop margins, headroom, vcmi's kick, common modes, the clock path's jitter,
-CPU time, the datasheet's curves), which are product code with pytest cases in `tests/`. Planted
+the largest voltage across any device of a whole-IP transient, CPU time, the datasheet's curves), which are product code with pytest cases in `tests/`. Planted
 faults are patches in `tests/faults/`.
 
 M2's gates float in hold behind the level shift: the hold benches and the transient benches'

@@ -14,8 +14,9 @@ p2 non-overlapping: p1 (and p1e) rise only once p2 has fallen, and p2 only once 
 p1e is tapped two stages after n1, p1b three and p1 four, so at the sampling instant p1e falls (P1s
 opens) one stage before p1b rises (P1c's gate pull-down turns on), and p1 falls one stage after;
 p1 is fed back, so P2 turns on after P1c is off. Each complement leads its phase by one small stage.
-Drivers give edges of about 60 ps into the
-switch gates and 20 fF of wire at typical.
+In front of the first inverter a transmission gate passes clk while awake; asleep it is open and
+the inverter's input is held at vdd, so the generator rests in the sampling state. Drivers give
+edges of about 60 ps into the switch gates and 20 fF of wire at typical.
 
 **trecho_bootsw.** The driven side a is the input for P1c and the amplifier output for P2 and the
 resets. With phi high the gate g sits at V(a) plus the bootstrap capacitor's charge (about 0.85
@@ -54,6 +55,11 @@ its cascode's kind, density and bulk, and a divider of two rppd takes 0.45 of dp
 that the two cascodes share what the supply leaves them. vbias2, M2's gate level, comes from a
 replica of M2 at a tenth of its current whose drain a small amplifier (NMOS pair, mirror load,
 2 pF) holds at vcm, the outputs' level, so that M2 carries its design current at every corner.
+
+**trecho_wake.** The bias detector and power-down. A quarter-size copy of the ibias diode pulls
+nok down against a 2 uA PMOS, so the IP is held off by default and wakes once about 8 uA flows into
+ibias; awake = NOR(nok, pd) and sleep = /awake drive the off-state pulls in the bias, the level
+shift, ota2 and cmfb2, and the clock generator's input gate. pd also clamps ibias to vss.
 
 **trecho_shift.** A switched-capacitor battery a side between o1 and M2's gate: while p1 resets o1,
 an NMOS switch sets each gate to vbias2, so the 4.4 pF battery takes vbias2 - vcm1, and in hold it
@@ -609,6 +615,88 @@ loop headroom` after the loop post read M2's current by name):
 At fast_hot_low the loop bench refuses: M2's gates sit 3.3 mV off vbias2 through its 10 Mohm (gate
 leakage of 0.33 nA; in operation the refresh resets it every cycle). The function, sfdr, settle and
 INL rows hold at every crossing.
+
+## No current without bias, and power-down
+
+Without bias every tail was off, o1 had no DC path and fell, and M2, the nr2 replica and the
+o1-fed sinks conducted together: 10.7 mA at typ and 25.1 mA at fast_hot with 1 nA into ibias,
+against 5.8 mA in operation. The IP also had no way to be turned off. Figures in this section are
+from `signoff sim signoff/trecho.toml BENCH --corner ...` on the extracted core, 2026-12-26, on the
+circuit named in each paragraph; the rows of the final circuit are in the README's run.
+
+**What was built.**
+- trecho_wake, a new cell beside the bias. A copy of ibias (XMDT, a quarter of the reference
+  diode's finger) pulls nok down against a weak PMOS of about 2 uA, so the detector is held on by
+  default and releases from about 8 uA of ibias, well under the 42.5 uA of row ibias_low. Nothing
+  in it feeds back onto ibias, so it cannot hold the IP off with the bias there. awake =
+  NOR(nok, pd) and sleep = /awake drive every pull. pd also clamps ibias to vss with a 2 um NMOS
+  (about 30 mV at 50 uA), so the user's source has a path.
+- Off-state pulls, all small and off in operation: vbtp and vbcp to vdd, nb6 and vbcn to vss, in
+  the bias; vbias2 to vdd (4 um), and the vbias2 replica's drain d2 to vdd; o1p and o1n to vdd
+  (0.5/2 um, slow) and both M2 gates to vbias2 (2 um), in the level shift; nr2 and both outputs to
+  vss in ota2; vcmc2 to vss in cmfb2.
+- An input gate in the clock generator: while asleep a transmission gate cuts clk off and cki is
+  held at vdd, so the generator rests in the sampling state (p1 and p1e high, p2 low) and no node
+  after the pin toggles with clk running.
+- The unused p1eb inverter is gone: its input p1e is the generator's fastest edge, and its
+  floating output overshot vdd by 120 mV at slow_cold on every cycle.
+
+**The stress reader.** measure/stress.py reads the whole IP's transient (`write stress.raw`) with
+the expanded netlist (`listing expand`) and gives each device's largest voltage across two
+terminals, with the bootstrap block bench's rule (gate-drain, gate-source, drain-source, the MIM's
+plates, gate-bulk while the channel is not inverted). Its first run counted the extraction's wire
+couplings, bare-valued capacitors between a boosted gate's wire and a clock line, at 1.81 V: it now
+counts the kit's capacitors only. On the bootstrap block bench it reads the deck's own figure to
+within 1 uV (a hand run of the deck with the two lines added).
+
+**Attempts on the stress rows.** nobias_stress and pd_stress ask for no more than vdd across any
+device from 0.5 ns before the step to the end of the run.
+1. First cut (M2's gates pulled to vdd by 1 um PMOS, o1 by 1 um, NOR stacks in the clock generator
+   and the wake cell): -314 mV at typ in power-down. The wake NOR's inner node fell with awake when
+   pd rose and pulled the weak nok to -0.31 V through the PMOS gate; o1 rising carried M2's gates
+   to 1.312 V through the batteries (the review's kick over vdd); d2, left floating, followed
+   vbias2 to 1.329 V.
+2. o1's pull slowed to about 8 uA and the gates' pulls made several times as strong; 50 fF on nok;
+   d2 pulled to vss: -162 mV at fast_cold. The clock generator's NOR kept a node of its PMOS stack
+   floating while asleep, and sleep's edge pushed it to 1.48 V (1.60 V with the other order of the
+   stack, from clk's edges); d2's fall kicked ibias to -83 mV through XMNB5's gate.
+3. The input gate in place of the NOR; 100 fF on awake and on sleep; d2 to vdd; M2's gates to
+   vbias2 with their well on vbias2: -93.2 mV (nobias, fast_hot, clk stopped high) and -77.7 mV
+   (power-down, typ, clk running), on the circuit before p1eb's inverter went.
+What remains is mostly the clock generator's own edges, which overshoot vdd by about 60 mV on every
+cycle in operation as well (the bench prints the same figure in operation before the step, -61 to
+-65 mV at typ and the fast corners, -123 mV at slow_cold with p1eb); the clk pin's overshoot from the
+bench's driver (up to 78 mV) reaching the input gate's NMOS while asleep; and, at fast_hot with the
+clock stopped high, 1.41 V gate to bulk on xmg1, the output reset's gate pull-down device, while the
+outputs fall to vss under the boosted switch. Pulling the outputs down slowly (0.5/2 um) made that
+worse (1.50 V at fast_hot, 1.31 V at typ), since the switch stays in that state longer: the pull is
+back at 4 um. Both rows stay pending with these figures.
+
+**A leak onto the floating gate.** M2's gates float in hold, and the loop bench pins them through 10
+Mohm. A 4 um PMOS from each gate to vdd leaked 2.4 nA at fast_hot (24 mV through the 10 Mohm); to
+vbias2 with its well on vdd, 57 pA (2.47 mV, over the bench's 2 mV). With the well on vbias2 as well
+the pull sees neither a Vds nor a reverse-biased junction in operation: 1.89 mV at fast_hot, as
+before the pulls.
+
+**Figures** (standby bench, 2026-12-26, circuit before p1eb's inverter went, current averaged 1.5 to
+2 us after the step):
+
+| supply current, uA | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| bias cut, clk stopped low / high | 0.26 / 0.26 | 0.84 / 0.84 | 0.13 / 0.13 | 0.15 / 0.15 | 10.40 / 10.33 |
+| power-down, clk stopped low / high / running | 0.25 / 0.25 / 0.26 | 0.86 / 0.86 / 0.86 | 0.11 / 0.11 / 0.11 | 0.14 / 0.14 / 0.14 | 10.78 / 10.71 / 10.75 |
+
+The current is still falling there: at typ 0.65 uA at 1 us and 0.23 uA at 2 us, as the last nodes
+leak to their rails; CI's rows read it from 0.9 to 1.2 us. At fast_hot it is the kit's leakage,
+about 10 uA. The late bias's start: 0.13 mV at slow_cold and 2.41 mV at fast_hot, the 20th hold
+after the bias arrives; while the IP waits, 1.3 and 11.6 uA. Wake from power-down: the 50th hold
+within 0.005 mV of the 55th at typ, slow_cold and fast_hot (the circuit settles within the first
+few holds: 1.63, 0.68 and 2.19 mV from the input, its static error).
+
+**Crossings.** At ff, 1.08 V, 105 C the bias cut leaves 9.11 uA; at ss, 1.08 V, 105 C with
+best-case passives 0.74 uA; at ff, 1.32 V, -40 C with worst-case passives 0.17 uA. The late
+bias's start reads 0.83, 1.05 and 0.21 mV there (`signoff sim crossings/trecho_crossings.toml
+standby latebias`, leaf cells as schematics, the 2 us deck).
 
 ## Switches and clocks
 
