@@ -42,11 +42,11 @@ not built yet is listed in `signoff/pending`.
 
 ## Results
 
-Every figure is from the clean-clone CI run of 2026-12-26 at commit aa59d5c (`HOME= bash .ci/run`,
-the stage-interface circuit; an earlier run at d386bea, the same circuit, printed the same
-figures): the drawn core's C-only extraction, fingers merged (layout/merge_fingers.py), with the
-clock generator and the bias as schematics. The schematic column of earlier passes (`signoff sim
-... --schematic` of every bench) was not run again for this circuit. values.csv labels these extracted figures "schematic": that is the configuration's kind
+Every figure is from the clean-clone CI run of 2026-12-26 at commit b932e70 (`HOME= bash .ci/run`,
+the power-down circuit): the drawn core's C-only extraction, fingers merged
+(layout/merge_fingers.py), with the clock generator, the bias and the wake cell as schematics. The
+schematic column of earlier passes (`signoff sim ... --schematic` of every bench) was not run
+again for this circuit. values.csv labels these extracted figures "schematic": that is the configuration's kind
 (models), not the netlist. Model: the behavioural model with its parameters from block benches at
 each corner on the extracted core, against the transistors' tone for model_sfdr. The own rows
 headroom, stack_headroom, p1s_ron and bootsw_stress read device operating points and exist on the
@@ -58,31 +58,39 @@ samples (signoff's seeds 1 to 30). Noise is an estimate from .noise in hold plus
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| sfdr | >= 50 dB | 79.79 | 68.06 | 76.33 | 81.30 | 80.45 | met |
-| sfdr_typ_stretch | >= 60 dB, stretch | 79.79 | - | - | - | - | stretch, met |
-| settle | <= 2.3 mV | 0.535 | 0.298 | 0.127 | 0.067 | 0.884 | met |
-| inl | <= 1 mV | 0.081 | 0.214 | 0.048 | 0.068 | 0.083 | met |
-| pm_dm | >= 55 deg | 66.67 | 70.89 | 70.62 | 62.15 | 62.34 | met |
-| pm_cm1 | >= 55 deg | 75.52 | 77.52 | 77.63 | 73.30 | 73.79 | met |
-| pm_cm2 | >= 55 deg | 66.25 | 70.94 | 67.81 | 62.57 | 65.71 | met |
-| core_pm_dm | >= 55 deg, core alone | 66.67 | 70.89 | 70.62 | 62.15 | 62.34 | met |
-| offset | <= 2 mV, sigma of 30 | 1.514 | 1.451 | 1.660 | 1.534 | 1.682 | met |
-| noise | <= 300 uV rms, estimate | 273.5 | - | - | - | - | met |
-| power | <= 10 mW | 7.066 | - | - | - | - | met |
-| function_typ | <= 4.7 mV | 1.597 | - | - | - | - | met |
-| function | <= 4.7 mV | 1.597 | 1.066 | 0.921 | 1.269 | 2.084 | met |
-| startup | <= 4.7 mV | 1.577 | 0.621 | 0.702 | 1.199 | 2.060 | met |
-| model_sfdr | <= 3 dB | 9.543 (model) | 7.871 (model) | 0.477 (model) | 0.876 (model) | 10.200 (model) | missed, pending |
-| model_sndr_stretch | >= 42 dB, stretch | 43.72 (model) | 43.57 (model) | 43.62 (model) | 43.46 (model) | 43.63 (model) | stretch, met |
-| early_gap | >= 50 ps, own | 308.7 | 464.4 | 425.3 | 215.8 | 254.5 | met |
-| nonoverlap | >= 50 ps, own | 193.2 | 348.4 | 422.0 | 111.6 | 89.0 | met |
-| loop_gain_dc | >= 50 dB, own | 55.44 | 52.03 | 55.13 | 57.62 | 55.17 | met |
-| out_cm | <= 30 mV, own | 9.60 | 15.21 | 11.24 | 2.63 | 10.65 | met |
-| out_cm_mismatch | <= 30 mV every sample of 30, own | 11.71 | 20.47 | 16.22 | 9.64 | 22.14 | met |
-| out_cm_mismatch_3sigma | <= 30 mV, mean + 3 sigma of 30, own | 14.57 | 22.11 | 16.66 | 11.80 | 23.11 | met |
-| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.127 | 0.781 | - | - | met |
-| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.279 | 1.368 | 1.177 | 0.670 | 1.509 | met |
-| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.362 | 0.407 | 0.257 | 0.129 | 0.420 | met |
+| sfdr | >= 50 dB | 79.38 | 67.74 | 77.59 | 80.85 | 79.44 | met |
+| sfdr_typ_stretch | >= 60 dB, stretch | 79.38 | - | - | - | - | stretch, met |
+| settle | <= 2.3 mV | 0.593 | 0.539 | 0.292 | 0.110 | 1.010 | met |
+| inl | <= 1 mV | 0.085 | 0.235 | 0.081 | 0.081 | 0.092 | met |
+| pm_dm | >= 55 deg | 66.25 | 70.49 | 70.24 | 61.70 | 61.88 | met |
+| pm_cm1 | >= 55 deg | 75.40 | 77.40 | 77.51 | 73.18 | 73.73 | met |
+| pm_cm2 | >= 55 deg | 65.64 | 70.34 | 67.41 | 61.95 | 65.07 | met |
+| core_pm_dm | >= 55 deg, core alone | 66.25 | 70.49 | 70.24 | 61.70 | 61.88 | met |
+| offset | <= 2 mV, sigma of 30 | 1.524 | 1.415 | 1.677 | 1.570 | 1.857 | met |
+| noise | <= 300 uV rms, estimate | 273.4 | - | - | - | - | met |
+| power | <= 10 mW | 7.065 | - | - | - | - | met |
+| function_typ | <= 4.7 mV | 1.625 | - | - | - | - | met |
+| function | <= 4.7 mV | 1.625 | 0.816 | 0.731 | 1.277 | 2.180 | met |
+| startup | <= 4.7 mV | 1.643 | 0.386 | 0.530 | 1.262 | 2.212 | met |
+| model_sfdr | <= 3 dB | 9.745 (model) | 11.733 (model) | 3.243 (model) | 0.240 (model) | 11.163 (model) | missed, pending |
+| model_sndr_stretch | >= 42 dB, stretch | 43.74 (model) | 43.39 (model) | 43.47 (model) | 43.51 (model) | 43.65 (model) | stretch, met |
+| early_gap | >= 50 ps, own | 309.2 | 464.8 | 425.6 | 216.1 | 255.0 | met |
+| nonoverlap | >= 50 ps, own | 193.9 | 349.8 | 423.0 | 112.0 | 89.4 | met |
+| loop_gain_dc | >= 50 dB, own | 55.41 | 52.01 | 55.11 | 57.59 | 55.15 | met |
+| out_cm | <= 30 mV, own | 10.32 | 15.49 | 11.72 | 3.31 | 11.32 | met |
+| out_cm_mismatch | <= 30 mV every sample of 30, own | 13.12 | 22.29 | 15.74 | 7.75 | 18.57 | met |
+| out_cm_mismatch_3sigma | <= 30 mV, mean + 3 sigma of 30, own | 13.38 | 23.30 | 18.88 | 9.28 | 19.09 | met |
+| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.325 | 0.951 | - | - | met |
+| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.228 | 1.718 | 1.520 | 0.826 | 1.662 | met |
+| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.418 | 0.271 | 0.216 | 0.128 | 0.487 | met |
+| nobias_current | <= 20 uA, bias cut, clk stopped low and high, own | 0.59 | - | - | 0.30 | 10.76 | met |
+| nobias_current_typ | <= 1 uA, the same at typ, own | 0.59 | - | - | - | - | met |
+| nobias_stress | >= 0 mV, vdd less the most across a device, own | -60.5 | - | - | -62.1 | -93.2 | missed, pending |
+| pd_current | <= 20 uA, pd, clk stopped low, high and running, own | 0.54 | - | - | - | 11.09 | met |
+| pd_current_typ | <= 1 uA, the same at typ, own | 0.54 | - | - | - | - | met |
+| pd_stress | >= 0 mV, as nobias_stress in power-down, own | -77.2 | - | - | - | -54.9 | missed, pending |
+| late_bias_startup | <= 4.7 mV, 20th hold after ibias arrives, own | - | - | 0.13 | - | 2.41 | met |
+| wake_from_pd | <= 4.7 mV, 50th hold after pd falls against the 51st, own | 0.0001 | - | 0.0010 | - | 0.0033 | met |
 | stack_headroom | >= 25 mV, own | 46.1 (schematic) | 33.8 (schematic) | 28.5 (schematic) | 54.8 (schematic) | 47.1 (schematic) | met |
 | headroom | >= 50 mV, own | -40.1 (schematic) | -65.3 (schematic) | -3.8 (schematic) | -28.7 (schematic) | -150.3 (schematic) | missed, pending |
 | p1s_ron | <= 100 ohm, own | 60.7 (schematic) | 57.4 (schematic) | 52.6 (schematic) | 69.3 (schematic) | 76.9 (schematic) | met |
@@ -93,60 +101,67 @@ Other figures of the same run (extracted):
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | M2's current, mA (loop bench; 1.5 mA design, 15 % allowed) | 1.550 | 1.522 | 1.512 | 1.576 | 1.576 |
-| level shift's pass, gate over o1 at 200 kHz (loop; 0.85 needed) | 0.910 | 0.924 | 0.921 | 0.896 | 0.898 |
-| M2's gates from vbias2 through the bench's 10 Mohm, mV (loop; 2 mV allowed) | 0.85 | 0.45 | 0.36 | 1.35 | 1.88 |
-| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.62 | 1.67 | 2.05 | 4.05 | 3.43 |
-| summing nodes' common mode from vcmi at the read instant, largest, mV (function) | -15.6 | -4.7 | -11.8 | -25.9 | -17.9 |
-| output common mode's drift through a 40 ns hold, mV (settle) | -9.30 | -9.75 | -5.02 | -6.54 | -13.62 |
+| level shift's pass, gate over o1 at 200 kHz (loop; 0.85 needed) | 0.907 | 0.922 | 0.919 | 0.893 | 0.895 |
+| M2's gates from vbias2 through the bench's 10 Mohm, mV (loop; 2 mV allowed) | 0.85 | 0.45 | 0.36 | 1.35 | 1.89 |
+| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.61 | 1.67 | 2.04 | 4.06 | 3.44 |
+| summing nodes' common mode from vcmi at the read instant, largest, mV (function) | -15.1 | -4.4 | -11.3 | -25.6 | -17.4 |
+| output common mode's drift through a 40 ns hold, mV (settle) | -10.05 | -10.10 | -5.56 | -7.38 | -14.39 |
 | common-mode loops' DC gain, cmfb1 / cmfb2, dB (loop) | 31.0 / 26.9 | 27.8 / 25.3 | 33.1 / 27.8 | 34.2 / 27.6 | 28.0 / 25.0 |
 | vcmi, V (loop) | 0.487 | 0.335 | 0.301 | 0.646 | 0.696 |
-| Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 393.0 fF, beta 0.670 | - | - | - | - |
+| Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 393.6 fF, beta 0.670 | - | - | - | - |
 
 The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout deck, one thread),
-LVS matched, C-only extraction, area 289,356 um2 (signoff's figure; the GDS's outline is 635.9 x
-455.0 um, from 474.5 x 430.6 um before the level shift's two 4.4 pF batteries and the wider cmfb1
-and cmfb2), SIGNOFF PASS; the project's own check of LU.b and of the space beside wide lines
-(layout/rule_check.py) passes; the planted layout fault (tests/faults/cs_unit_bottom_plate_swapped.patch)
-is caught by LVS. The core is still drawn by layout/trecho_core.py from the cells' schematics; it is
-drawn again by hand in a later pass (signoff/pending, core_floorplan). The planted circuit faults:
-the second NOR fed back from p1e (tests/faults/clkgen_nor_fed_from_p1e.patch), caught by the
-nonoverlap row at three corners (-19.8 ps at fast_hot); the first stage's tail at three quarters
-of its current (tests/faults/bias_vbtp_mirror_three_quarters.patch), caught by the settle row at two
-corners (6.68 mV at slow_hot). The crossings run (outside CI, `make crossings`) is recorded in the
-design notes.
+LVS matched, C-only extraction, area 296,200 um2 (signoff's figure; the GDS's outline is 648.1 x
+457.0 um, from 635.9 x 455.0 um before the off-state pulls), SIGNOFF PASS; the project's own check
+of LU.b and of the space beside wide lines (layout/rule_check.py) passes; the planted layout fault
+(tests/faults/cs_unit_bottom_plate_swapped.patch) is caught by LVS. The core is still drawn by
+layout/trecho_core.py from the cells' schematics; it is drawn again by hand in a later pass
+(signoff/pending, core_floorplan). The planted circuit faults: the second NOR fed back from p1e
+(tests/faults/clkgen_nor_fed_from_p1e.patch), caught by the nonoverlap row at three corners (-20.6
+ps at fast_hot); the first stage's tail at three quarters of its current
+(tests/faults/bias_vbtp_mirror_three_quarters.patch), caught by the settle row at two corners (6.87
+mV at slow_hot); the bias detector without its pull-up (tests/faults/wake_detector_pullup_missing.patch),
+caught by row nobias_current_typ (5274 uA at typ with the clock stopped low). The crossings run
+(outside CI, `make crossings`) is recorded in the design notes.
 
-CI (`.ci/run` on a clean clone of main at commit aa59d5c, `HOME= bash .ci/run`, 2026-12-26, 8
-cores, with nothing else of this work running beside it but one short block bench) was green in
-1314 s of wall time: pytest 473 passed; trecho SIGNOFF OPEN (21 of 22 rows met, model_sfdr pending;
-faults 2 of 2 caught), trecho_core SIGNOFF PASS (DRC, LVS, extraction, core_pm_dm, layout fault
-caught), trecho_schematic SIGNOFF OPEN (headroom and bootsw_stress, pending; stack_headroom and
-p1s_ron met). Its figures are the tables above. The ngspice CPU time it printed (`Total analysis
-time` of each run, summed by bench):
+CI (`.ci/run` on a clean clone of main at commit b932e70, `HOME= bash .ci/run`, 2026-12-26, 8
+cores, nothing else running beside it) was green in 1275 s of wall time: pytest 505 passed; trecho
+SIGNOFF OPEN (27 of 30 rows met; model_sfdr, nobias_stress and pd_stress pending; faults 3 of 3
+caught), trecho_core SIGNOFF PASS (DRC, LVS, extraction, core_pm_dm, layout fault caught),
+trecho_schematic SIGNOFF OPEN (headroom and bootsw_stress pending; stack_headroom and p1s_ron met).
+Its figures are the tables above. The ngspice CPU time it printed (`Total analysis time` of each
+run, summed by bench):
 
 | configuration | bench | runs | ngspice CPU, s |
 |---|---|---|---|
-| trecho | model | 20 | 1884.0 |
-| trecho | offset | 150 | 1411.2 |
-| trecho | sfdr | 5 | 1393.8 |
-| trecho | ramp | 5 | 1360.3 |
-| trecho | settle | 75 | 1082.4 |
-| trecho | startup | 5 | 419.6 |
-| trecho | function | 5 | 266.2 |
-| trecho | power | 1 | 27.7 |
-| trecho | loop | 5 | 20.6 |
-| trecho | noise | 1 | 4.9 |
-| trecho_core | loop | 5 | 35.0 |
-| trecho_schematic | bootsw | 5 | 185.2 |
-| trecho_schematic | headroom | 5 | 112.7 |
-| all | | 287 | 8203.6 (136.7 core-minutes) |
+| trecho | offset | 150 | 1748.6 |
+| trecho | ramp | 5 | 1495.5 |
+| trecho | sfdr | 5 | 1465.0 |
+| trecho | settle | 75 | 1052.9 |
+| trecho | startup | 5 | 436.4 |
+| trecho | wake | 3 | 359.3 |
+| trecho | standby | 12 | 303.5 |
+| trecho | model | 15 | 272.1 |
+| trecho | function | 5 | 270.9 |
+| trecho | latebias | 2 | 184.7 |
+| trecho | power | 1 | 25.8 |
+| trecho | loop | 5 | 25.1 |
+| trecho | noise | 1 | 4.7 |
+| trecho_core | loop | 5 | 25.1 |
+| trecho_schematic | bootsw | 5 | 130.2 |
+| trecho_schematic | headroom | 5 | 74.6 |
+| all | | 299 | 7874.4 (131.2 core-minutes) |
 
 The budget is 150 core-minutes of ngspice and 30 minutes of wall time on 8 cores: this run took
-136.7 core-minutes and 21.9 minutes. The CPU time of a run moves with the load beside it: an
-earlier run at d386bea, with two and at times three other ngspice runs beside it, read 215.2
-core-minutes and 1990 s for the same runs. The model bench's 20 runs are its four decks at five
-corners; settle's 75 are five corners, ten at 42.5 and 57.5 uA (rows ibias_low and ibias_high) and
-60 mismatch samples (settle_mismatch); offset's 150 are 30 samples at five corners, which out_cm_mismatch and
-out_cm_mismatch_3sigma read too. The planted faults' reruns are not in the table.
+131.2 core-minutes and 21.3 minutes. The planted faults' reruns are not in the table (141 s). The
+CPU time of a run moves with the load beside it: the same benches read up to 50 % more in a
+loaded run (design notes, CI time). Row sfdr's tone and the model bench's share one run at each
+corner, counted under sfdr; the model bench's 15 runs are its level, noise and jitter decks at five
+corners. settle's 75 are five corners, ten at 42.5 and 57.5 uA (rows ibias_low and ibias_high) and
+60 mismatch samples (settle_mismatch); offset's 150 are 30 samples at five corners, which
+out_cm_mismatch and out_cm_mismatch_3sigma read too. standby's 12 are the bias cut with clk stopped
+low and high at typ, fast_cold and fast_hot, and power-down with clk stopped low, high and running
+at typ and fast_hot.
 
 ## Ports
 
@@ -276,7 +291,7 @@ sign). The cmstep bench has no row.
 | model/trecho_model.py | the model: offset, gain, pedestal polynomial in level and slope, slewing then single-pole settling from the flip's start, noise, jitter; 128- and 4096-point spectra, SNDR with an ideal 7-bit quantizer |
 | model/parameters.py | its parameters from the level bench's stretched holds (least squares) |
 | model/levels.py | writes benches/model/levels.sp, the level and slope bench |
-| model/bench.py | the command bench `model`: runs levels, noise and jitter at the corner, then row sfdr's tone on the transistors, and prints model.sfdr_delta_db and model.sndr_db |
+| model/bench.py | the command bench `model`: runs levels, noise and jitter at the corner, takes row sfdr's tone on the transistors, and prints model.sfdr_delta_db and model.sndr_db; with `--tone` it is bench `sfdr`. The two share one run of the tone at each corner (build/tone/, keyed by the deck's text with its header and cells), so the circuit's longest transient runs once |
 
 Run the model on a corner's parameters from the last `make check`:
 
@@ -317,7 +332,8 @@ and the tests of the measurement code and the rule script:
 `make check` is what CI runs: `make test`, the layout and its own rule check (`make rules`), then
 `signoff run` on each configuration in signoff/, the ngspice CPU time of each bench, and the open
 items of `signoff/pending`. `make BENCH CORNER=NAME` runs one bench at one corner while designing,
-for example `make settle CORNER=slow_cold`, `make cmstep CORNER=typ` or `make model CORNER=typ`.
+for example `make settle CORNER=slow_cold`, `make cmstep CORNER=typ`, `make model CORNER=typ` or
+`make standby CORNER=fast_hot` (every setting its rows name at that corner).
 `make ibias CORNER=typ` runs the function bench at 42.5 and 57.5 uA into ibias, `make crossings`
 runs the crossings, `make picture` draws the layout's picture again, `make datasheet` the
 datasheet's curves from the last `make check`, and `make levels` writes the model's level bench

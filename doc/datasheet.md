@@ -25,6 +25,7 @@ where the supply, temperature and mismatch move those currents. The circuit and 
 | clk | in | 100 MHz, 50 % duty, rail to rail: sample while high, hold while low |
 | ibias | in | 50 uA into the IP's diode-connected NMOS, from your reference |
 | vcm | in | 0.6 V reference (the flash ladder's midpoint); its load is one attenuator, 40 kohm of rppd to vss (18 and 22 kohm) with 147 and 120 fF across its halves, and the gate of the vbias2 amplifier, so behind the bench's 500 ohm it sits about 7 mV under 0.6 V, which the outputs' common mode follows |
+| pd | in | power-down, active high, CMOS levels: every current off, ibias clamped to vss, both outputs at vss |
 
 ## Operating conditions
 
@@ -42,6 +43,36 @@ Corners: typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 105 C, worst-case passives
 1.08 V, -40 C, worst-case passives), fast_cold (ff, 1.32 V, -40 C, best-case passives), fast_hot (ff,
 1.32 V, 105 C, best-case passives).
 
+## Start-up and power-down
+
+You may bring up vdd, ibias and pd in any order. The IP sleeps while ibias is absent (under about
+8 uA) or pd is high: every current is off, the clock generator rests in the sampling state whatever
+clk does, and both outputs sit at vss. In power-down an NMOS clamps the ibias pin to vss (about
+30 mV at 50 uA), so your bias source keeps a path. The vcm pin's attenuator (40 kohm to vss) still
+draws 15 uA from your 0.6 V reference in power-down. The IP wakes by itself once ibias flows and pd
+is low; clk must run for it to settle.
+
+| event | first valid hold | row |
+|---|---|---|
+| vdd ramps with ibias and clk present | the 20th hold after the ramp | startup |
+| ibias arrives 0.5 us after the ramp | the 20th hold after ibias arrives | late_bias_startup |
+| pd falls with clk running | the 50th hold is within 4.7 mV of its settled value | wake_from_pd |
+
+The IP's supply current 0.9 to 1.2 us after the bias current steps to zero, or pd rises, in the
+middle of a hold (standby bench; it is still falling slowly there as the last nodes leak to their
+rails: at typ 0.65 uA at 1 us and 0.23 uA at 2 us). typ, fast_cold and fast_hot are the README's
+run, as far as the rows name them; the slow corners and fast_cold in power-down are `signoff sim
+signoff/trecho.toml standby` of the same circuit on 2026-12-26. In operation the IP takes 5.84 mA at
+typ (row power, 7.07 mW with ibias).
+
+| supply current, uA | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| bias cut, clk stopped low / high | 0.58 / 0.59 | 1.29 / 1.30 | 0.35 / 0.36 | 0.30 / 0.30 | 10.76 / 10.69 |
+| power-down, clk stopped low / high / running | 0.54 / 0.54 / 0.54 | 1.25 / 1.25 / 1.25 | 0.31 / 0.31 / 0.32 | 0.27 / 0.27 / 0.27 | 11.09 / 11.02 / 11.06 |
+| while waiting for a late bias, clk running (latebias bench, 0.4 to 0.5 us after the ramp) | - | - | 1.38 | - | 11.60 |
+
+At fast_hot the current is the kit's leakage. The rows hold it to 1 uA at typ and 20 uA at fast_hot.
+
 ## Performance
 
 Every row of the specification at every corner it names, and the project's own rows. Each figure
@@ -49,7 +80,7 @@ is extracted unless it carries the label model or schematic.
 
 | label | circuit | run |
 |---|---|---|
-| extracted | the drawn core's C-only extraction, the clock generator and the bias as schematics | the clean-clone CI run of 2026-12-26 at commit aa59d5c, the README's run (d386bea, the same circuit, printed the same figures) |
+| extracted | the drawn core's C-only extraction, the clock generator, the bias and the wake cell as schematics | the clean-clone CI run of 2026-12-26 at commit b932e70, the README's run |
 | schematic | every leaf cell as its schematic | `signoff run signoff/trecho_schematic.toml` in the same run |
 | model | the behavioural model, its parameters from block benches on the extracted circuit | the model bench of the same run |
 
@@ -58,31 +89,39 @@ The schematic figures of the rows that run on the extraction were not taken agai
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| sfdr | >= 50 dB | 79.79 | 68.06 | 76.33 | 81.30 | 80.45 | met |
-| sfdr_typ_stretch | >= 60 dB, stretch | 79.79 | - | - | - | - | stretch, met |
-| settle | <= 2.3 mV | 0.535 | 0.298 | 0.127 | 0.067 | 0.884 | met |
-| inl | <= 1 mV | 0.081 | 0.214 | 0.048 | 0.068 | 0.083 | met |
-| pm_dm | >= 55 deg | 66.67 | 70.89 | 70.62 | 62.15 | 62.34 | met |
-| pm_cm1 | >= 55 deg | 75.52 | 77.52 | 77.63 | 73.30 | 73.79 | met |
-| pm_cm2 | >= 55 deg | 66.25 | 70.94 | 67.81 | 62.57 | 65.71 | met |
-| core_pm_dm | >= 55 deg, core alone | 66.67 | 70.89 | 70.62 | 62.15 | 62.34 | met |
-| offset | <= 2 mV, sigma of 30 | 1.514 | 1.451 | 1.660 | 1.534 | 1.682 | met |
-| noise | <= 300 uV rms, estimate | 273.5 | - | - | - | - | met |
-| power | <= 10 mW | 7.066 | - | - | - | - | met |
-| function_typ | <= 4.7 mV | 1.597 | - | - | - | - | met |
-| function | <= 4.7 mV | 1.597 | 1.066 | 0.921 | 1.269 | 2.084 | met |
-| startup | <= 4.7 mV | 1.577 | 0.621 | 0.702 | 1.199 | 2.060 | met |
-| model_sfdr | <= 3 dB | 9.543 (model) | 7.871 (model) | 0.477 (model) | 0.876 (model) | 10.200 (model) | missed, pending |
-| model_sndr_stretch | >= 42 dB, stretch | 43.72 (model) | 43.57 (model) | 43.62 (model) | 43.46 (model) | 43.63 (model) | stretch, met |
-| early_gap | >= 50 ps, own | 308.7 | 464.4 | 425.3 | 215.8 | 254.5 | met |
-| nonoverlap | >= 50 ps, own | 193.2 | 348.4 | 422.0 | 111.6 | 89.0 | met |
-| loop_gain_dc | >= 50 dB, own | 55.44 | 52.03 | 55.13 | 57.62 | 55.17 | met |
-| out_cm | <= 30 mV, own | 9.60 | 15.21 | 11.24 | 2.63 | 10.65 | met |
-| out_cm_mismatch | <= 30 mV every sample of 30, own | 11.71 | 20.47 | 16.22 | 9.64 | 22.14 | met |
-| out_cm_mismatch_3sigma | <= 30 mV, mean + 3 sigma of 30, own | 14.57 | 22.11 | 16.66 | 11.80 | 23.11 | met |
-| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.127 | 0.781 | - | - | met |
-| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.279 | 1.368 | 1.177 | 0.670 | 1.509 | met |
-| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.362 | 0.407 | 0.257 | 0.129 | 0.420 | met |
+| sfdr | >= 50 dB | 79.38 | 67.74 | 77.59 | 80.85 | 79.44 | met |
+| sfdr_typ_stretch | >= 60 dB, stretch | 79.38 | - | - | - | - | stretch, met |
+| settle | <= 2.3 mV | 0.593 | 0.539 | 0.292 | 0.110 | 1.010 | met |
+| inl | <= 1 mV | 0.085 | 0.235 | 0.081 | 0.081 | 0.092 | met |
+| pm_dm | >= 55 deg | 66.25 | 70.49 | 70.24 | 61.70 | 61.88 | met |
+| pm_cm1 | >= 55 deg | 75.40 | 77.40 | 77.51 | 73.18 | 73.73 | met |
+| pm_cm2 | >= 55 deg | 65.64 | 70.34 | 67.41 | 61.95 | 65.07 | met |
+| core_pm_dm | >= 55 deg, core alone | 66.25 | 70.49 | 70.24 | 61.70 | 61.88 | met |
+| offset | <= 2 mV, sigma of 30 | 1.524 | 1.415 | 1.677 | 1.570 | 1.857 | met |
+| noise | <= 300 uV rms, estimate | 273.4 | - | - | - | - | met |
+| power | <= 10 mW | 7.065 | - | - | - | - | met |
+| function_typ | <= 4.7 mV | 1.625 | - | - | - | - | met |
+| function | <= 4.7 mV | 1.625 | 0.816 | 0.731 | 1.277 | 2.180 | met |
+| startup | <= 4.7 mV | 1.643 | 0.386 | 0.530 | 1.262 | 2.212 | met |
+| model_sfdr | <= 3 dB | 9.745 (model) | 11.733 (model) | 3.243 (model) | 0.240 (model) | 11.163 (model) | missed, pending |
+| model_sndr_stretch | >= 42 dB, stretch | 43.74 (model) | 43.39 (model) | 43.47 (model) | 43.51 (model) | 43.65 (model) | stretch, met |
+| early_gap | >= 50 ps, own | 309.2 | 464.8 | 425.6 | 216.1 | 255.0 | met |
+| nonoverlap | >= 50 ps, own | 193.9 | 349.8 | 423.0 | 112.0 | 89.4 | met |
+| loop_gain_dc | >= 50 dB, own | 55.41 | 52.01 | 55.11 | 57.59 | 55.15 | met |
+| out_cm | <= 30 mV, own | 10.32 | 15.49 | 11.72 | 3.31 | 11.32 | met |
+| out_cm_mismatch | <= 30 mV every sample of 30, own | 13.12 | 22.29 | 15.74 | 7.75 | 18.57 | met |
+| out_cm_mismatch_3sigma | <= 30 mV, mean + 3 sigma of 30, own | 13.38 | 23.30 | 18.88 | 9.28 | 19.09 | met |
+| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.325 | 0.951 | - | - | met |
+| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.228 | 1.718 | 1.520 | 0.826 | 1.662 | met |
+| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.418 | 0.271 | 0.216 | 0.128 | 0.487 | met |
+| nobias_current | <= 20 uA, bias cut, clk stopped low and high, own | 0.59 | - | - | 0.30 | 10.76 | met |
+| nobias_current_typ | <= 1 uA, the same at typ, own | 0.59 | - | - | - | - | met |
+| nobias_stress | >= 0 mV, vdd less the most across a device, own | -60.5 | - | - | -62.1 | -93.2 | missed, pending |
+| pd_current | <= 20 uA, pd, clk stopped low, high and running, own | 0.54 | - | - | - | 11.09 | met |
+| pd_current_typ | <= 1 uA, the same at typ, own | 0.54 | - | - | - | - | met |
+| pd_stress | >= 0 mV, as nobias_stress in power-down, own | -77.2 | - | - | - | -54.9 | missed, pending |
+| late_bias_startup | <= 4.7 mV, 20th hold after ibias arrives, own | - | - | 0.13 | - | 2.41 | met |
+| wake_from_pd | <= 4.7 mV, 50th hold after pd falls against the 51st, own | 0.0001 | - | 0.0010 | - | 0.0033 | met |
 | stack_headroom | >= 25 mV, own | 46.1 (schematic) | 33.8 (schematic) | 28.5 (schematic) | 54.8 (schematic) | 47.1 (schematic) | met |
 | headroom | >= 50 mV, own | -40.1 (schematic) | -65.3 (schematic) | -3.8 (schematic) | -28.7 (schematic) | -150.3 (schematic) | missed, pending |
 | p1s_ron | <= 100 ohm, own | 60.7 (schematic) | 57.4 (schematic) | 52.6 (schematic) | 69.3 (schematic) | 76.9 (schematic) | met |
@@ -96,9 +135,9 @@ Figures that no row holds, from the same extracted run:
 
 | figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| HD3 on the 63/128 tone, dBc | -87.6 | -68.1 | -76.3 | -81.3 | -89.6 |
-| HD2 on the 63/128 tone, dBc | -79.8 | -79.7 | -86.0 | -93.5 | -80.5 |
-| output common mode at the read instant, largest distance from 0.6 V, mV | 9.6 | 15.2 | 11.2 | 2.6 | 10.6 |
+| HD3 on the 63/128 tone, dBc | -92.9 | -67.7 | -77.6 | -80.8 | -91.1 |
+| HD2 on the 63/128 tone, dBc | -79.4 | -77.8 | -83.4 | -89.4 | -79.4 |
+| output common mode at the read instant, largest distance from 0.6 V, mV | 10.3 | 15.5 | 11.7 | 3.3 | 11.3 |
 | M2's current, mA (1.5 mA design) | 1.550 | 1.522 | 1.512 | 1.576 | 1.576 |
 | common mode 3 ns after a 50 mV step of the outputs' common mode at the start of hold, rising / falling, mV (cmstep, design notes) | 9.1 / 12.1 | 9.4 / 11.9 | 8.2 / 10.0 | 6.6 / 9.3 | 12.0 / 15.4 |
 
@@ -112,14 +151,15 @@ notes:
 
 | item | figure | where |
 |---|---|---|
-| model_sfdr, <= 3 dB | 9.54, 7.87, 0.48, 0.88, 10.20 dB (typ, slow_hot, slow_cold, fast_cold, fast_hot) | HD2 of the extraction at typ and fast_hot, which the model's settling does not carry; the fold-back of the read values at full scale at slow_hot |
+| model_sfdr, <= 3 dB | 9.75, 11.73, 3.24, 0.24, 11.16 dB (typ, slow_hot, slow_cold, fast_cold, fast_hot) | HD2 of the extraction at typ and fast_hot, which the model's settling does not carry; the fold-back of the read values at full scale at slow_hot; the model's HD3 3.2 dB over the transistors' at slow_cold |
 | headroom of every amplifier, CMFB and bias device, >= 50 mV | -40.1, -65.3, -3.8, -28.7, -150.3 mV (schematic); -146.4 mV at ff, 1.08 V, 105 C | the worst devices are diode cascodes of the replica and of cmfb1, the replica's tail and cmfb1's tail at slow_cold; the stack itself keeps 28.5 mV or more with the outputs at full scale |
 | the stack at ff, 1.08 V, 105 C | -1.3 mV balanced, -18.5 mV at full scale (NMOS cascodes) | o1 about 22 mV under vcm1 at fast and hot; the input pair keeps about 120 mV there |
 | bootstrapped switch's stress, >= 0 mV | -7.6, -8.5, -59.1, -3.2, -4.0 mV (schematic block bench) | bp below vss at turn-on at low input, slow_cold |
-| the stage interface's aims | t0_dm 52.0 dB at slow_hot (aim 55); output common mode under mismatch, mean + 3 sigma, 22.1 and 23.1 mV at slow_hot and fast_hot (aim 20) | design notes, The stage interface |
+| the stage interface's aims | t0_dm 52.0 dB at slow_hot (aim 55); output common mode under mismatch, mean + 3 sigma, 23.3 mV at slow_hot (aim 20) | design notes, The stage interface |
 | common-mode loops' DC gain, 30 dB (the plan's budget) | cmfb1 27.8 to 34.2 dB, cmfb2 25.0 to 27.8 dB (extracted) | the replicas hold the common mode instead |
 | common-mode step recovery, 3 mV within 3 ns (the plan's aim) | 6.6 to 15.4 mV (extracted, cmstep bench) | the flip's own common-mode transient is 7.9 to 13.8 mV at 3 ns |
-| power-down, no current without bias | not built yet | the next pass of the plan |
+| no more than vdd across any device through the bias's loss and power-down (rows nobias_stress, pd_stress) | -93.2 mV at fast_hot (bias cut, clk stopped high), -77.2 mV at typ (power-down, clk running); -61 mV in operation | the clock generator's edges overshoot vdd by about 60 mV in operation as well; the output reset's pull-down device at fast_hot while the outputs fall |
+| the bootstrap cell's block bench in the sampling state held by power-down | not run | the standby bench reads the switches in place |
 | offset_systematic, core floorplan, supply drop, model's unseen tone and parameter files | not built yet | the later passes of the plan |
 
 Crossings of the specification's ranges (`make crossings`, schematic leaf cells, 2026-12-26):
@@ -169,9 +209,9 @@ model/trecho_model.py holds one sample a clock:
 
 The third line is slewing then single-pole settling from start. The model bench takes the
 parameters at each corner from block benches (a level and slope bench with stretched holds,
-.noise in hold, .noise of the clock path to p1e) and never from the 128-sample tone, which it runs
-once more on the transistors to compare. The fit fails on a misfit above 0.05 LSB at the read
-instant, a gain outside 0.95 to 1.05 or a parameter within 1 % of its range's end; a part of the
+.noise in hold, .noise of the clock path to p1e) and never from the 128-sample tone, whose run on
+the transistors it shares with row sfdr to compare. The fit fails on a misfit above 0.05 LSB at the
+read instant, a gain outside 0.95 to 1.05 or a parameter within 1 % of its range's end; a part of the
 start term that stops at its physical lower end (start_fraction 0: the hold settles from the reset;
 start_delay 0: the start follows the sampled value without its slope) is dropped and the fit done
 again. Since the stage interface the fit takes the first of the whole start term, the term
@@ -182,32 +222,32 @@ each corner):
 
 | parameter | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain at the read instant | 1.00015 | 0.99914 | 0.99686 | 1.00293 | 1.01812 |
-| offset, mV | -0.875 | -0.580 | -0.737 | -1.070 | -1.039 |
-| tau, ns | 0.553 | 0.238 | 0.175 | 0.536 | 0.625 |
-| V_lin, mV | 688.7 | 81.9 | 2.3 | 278.5 | 1743.7 |
-| settle_time over tau | 5.75 | 8.73 | 1.61 | 5.52 | 3.84 |
-| start_fraction | 0 (dropped) | 0 (dropped) | 1.004 | 0.240 | 0 (dropped) |
-| start_delay, ps | 0 (dropped) | 0 (dropped) | 141 | 0 (dropped) | 0 (dropped) |
-| noise, uV rms | 273.5 | 293.2 | 230.3 | 258.4 | 330.0 |
-| jitter (upper bound), fs | 104 | 178 | 131 | 62 | 86 |
-| misfit at the read instant, rms uV | 30.9 | 135.4 | 42.4 | 11.1 | 31.8 |
+| gain at the read instant | 0.99923 | 0.99984 | 0.99713 | 1.00213 | 1.01408 |
+| offset, mV | -0.903 | -0.518 | -0.634 | -1.009 | -1.013 |
+| tau, ns | 0.571 | 0.222 | 0.165 | 0.545 | 0.637 |
+| V_lin, mV | 3402.0 | 82.2 | 2.4 | 210.8 | 1635.5 |
+| settle_time over tau | 5.97 | 9.22 | 1.63 | 5.59 | 4.01 |
+| start_fraction | 0 (dropped) | 0 (dropped) | 1.006 | 0.331 | 0 (dropped) |
+| start_delay, ps | 0 (dropped) | 0 (dropped) | 172 | 0 (dropped) | 0 (dropped) |
+| noise, uV rms | 273.4 | 293.1 | 230.2 | 258.4 | 329.9 |
+| jitter (upper bound), fs | 115 | 202 | 164 | 67 | 94 |
+| misfit at the read instant, rms uV | 32.3 | 172.6 | 37.5 | 14.9 | 35.8 |
 
 | figure (model) | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| SFDR, 128-sample tone, noiseless, dB | 89.33 | 75.93 | 76.81 | 82.17 | 90.65 |
-| transistors' SFDR on the same tone, extracted, dB | 79.79 | 68.06 | 76.33 | 81.30 | 80.45 |
-| SNDR, 4096 points, 7-bit quantizer, dB | 43.72 | 43.57 | 43.62 | 43.46 | 43.63 |
-| SNDR, 4096 points, before the quantizer, dB | 57.86 | 57.21 | 59.28 | 58.33 | 56.07 |
-| SFDR, 4096 points, 7-bit quantizer, dB | 61.93 | 62.67 | 61.84 | 60.93 | 62.00 |
+| SFDR, 128-sample tone, noiseless, dB | 89.12 | 79.47 | 74.35 | 80.61 | 90.60 |
+| transistors' SFDR on the same tone, extracted, dB | 79.38 | 67.74 | 77.59 | 80.85 | 79.44 |
+| SNDR, 4096 points, 7-bit quantizer, dB | 43.74 | 43.39 | 43.47 | 43.51 | 43.65 |
+| SNDR, 4096 points, before the quantizer, dB | 57.87 | 57.26 | 59.24 | 58.33 | 56.10 |
+| SFDR, 4096 points, 7-bit quantizer, dB | 62.13 | 60.29 | 60.29 | 61.27 | 62.49 |
 
 The fit is an effective one (design notes, The behavioural model): V_lin is the error at which the
 settling stops being linear at the read instant, not the amplifier's large-signal slew rate, and
 where the settling at the read instant is linear the start term is dropped in part or whole. On
-this circuit the model misses the transistors by more than 3 dB at typ, slow_hot and fast_hot: the
+this circuit the model misses the transistors by more than 3 dB at typ, slow_hot, slow_cold and fast_hot: the
 transistors' HD2 there comes from the drawn core's unequal output and pair-drain wiring, which the
-model's odd settling does not carry, and at slow_hot the read values fold back at full scale
-(signoff/pending, model_sfdr). Use the model's figures at those corners as an upper bound of the
+model's odd settling does not carry, at slow_hot the read values fold back at full scale, and at
+slow_cold the model's HD3 is 3.2 dB over the transistors' (signoff/pending, model_sfdr). Use the model's figures at those corners as an upper bound of the
 SFDR, not as the IP's.
 
 To run the model on a corner's parameters:
@@ -224,9 +264,9 @@ tone at 49.24 MHz through an ideal 7-bit quantizer, in well under a second. In P
 ## Area and layout
 
 The drawn core (sampling network, five bootstrapped switches and the o1 reset, both stages and both
-common-mode loops, and the level shift) has an outline of 635.9 x 455.0 um in its GDS; signoff's
-area figure is 289,356 um2 (signoff/trecho_core.toml, the README's run): DRC clean, LVS matched. It
+common-mode loops, the level shift and the off-state pulls) has an outline of 648.1 x 457.0 um in
+its GDS; signoff's area figure is 296,200 um2 (signoff/trecho_core.toml, the README's run): DRC clean, LVS matched. It
 is still drawn by a script from the cells' schematics, and is drawn again by hand in a later pass.
-The clock generator and the bias are not drawn yet.
+The clock generator, the bias and the wake cell are not drawn yet.
 
 ![layout](trecho_core_layout.png)

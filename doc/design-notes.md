@@ -698,6 +698,21 @@ best-case passives 0.74 uA; at ff, 1.32 V, -40 C with worst-case passives 0.17 u
 bias's start reads 0.83, 1.05 and 0.21 mV there (`signoff sim crossings/trecho_crossings.toml
 standby latebias`, leaf cells as schematics, the 2 us deck).
 
+**The final circuit** (the README's run at b932e70; current from 0.9 to 1.2 us): the bias cut leaves
+0.58 and 0.59 uA at typ with clk stopped low and high, 0.30 at fast_cold and 10.76 and 10.69 uA at
+fast_hot; power-down 0.54 uA at typ and 11.1 uA at fast_hot, the same with clk running. The slow
+corners (`signoff sim ... standby`, same circuit): 1.29 uA at slow_hot and 0.35 at slow_cold
+without bias, 1.25 and 0.31 in power-down. The stress figures are in signoff/pending. The late
+bias's start reads 0.13 and 2.41 mV, the wake-up 0.001 and 0.003 mV against the 51st hold.
+
+**Mismatch at the slow corners.** The function bench with 10 fixed-seed mismatch samples at
+slow_hot and slow_cold (`signoff sim signoff/trecho.toml function --corner slow_hot,slow_cold
+--samples 10`, 2026-12-26): err_mv 0.82 to 3.45 mV (sigma 0.80) and 0.38 to 4.65 mV (sigma 1.40).
+The row function has no mismatch, and each sample's error carries its offset (row offset, sigma
+1.42 and 1.68 mV there), which the flash's calibration sees as a fixed offset. The output common
+mode in the same samples reads 10.7 to 24.8 and 8.9 to 21.6 mV against 30; the gaps stay over 336
+ps. The settle bench's 30 samples at both corners are row settle_mismatch, in CI.
+
 ## Switches and clocks
 
 **Plain P1s at a fixed vcmi of 0.25 V left the stage no room** (a case of the second review).
@@ -886,8 +901,9 @@ the sampling instant (plus a jitter draw) set the settled value, offset + gain v
 the hold starts from start = start_fraction (v + s start_delay) and settles toward it by
 dy/dt = SR tanh((final - y) / V_lin), V_lin = SR tau (slewing for large errors, a single pole for
 small ones), read 4 ns into the hold; then input-referred noise. The command bench model
-(model/bench.py) sets the parameters at each corner from three block benches and reruns row
-sfdr's tone on the transistors, which the parameters never see:
+(model/bench.py) sets the parameters at each corner from three block benches and takes row
+sfdr's tone on the transistors, which the parameters never see (since the power-down pass the two
+benches share one run of the tone at each corner):
 
 | block bench | parameters | CPU at typ |
 |---|---|---|
@@ -973,3 +989,15 @@ The function bench at 20 and 50 ps gave 0.962 and 0.956 mV with the same gaps (3
 59 s (129 s at 5 ps on the circuit of an hour before).
 reltol 1e-3 halved the function bench's time again, but 1e-3 of 0.6 V is 0.6 mV against sub-mV
 figures: kept at 1e-4. CI prints each bench's ngspice CPU time (measure/cpu.py).
+
+The power-down pass brought the whole CI to 178.7 core-minutes (clean clone at c25d6db, figures
+not in the README): the new benches took 17.3 (standby 4.8, wake 8.3, late bias 4.3), and every
+older bench read 13 to 50 % more than in the run before (settle at typ 16.9 against 11.0 s). Two
+runs side by side on this machine put the extracted circuit itself at about 10 % more (settle at
+typ 11.7 against 10.7 s; on the schematic 14.0 against 14.4 s, no more): the rest was the load of
+that run. The tone of row sfdr ran twice at each corner, once for the row and once more in the
+model bench (1827 s of the 178.7 minutes): the two benches now share one run (model/bench.py,
+build/tone/). What did not go: a larger largest step (400 ps) moved settle at typ from 0.593 to
+0.837 mV; reading the offset from one hold in place of two moved the output common mode under
+mismatch by up to 0.04 mV in the unsafe direction; skipping one settling cycle moved the offset at
+fast_hot by 0.3 mV (3 fixed-seed samples each).
