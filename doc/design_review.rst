@@ -10,7 +10,7 @@ second-pass plan (P1 to P5), and one reviewer's reading of the common-mode chang
 had no part in it; that reading came after the change was built and run, not before it, and its
 findings stand as open items where this pass did not act on them; the fourth review of the circuit at
 five corners, its model and its layout (U1 to U20), and one reviewer's reading of the third-pass plan
-(V1 to V4), whose rows cite the stage-interface circuit and the README's run; U3, V3, V4, P4 and C7
+(V1 to V4), whose rows cite the stage-interface circuit (its clean-clone run at aa59d5c) and, where they say so, the README's run; U3, V3, V4, P4 and C7
 cite the power-down circuit and its README run. Runs named ``extracted`` are the ``signoff run`` of each configuration
 whose figures stand in the README (the drawn core's C-only extraction); ``schematic`` figures are the
 README's schematic runs (``signoff sim ... --schematic``); other runs are named where they appear.
@@ -449,14 +449,14 @@ or a figure read wrongly; low, a loss of margin or of record.
      - high
      - o1's level and M2's gate level set apart: vcm1 between the cascodes' source levels (followers on vbcp and vbcn, a divider at 0.45), a switched-capacitor level shift to M2's gate (trecho_shift), the PMOS cascodes at L = 0.2 um
      - own rows stack_headroom (headroom bench, schematic) and loop_gain_dc (loop bench, extracted); function at five corners; crossings
-     - stack_headroom 46.1, 33.8, 28.5, 54.8, 47.1 mV with the outputs at full scale (typ, slow_hot, slow_cold, fast_cold, fast_hot); t0_dm 52.0 to 57.6 dB; function at fast_hot 2.15 mV (README's run); at ff, 1.08 V, 105 C the NMOS cascodes keep -1.3 mV, open (crossing_fast_hot_low)
+     - stack_headroom 46.1, 33.8, 28.5, 54.8, 47.1 mV with the outputs at full scale (typ, slow_hot, slow_cold, fast_cold, fast_hot); t0_dm 52.0 to 57.6 dB; function at fast_hot 2.18 mV (README's run); at ff, 1.08 V, 105 C the NMOS cascodes keep -1.3 mV, open (crossing_fast_hot_low)
    * - U2
      - The second stage's current follows a diode replica, and cmfb2 runs short
      - M2 1.19 to 2.35 mA against 1.5 mA; cmfb2's DDA pair 23 mV of margin at fast_hot; output common mode under mismatch mean + 3 sigma 29.2 of 30 mV
      - medium
      - vbias2 from a replica of M2 whose drain an amplifier holds at vcm; nr2's replica on M2's gates, its diode near the outputs' level; cmfb2's attenuators at 0.55
      - loop bench (M2's current read by its post, 15 % allowed); headroom bench; own row out_cm_mismatch_3sigma
-     - M2 1.51 to 1.58 mA; cmfb2's pair device XM4A2 91.6 mV or more; out_cm_mismatch_3sigma met (README's run), its 20 mV aim missed at slow_hot and fast_hot, 22.1 and 23.1 mV (interface_aims)
+     - M2 1.51 to 1.58 mA; cmfb2's pair device XM4A2 91.6 mV or more; out_cm_mismatch_3sigma met (README's run), its 20 mV aim missed at slow_hot, 23.3 mV (22.1 and 23.1 mV at slow_hot and fast_hot in the run at aa59d5c; interface_aims)
    * - U3
      - Without ibias the second stage is a crowbar
      - ibias at 1 nA, clk running: 10.7 mA at typ, 25.1 mA at fast_hot
@@ -547,7 +547,7 @@ or a figure read wrongly; low, a loss of margin or of record.
      - medium
      - bench-only 10 Mohm from each gate to vbias2 (lib/hold.spice, lib/opstart.spice); gate2p and gate2n named nets of trecho_core; the loop bench refuses over 2 mV or 15 % off M2's design
      - loop bench at five corners
-     - gates 0.36 to 1.88 mV off vbias2, M2 within 5 %; at ff, 1.08 V, 105 C the gates sit 3.3 mV off and the bench refuses (crossings, design notes)
+     - gates 0.36 to 1.89 mV off vbias2 (README's run), M2 within 5 %; at ff, 1.08 V, 105 C the gates sit 3.3 mV off and the bench refuses (crossings, design notes)
    * - V3
      - A pull on o1 no longer turns M2 off
      - o1 rising to vdd in a hold kicks M2's gate to about 1.47 V at fast_cold
