@@ -198,11 +198,11 @@ gates behind the level shift (gate2p, gate2n).
 
 ## Start-up and power-down
 
-You may bring up vdd, ibias and pd in any order. While ibias is absent (under about 8 uA, from the
-detector's sizes; row ibias_low shows it awake at 42.5 uA at every corner) or pd is high, the IP is
-asleep: every current is off, the clock generator rests in the sampling state whatever clk does, o1
-and M2's gates sit at vdd and both outputs at vss. With pd high an NMOS clamps ibias to vss, so your
-bias source keeps a path. The IP wakes by itself once ibias flows and pd is low, with clk running.
+You may bring up vdd, ibias and pd in any order. While ibias is absent (under 10.6 to 26.0 uA over
+the corners, the wake cell's block bench, row wake_release) or pd is high, the IP is asleep: every
+current is off, the clock generator rests in the sampling state whatever clk does, o1 and M2's gates
+sit at vdd and both outputs at vss. With pd high an NMOS clamps ibias to vss, so your bias source
+keeps a path. The IP wakes by itself once ibias flows and pd is low, with clk running.
 
 | event | what you do | first valid hold |
 |---|---|---|

@@ -45,13 +45,13 @@ Corners: typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 105 C, worst-case passives
 
 ## Start-up and power-down
 
-You may bring up vdd, ibias and pd in any order. The IP sleeps while ibias is absent (under about 8
-uA, from the detector's sizes; row ibias_low shows it awake at 42.5 uA at every corner) or pd is
-high: every current is off, the clock generator rests in the sampling state whatever clk does, and
-both outputs sit at vss. In power-down an NMOS clamps the ibias pin to vss (about 30 mV at 50 uA by
-its size), so your bias source keeps a path. The vcm pin's attenuator (40 kohm to vss) still draws
-about 15 uA (0.6 V over 40 kohm) from your 0.6 V reference in power-down. The IP wakes by itself
-once ibias flows and pd is low; clk must run for it to settle.
+You may bring up vdd, ibias and pd in any order. The IP sleeps while ibias is absent (under 10.6 to
+26.0 uA over the corners, the wake cell's block bench, row wake_release) or pd is high: every
+current is off, the clock generator rests in the sampling state whatever clk does, and both outputs
+sit at vss. In power-down an NMOS clamps the ibias pin to vss (13 to 25 mV at 50 uA over the
+corners, block bench), so your bias source keeps a path. The vcm pin's attenuator (40 kohm to vss)
+still draws about 15 uA (0.6 V over 40 kohm) from your 0.6 V reference in power-down. The IP wakes
+by itself once ibias flows and pd is low; clk must run for it to settle.
 
 | event | first valid hold | row |
 |---|---|---|

@@ -57,8 +57,8 @@ replica of M2 at a tenth of its current whose drain a small amplifier (NMOS pair
 2 pF) holds at vcm, the outputs' level, so that M2 carries its design current at every corner.
 
 **trecho_wake.** The bias detector and power-down. A quarter-size copy of the ibias diode pulls
-nok down against a 2 uA PMOS, so the IP is held off by default and wakes once about 8 uA (by the
-sizes) flows into
+nok down against a weak PMOS, so the IP is held off by default and wakes once 10.6 to 26.0 uA
+(block bench, over the corners) flows into
 ibias; awake = NOR(nok, pd) and sleep = /awake drive the off-state pulls in the bias, the level
 shift, ota2 and cmfb2, and the clock generator's input gate. pd also clamps ibias to vss.
 
@@ -627,12 +627,13 @@ circuit named in each paragraph; the rows of the final circuit are in the README
 
 **What was built.**
 - trecho_wake, a new cell beside the bias. A copy of ibias (XMDT, a quarter of the reference
-  diode's finger) pulls nok down against a weak PMOS of about 2 uA, so the detector is held on by
-  default and releases from about 8 uA of ibias by its sizes (not simulated alone), well under the
-  42.5 uA of row ibias_low, which shows it awake at every corner. Nothing
+  diode's finger) pulls nok down against a weak PMOS, so the detector is held on by
+  default. Sized for about 8 uA, it releases at 10.6 uA (slow_hot) to 26.0 uA (fast_cold) in its
+  block bench (benches/blocks/wake.sp, own row wake_release: at most 42.5 uA, row ibias_low's
+  current): the weak PMOS conducts two to three times what its size suggested. Nothing
   in it feeds back onto ibias, so it cannot hold the IP off with the bias there. awake =
   NOR(nok, pd) and sleep = /awake drive every pull. pd also clamps ibias to vss with a 2 um NMOS
-  (about 30 mV at 50 uA by its size), so the user's source has a path.
+  (13 to 25 mV at 50 uA over the corners, block bench), so the user's source has a path.
 - Off-state pulls, all small and off in operation: vbtp and vbcp to vdd, nb6 and vbcn to vss, in
   the bias; vbias2 to vdd (4 um), and the vbias2 replica's drain d2 to vdd; o1p and o1n to vdd
   (0.5/2 um, slow) and both M2 gates to vbias2 (2 um), in the level shift; nr2 and both outputs to
