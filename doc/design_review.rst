@@ -461,7 +461,7 @@ or a figure read wrongly; low, a loss of margin or of record.
      - Without ibias the second stage is a crowbar
      - ibias at 1 nA, clk running: 10.7 mA at typ, 25.1 mA at fast_hot
      - high
-     - a bias detector released by a copy of ibias and held on by default (trecho_wake), and pulls that turn every current off without bias
+     - a bias detector released by a copy of ibias and held on by default (trecho_wake; it releases at 10.6 to 26.0 uA, the wake cell's block bench, own row wake_release), and pulls that turn every current off without bias
      - standby bench with the bias cut mid-hold at typ, fast_cold and fast_hot, clk stopped low and high (rows nobias_current, nobias_current_typ); late-bias bench at slow_cold and fast_hot (row late_bias_startup); planted fault wake_detector_pullup_missing
      - met (README's run; design notes, No current without bias, and power-down)
    * - U4

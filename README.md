@@ -42,7 +42,7 @@ not built yet is listed in `signoff/pending`.
 
 ## Results
 
-Every figure is from the clean-clone CI run of 2026-12-26 at commit b932e70 (`HOME= bash .ci/run`,
+Every figure is from the clean-clone CI run of 2026-12-26 at commit 8f40e6f (`HOME= bash .ci/run`,
 the power-down circuit): the drawn core's C-only extraction, fingers merged
 (layout/merge_fingers.py), with the clock generator, the bias and the wake cell as schematics. The
 schematic column of earlier passes (`signoff sim ... --schematic` of every bench) was not run
@@ -95,6 +95,7 @@ samples (signoff's seeds 1 to 30). Noise is an estimate from .noise in hold plus
 | headroom | >= 50 mV, own | -40.1 (schematic) | -65.3 (schematic) | -3.8 (schematic) | -28.7 (schematic) | -150.3 (schematic) | missed, pending |
 | p1s_ron | <= 100 ohm, own | 60.7 (schematic) | 57.4 (schematic) | 52.6 (schematic) | 69.3 (schematic) | 76.9 (schematic) | met |
 | bootsw_stress | >= 0 mV, own | -7.6 (schematic) | -8.5 (schematic) | -59.1 (schematic) | -3.2 (schematic) | -4.0 (schematic) | missed, pending |
+| wake_release | <= 42.5 uA, own | 17.4 (schematic) | 10.6 (schematic) | 17.7 (schematic) | 26.0 (schematic) | 16.8 (schematic) | met |
 
 Other figures of the same run (extracted):
 
@@ -124,44 +125,46 @@ mV at slow_hot); the bias detector without its pull-up (tests/faults/wake_detect
 caught by row nobias_current_typ (5274 uA at typ with the clock stopped low). The crossings run
 (outside CI, `make crossings`) is recorded in the design notes.
 
-CI (`.ci/run` on a clean clone of main at commit b932e70, `HOME= bash .ci/run`, 2026-12-26, 8
-cores, nothing else running beside it) was green in 1275 s of wall time: pytest 505 passed; trecho
-SIGNOFF OPEN (27 of 30 rows met; model_sfdr, nobias_stress and pd_stress pending; faults 3 of 3
-caught), trecho_core SIGNOFF PASS (DRC, LVS, extraction, core_pm_dm, layout fault caught),
-trecho_schematic SIGNOFF OPEN (headroom and bootsw_stress pending; stack_headroom and p1s_ron met).
-Its figures are the tables above. The ngspice CPU time it printed (`Total analysis time` of each
-run, summed by bench):
+CI (`.ci/run` on a clean clone of main at commit 8f40e6f, `HOME= bash .ci/run`, 2026-12-26, 8 cores,
+nothing else running beside it) was green in 1376 s of wall time: pytest 505 passed; trecho SIGNOFF
+OPEN (27 of 30 rows met; model_sfdr, nobias_stress and pd_stress pending; faults 3 of 3 caught),
+trecho_core SIGNOFF PASS (DRC, LVS, extraction, core_pm_dm, layout fault caught), trecho_schematic
+SIGNOFF OPEN (headroom and bootsw_stress pending; stack_headroom, p1s_ron and wake_release met). Its
+figures are the tables above. The ngspice CPU time it printed (`Total analysis time` of each run,
+summed by bench):
 
 | configuration | bench | runs | ngspice CPU, s |
 |---|---|---|---|
-| trecho | offset | 150 | 1748.6 |
-| trecho | ramp | 5 | 1495.5 |
-| trecho | sfdr | 5 | 1465.0 |
-| trecho | settle | 75 | 1052.9 |
-| trecho | startup | 5 | 436.4 |
-| trecho | wake | 3 | 359.3 |
-| trecho | standby | 12 | 303.5 |
-| trecho | model | 15 | 272.1 |
-| trecho | function | 5 | 270.9 |
-| trecho | latebias | 2 | 184.7 |
-| trecho | power | 1 | 25.8 |
-| trecho | loop | 5 | 25.1 |
-| trecho | noise | 1 | 4.7 |
-| trecho_core | loop | 5 | 25.1 |
-| trecho_schematic | bootsw | 5 | 130.2 |
-| trecho_schematic | headroom | 5 | 74.6 |
-| all | | 299 | 7874.4 (131.2 core-minutes) |
+| trecho | sfdr | 5 | 1777.5 |
+| trecho | ramp | 5 | 1639.7 |
+| trecho | offset | 150 | 1636.4 |
+| trecho | settle | 75 | 1157.0 |
+| trecho | startup | 5 | 443.4 |
+| trecho | wake | 3 | 416.1 |
+| trecho | standby | 12 | 343.7 |
+| trecho | model | 15 | 295.9 |
+| trecho | function | 5 | 257.1 |
+| trecho | latebias | 2 | 215.6 |
+| trecho | power | 1 | 27.8 |
+| trecho | loop | 5 | 27.7 |
+| trecho | noise | 1 | 5.3 |
+| trecho_core | loop | 5 | 30.4 |
+| trecho_schematic | bootsw | 5 | 153.0 |
+| trecho_schematic | headroom | 5 | 90.9 |
+| trecho_schematic | wake | 5 | 0.3 |
+| all | | 304 | 8517.8 (142.0 core-minutes) |
 
 The budget is 150 core-minutes of ngspice and 30 minutes of wall time on 8 cores: this run took
-131.2 core-minutes and 21.3 minutes. The planted faults' reruns are not in the table (141 s). The
-CPU time of a run moves with the load beside it: the same benches read up to 50 % more in a
-loaded run (design notes, CI time). Row sfdr's tone and the model bench's share one run at each
-corner, counted under sfdr; the model bench's 15 runs are its level, noise and jitter decks at five
-corners. settle's 75 are five corners, ten at 42.5 and 57.5 uA (rows ibias_low and ibias_high) and
-60 mismatch samples (settle_mismatch); offset's 150 are 30 samples at five corners, which
-out_cm_mismatch and out_cm_mismatch_3sigma read too. standby's 12 are the bias cut with clk stopped
-low and high at typ, fast_cold and fast_hot, and power-down with clk stopped low, high and running
-at typ and fast_hot.
+142.0 core-minutes and 22.9 minutes. The planted faults' reruns are not in the table: 333.2 s more
+(147.5 core-minutes with them). The CPU time of a run moves with the load beside it: an earlier
+clean-clone run of the same circuit (b932e70, without the wake cell's block bench) read 131.2
+core-minutes and 1275 s, and a loaded run up to 50 % more (design notes, CI time). Row sfdr's tone
+and the model bench's share one run at each corner, counted under sfdr; the model bench's 15 runs
+are its level, noise and jitter decks at five corners. settle's 75 are five corners, ten at 42.5 and
+57.5 uA (rows ibias_low and ibias_high) and 60 mismatch samples (settle_mismatch); offset's 150 are
+30 samples at five corners, which out_cm_mismatch and out_cm_mismatch_3sigma read too. standby's 12
+are the bias cut with clk stopped low and high at typ, fast_cold and fast_hot, and power-down with
+clk stopped low, high and running at typ and fast_hot.
 
 ## Ports
 

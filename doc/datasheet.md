@@ -81,7 +81,7 @@ is extracted unless it carries the label model or schematic.
 
 | label | circuit | run |
 |---|---|---|
-| extracted | the drawn core's C-only extraction, the clock generator, the bias and the wake cell as schematics | the clean-clone CI run of 2026-12-26 at commit b932e70, the README's run |
+| extracted | the drawn core's C-only extraction, the clock generator, the bias and the wake cell as schematics | the clean-clone CI run of 2026-12-26 at commit 8f40e6f, the README's run |
 | schematic | every leaf cell as its schematic | `signoff run signoff/trecho_schematic.toml` in the same run |
 | model | the behavioural model, its parameters from block benches on the extracted circuit | the model bench of the same run |
 
@@ -127,6 +127,7 @@ The schematic figures of the rows that run on the extraction were not taken agai
 | headroom | >= 50 mV, own | -40.1 (schematic) | -65.3 (schematic) | -3.8 (schematic) | -28.7 (schematic) | -150.3 (schematic) | missed, pending |
 | p1s_ron | <= 100 ohm, own | 60.7 (schematic) | 57.4 (schematic) | 52.6 (schematic) | 69.3 (schematic) | 76.9 (schematic) | met |
 | bootsw_stress | >= 0 mV, own | -7.6 (schematic) | -8.5 (schematic) | -59.1 (schematic) | -3.2 (schematic) | -4.0 (schematic) | missed, pending |
+| wake_release | <= 42.5 uA, own | 17.4 (schematic) | 10.6 (schematic) | 17.7 (schematic) | 26.0 (schematic) | 16.8 (schematic) | met |
 
 The noise is an estimate: ngspice has no periodic noise analysis, so it is .noise of the amplifier
 in hold plus the sampled kT/C. headroom, stack_headroom, p1s_ron and bootsw_stress read device
@@ -161,6 +162,7 @@ notes:
 | common-mode step recovery, 3 mV within 3 ns (the plan's aim) | 6.6 to 15.4 mV (extracted, cmstep bench) | the flip's own common-mode transient is 7.9 to 13.8 mV at 3 ns |
 | no more than vdd across any device through the bias's loss and power-down (rows nobias_stress, pd_stress) | -93.2 mV at fast_hot (bias cut, clk stopped high), -77.2 mV at typ (power-down, clk running); -61 mV in operation | the clock generator's edges overshoot vdd by about 60 mV in operation as well; the output reset's pull-down device at fast_hot while the outputs fall |
 | the bootstrap cell's block bench in the sampling state held by power-down | not run | the standby bench reads the switches in place |
+| the largest voltage across any device on the way out of power-down and of the bias's absence | not read | the wake and late-bias benches do not write their node voltages (about 0.5 GB a run); the way in is read |
 | offset_systematic, core floorplan, supply drop, model's unseen tone and parameter files | not built yet | the later passes of the plan |
 
 Crossings of the specification's ranges (`make crossings`, schematic leaf cells, 2026-12-26):
