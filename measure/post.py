@@ -24,7 +24,7 @@ from measure.fit import inl
 from measure.headroom import headroom, stack, under
 from measure.loop import loop_figures, m2_currents
 from measure.spectrum import sfdr
-from measure.stress import device_stress, over, worst
+from measure.stress import counted_devices, largest as largest_stress, over, read_raw, worst
 from measure.wave import Transient, find_holds, held_values, largest, need_holds, sampled_values, sampling_kick
 
 LOOPS = ("dm", "cm1", "cm2")
@@ -267,12 +267,14 @@ def stress_kind(args):
     vdd = _vdd(args)
     level = vdd if args.over is None else args.over
     folder = _folder(args)
-    prefixes = args.prefix or ()
-    found, listed, points = device_stress(folder / args.listing, folder / args.raw, args.start, args.stop, prefixes)
+    # Read the listing and the raw file once for both windows
+    counted, listed = counted_devices(folder / args.listing, args.prefix or ())
+    raw = read_raw(folder / args.raw)
+    found, points = largest_stress(counted, raw, args.start, args.stop)
     highest = _stress_report(found, listed, points, args, args.start, args.stop, "stress", level)
     figures = {"vmax_stress_v": highest.value, "stress_margin_mv": (vdd - highest.value) * 1e3}
     if args.before is not None:
-        found, listed, points = device_stress(folder / args.listing, folder / args.raw, 0.0, args.before, prefixes)
+        found, points = largest_stress(counted, raw, 0.0, args.before)
         highest = _stress_report(found, listed, points, args, 0.0, args.before, "stress in operation", level)
         figures.update({"vmax_operation_v": highest.value, "operation_margin_mv": (vdd - highest.value) * 1e3})
     return figures

@@ -302,8 +302,8 @@ def largest(devices, raw, start, stop=None):
     return found, last - first
 
 
-def device_stress(listing, raw, start, stop=None, prefixes=()):
-    """([Stress] of each device under the prefixes, in listing order; devices in the listing; time points read).
+def counted_devices(listing, prefixes=()):
+    """([Device] under the prefixes, in listing order; devices in the listing).
 
     A prefix matches the start of a device's instance path (xs.xmn.nsg13_lv_nmos) or of its name
     (n.xs.xmn.nsg13_lv_nmos); no prefix counts every device.
@@ -314,8 +314,14 @@ def device_stress(listing, raw, start, stop=None, prefixes=()):
     if not counted:
         where = f"under {', '.join(prefixes)}" if prefixes else "at all"
         raise MeasureError(f"{listing}: no MOS device or capacitor {where}")
+    return counted, len(devices)
+
+
+def device_stress(listing, raw, start, stop=None, prefixes=()):
+    """([Stress] of each device under the prefixes, in listing order; devices in the listing; time points read)."""
+    counted, listed = counted_devices(listing, prefixes)
     found, points = largest(counted, read_raw(raw), start, stop)
-    return found, len(devices), points
+    return found, listed, points
 
 
 def worst(found):
