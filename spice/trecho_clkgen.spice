@@ -3,7 +3,7 @@
 * Input gate: while asleep a transmission gate cuts clk off and cki is held at vdd, so the
 * generator rests in the sampling state (p1 and p1e high, p2 low) and no node after the pin
 * toggles while clk runs. A NOR in place of the first inverter left a node of its PMOS stack
-* floating while asleep, and sleep's or clk's edges pushed it 0.16 to 0.4 V over vdd.
+* floating while asleep, and sleep's or clk's edges pushed it 0.16 to 0.28 V over vdd.
 XMGN cki awake clk vss sg13_lv_nmos w=4u l=0.13u            ; with the PMOS about 0.5 kohm: 10 ps into the first stage
 XMGP cki sleep clk vdd sg13_lv_pmos w=8u l=0.13u
 XMGH cki awake vdd vdd sg13_lv_pmos w=1u l=0.13u            ; cki high while asleep

@@ -1,9 +1,10 @@
 * hold: Trecho's core and bias in the hold phase, for the loop, noise and headroom benches
 * Bench-only: trecho_core, trecho_bias and trecho_wake as trecho joins them, pd low, with the
 * clocks static in hold (p2 high, p1 and p1e low), the flash load, vcm and ibias of lib/rig.spice,
-* and the inputs at common mode through 50 ohm a side. The core's loop-break pins are the subcircuit's ports, for a bench to
-* join or probe: yp/outp and yn/outn (the second stage's drains and everything else on the
-* outputs), x1p/o1p and x1n/o1n (the first stage's drains and everything else on o1).
+* and the inputs at common mode through 50 ohm a side. The core's loop-break pins are the
+* subcircuit's ports, for a bench to join or probe: yp/outp and yn/outn (the second stage's drains
+* and everything else on the outputs), x1p/o1p and x1n/o1n (the first stage's drains and everything
+* else on o1).
 * The hold circuit has no DC path to the summing nodes or to P2's boosted gates (xcore.g2p and
 * xcore.g2n); the benches add them (bench-only resistors of 10 Mohm or less, noiseless). M2's gates
 * (xcore.gate2p and xcore.gate2n) float in hold behind the level shift's batteries: each gets a
