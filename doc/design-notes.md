@@ -708,15 +708,16 @@ corners (`signoff sim ... standby`, same circuit): 1.29 uA at slow_hot and 0.35 
 without bias, 1.25 and 0.31 in power-down. The stress figures are in signoff/pending. The late
 bias's start reads 0.13 and 2.41 mV, the wake-up 0.001 and 0.003 mV against the 51st hold.
 
-**Waveforms read** (the README's run, standby bench at typ, bias cut mid-hold with clk stopped
-low, from its stress.raw): before the cut the outputs' common mode sits at 0.602 to 0.609 V at the
+**Waveforms read** (the README's run, standby bench at typ, bias cut mid-hold with clk stopped low,
+from its stress.raw): before the cut the outputs' common mode sits at 0.602 to 0.609 V at the
 sampling and read instants, the summing nodes' at 0.48 to 0.50 V, o1's at 0.47 V beside vcm1's 0.467
 V, vbias2 and M2's gate at 0.58 V and vbtp at 0.707 V; P1c's boosted gate reaches 1.758 V and P2's
-1.78 V. After the cut, awake passes vdd/2 about 13 ns later; vbtp and vbias2 reach vdd, and vbias2 and M2's
-gates sit 4 to 8 mV over it from 60 to 200 ns while o1 rises (the slow pull's current through the
-batteries and XMOB) and at vdd by 1.2 us; the outputs reach vss by 60 ns; the summing nodes follow
-vcmi up to 0.87 V and o1 to 1.19 V; vcm1 keeps 0.47 V on its capacitor with both followers off; P1c's
-boosted gate, held on in the sampling state, leaks from 1.754 to 1.747 V over 1.1 us.
+1.78 V. After the cut, awake passes vdd/2 about 13 ns later; vbtp and vbias2 reach vdd, and vbias2
+and M2's gates sit 4 to 8 mV over it from 60 to 200 ns while o1 rises (the slow pull's current
+through the batteries and XMOB) and at vdd by 1.2 us; the outputs reach vss by 60 ns; the summing
+nodes follow vcmi up to 0.87 V and o1 to 1.19 V; vcm1 keeps 0.47 V on its capacitor with both
+followers off; P1c's boosted gate, held on in the sampling state, leaks from 1.754 to 1.747 V over
+1.1 us.
 
 **Mismatch at the slow corners.** The function bench with 10 fixed-seed mismatch samples at
 slow_hot and slow_cold (`signoff sim signoff/trecho.toml function --corner slow_hot,slow_cold
