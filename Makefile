@@ -2,7 +2,7 @@
 # (`signoff`), which supplies the kit's models, the corners and the cells.
 
 CONFIG     := signoff/trecho.toml
-CONFIGS    := signoff/trecho.toml signoff/trecho_core.toml signoff/trecho_schematic.toml
+CONFIGS    := signoff/trecho.toml signoff/trecho_core.toml signoff/trecho_schematic.toml signoff/trecho_crossing.toml
 CORNER     ?= typ
 PYTHON     ?= python3
 KLAYOUT    ?= klayout

@@ -39,13 +39,15 @@ xmkick vdd  phi  n3   vss sg13_lv_nmos w=16u l=0.13u ng=2
 * gate xmk1/xmk1p. The rising phi pushes the channel charge of xmz (still on) and the overlap of
 * xmk1 into z, and the falling phib on the gate of xmk1p pulls it out: with xmk1p at 2 um z rose
 * 10..30 mV above vdd while bp dipped below vss. At 7 um the two cancel, and xmk1p also takes z
-* down earlier. The keeper xmk2 (gate g, bootstrapped) then holds z at bp all through the on phase,
-* so that xmp sees no more than V(cap). At turn-off xmz (1 um) overcomes the keeper early and turns
+* down earlier. Both are twice that, 3 and 14 um, because z carries about 30 fF of the drawn
+* cell's wiring: at 1.5 and 7 um it took 230 ps to fall (P2 at ss, 1.08 V, 105 C, extracted). The
+* keeper xmk2 (gate g, bootstrapped) then holds z at bp all through the on phase, so that xmp sees
+* no more than V(cap). At turn-off xmz (1 um) overcomes the keeper early and turns
 * xmp off, so that g's pull-down stops drawing t, and so bp, below vss.
 xmz    z    phi  vdd  vdd sg13_lv_pmos w=1u l=0.13u
-xmk1   z    phi  bp   vss sg13_lv_nmos w=1.5u l=0.13u
-* 7 um: cancels the phi edge in z
-xmk1p  z    phib bp   vdd sg13_lv_pmos w=7u l=0.13u
+xmk1   z    phi  bp   vss sg13_lv_nmos w=3u l=0.13u
+* xmk1's width times 7 / 1.5, the ratio that cancelled the phi edge in z at 1.5 and 7 um
+xmk1p  z    phib bp   vdd sg13_lv_pmos w=14u l=0.13u ng=2
 * 1 um: z follows bp when bp leaps to a at turn-on, which the wider xmk1p loads (t - z 1.09 V at
 * slow_cold with xmk1p at 5 um and xmk2 at 0.5 um); wider slows turn-off
 xmk2   z    g    bp   vss sg13_lv_nmos w=1u l=0.13u

@@ -17,12 +17,14 @@ XMN3B outn vcmc2 vss vss sg13_lv_nmos w=40u l=0.5u ng=10
 * Miller compensation through Rz, top plate (PLUS) on the resistor side. M2 runs at its design current
 * at every corner, so gm2 falls with temperature, and the settling at 4 ns wants a smaller Rz cold
 * than hot (settle bench, Rz swept at each corner): Rz is rppd in series with rsil, whose 3100 ppm/K
-* makes about 125, 140 and 158 ohm at -40, 27 and 105 C
-XRZA o1p ya vss rppd w=4u l=0.74u                         ; 65 ohm: 257 ohm/sq x 0.185 + 17.5 ohm heads
-XRSA ya za vss rsil w=1u l=9.5u                           ; 75 ohm: 7 ohm/sq x 9.5 + 9 ohm heads
+* makes about 140, 156 and 176 ohm at -40, 27 and 105 C. The passives' corners move Rz and Cc
+* together by about 20 %: on the extracted core a larger Rz lets the step creep in with both high
+* (ss, wcs), a smaller one lets it overshoot at 4 ns with both low (ss, bcs); this Rz sits between.
+XRZA o1p ya vss rppd w=4u l=0.85u                         ; 72 ohm: 257 ohm/sq x 0.2125 + 17.5 ohm heads
+XRSA ya za vss rsil w=1u l=10.9u                          ; 85 ohm: 7 ohm/sq x 10.9 + 9 ohm heads
 XCCA za outp cap_cmim w=31.6u l=31.6u                       ; 1.5 pF
-XRZB o1n yb vss rppd w=4u l=0.74u
-XRSB yb zb vss rsil w=1u l=9.5u
+XRZB o1n yb vss rppd w=4u l=0.85u
+XRSB yb zb vss rsil w=1u l=10.9u
 XCCB zb outn cap_cmim w=31.6u l=31.6u
 * Off state: the replica's sinks off and both outputs to vss
 XMSR nr2 sleep vss vss sg13_lv_nmos w=1u l=0.13u
