@@ -562,3 +562,10 @@ or a figure read wrongly; low, a loss of margin or of record.
      - a transmission gate in front of the clock generator's first stage, its input held at vdd while asleep
      - standby bench in power-down with clk running against stopped (rows pd_current, pd_current_typ)
      - met: the same current with clk running as stopped (README's run)
+   * - X1
+     - Settling at ss, 1.08 V, 105 C, bcs, extracted
+     - 3.03 mV against 2.3
+     - high
+     - clock drivers sized for the drawn wiring, bootstrap's z pull-down doubled, Rz 12 % larger
+     - row settle_slow_hot_bcs, in CI
+     - 1.27 mV (README's run)

@@ -52,7 +52,7 @@ XMC9P p1 a5 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
 * ---- hold phase ----
 * p2b = /n2 directly, about 60 fF of gate (two bootstrapped switches' xmb, xmg2 and 14 um xmk1p)
 * and about 110 fF of the drawn core's wiring; p2 two stages after n2 (short path: every stage here
-* is taken from the hold time). On the extracted core p2b falls about 200 ps after p2 rises, yet a
+* is taken from the hold time). On the extracted core p2b falls about 250 ps after p2 rises, yet a
 * driver three times as wide loads n2 and made the settling at 4 ns 0.17 mV worse (slow_hot_bcs).
 XMD1N p2b n2 vss vss sg13_lv_nmos w=2u l=0.13u
 XMD1P p2b n2 vdd vdd sg13_lv_pmos w=5u l=0.13u

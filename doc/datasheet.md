@@ -165,19 +165,22 @@ notes:
 | the largest voltage across any device on the way out of power-down and of the bias's absence | not read | the wake and late-bias benches do not write their node voltages (about 0.5 GB a run); the way in is read |
 | offset_systematic, core floorplan, supply drop, model's unseen tone and parameter files | not built yet | the later passes of the plan |
 
-Crossings of the specification's ranges (`make crossings`, schematic leaf cells, 2026-12-26):
+Crossings of the specification's ranges. Every figure but the last row's is schematic (`make
+crossings`, every leaf cell as its schematic, 2026-12-26); the last row is the drawn core's
+extraction (row settle_slow_hot_bcs, signoff/trecho_crossing.toml, which CI runs):
 
 | row | slow_cold | fast_hot_low (ff, 1.08 V, 105 C) | slow_hot_bcs | fast_cold_wcs |
 |---|---|---|---|---|
-| function, mV | 1.17 | 1.01 | 1.19 | 0.35 |
-| SFDR, dB | - | 86.12 | - | - |
-| settle, mV | - | 0.137 | - | - |
-| INL, mV | - | 0.051 | - | - |
-| phase margins dm / cm1 / cm2, deg | 75.5 / 80.1 / 72.8 | refused (M2's gates 3.3 mV off vbias2) | 68.5 / 76.6 / 72.6 | 75.2 / 79.5 / 72.9 |
-| early gap / nonoverlap, ps | 270.0 / 344.9 | 216.9 / 145.4 | 288.8 / 302.0 | 161.2 / 80.1 |
-| stack_headroom, mV | 28.5 | -18.5 | 33.8 | 54.8 |
+| function, mV | 1.34 | 1.01 | 1.19 | 0.38 |
+| SFDR, dB | - | 84.81 | - | - |
+| settle, mV | - | 0.127 | - | - |
+| INL, mV | - | 0.062 | - | - |
+| phase margins dm / cm1 / cm2, deg | 77.7 / 80.5 / 72.6 | refused (M2's gates 3.3 mV off vbias2) | 70.3 / 76.9 / 72.6 | 77.7 / 80.0 / 72.7 |
+| early gap / nonoverlap, ps | 249.1 / 294.2 | 201.6 / 125.2 | 265.3 / 260.4 | 152.3 / 63.7 |
+| stack_headroom, mV | 28.5 | -18.4 | 33.8 | 54.8 |
 | headroom, mV (pending) | -3.8 | -146.4 | -65.3 | -28.7 |
-| bootstrap stress, mV (pending) | -59.1 | -4.9 | -7.6 | -4.6 |
+| bootstrap stress, mV (pending) | -55.3 | -4.9 | -7.9 | -4.8 |
+| settle, extracted core, mV | - | - | 1.27 | - |
 
 ## Curves
 

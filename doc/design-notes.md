@@ -822,34 +822,88 @@ the schematic, leaf cells as written (no wire-load estimates), at the crossings 
 slow and cold (ss, 1.08 V, -40 C, wcs); fast and hot at the low supply (ff, 1.08 V,
 105 C, bcs); slow transistors with best-case passives (ss, 1.08 V, 105 C, bcs); fast transistors
 with worst-case passives (ff, 1.32 V, -40 C, wcs). At fast_hot_low, where the PMOS cascodes leave
-saturation (third review, T13), it also runs the sfdr, settle and ramp benches. Run of 2026-12-25
-on the five-corner circuit of this README (`signoff run crossings/trecho_crossings.toml -j 4`, 249 s
-of wall time):
+saturation (third review, T13), it also runs the sfdr, settle and ramp benches. Every figure of
+this table is schematic. Run of 2026-12-26 on this README's circuit (`signoff run
+crossings/trecho_crossings.toml -j 4`, 804 s of wall time beside other runs); the loop figures are
+read from the same run's folders, because the row is void where fast_hot_low refuses. The last row
+is the drawn core's extraction, row settle_slow_hot_bcs of signoff/trecho_crossing.toml (`signoff
+sim signoff/trecho_crossing.toml settle`, 2026-12-26), which CI runs:
 
 | row | typ | slow_cold | fast_hot_low | slow_hot_bcs | fast_cold_wcs |
 |---|---|---|---|---|---|
-| function (mV) | 0.970 | 1.276 | 3.056 | 1.342 | 0.832 |
-| sfdr (dB) | - | - | 78.27 | - | - |
-| settle (mV) | - | - | 0.233 | - | - |
-| inl (mV) | - | - | 0.076 | - | - |
-| early_gap (ps) | 201.5 | 261.3 | 211.5 | 280.0 | 157.4 |
-| nonoverlap (ps) | 159.4 | 343.7 | 144.1 | 299.9 | 79.6 |
-| pm_dm (deg) | 79.4 | 80.1 | 76.5 | 71.5 | 88.2 |
-| pm_cm1 (deg) | 75.5 | 78.5 | 74.3 | 73.8 | 77.7 |
-| pm_cm2 (deg) | 74.1 | 74.8 | 73.3 | 69.0 | 77.1 |
-| headroom (mV) | -39.6 | 9.2 | -146.1 | -64.7 | -28.2 |
-| p1s_ron (ohm) | 58.0 | 50.5 | 68.2 | 55.1 | 66.0 |
-| bootsw_stress (mV) | -7.6 | -59.1 | -4.9 | -7.6 | -4.6 |
-| clkgen early at vdd/2 (ps, block bench, no row) | 75.8 | 117.6 | 79.1 | 121.0 | 50.3 |
-| clkgen nonoverlap2 (ps) | 154.4 | 245.2 | 153.6 | 241.9 | 103.4 |
-| clkgen p2 window (ns) | 4.81 | 4.71 | 4.82 | 4.71 | 4.88 |
+| function (mV) | 0.620 | 1.335 | 1.007 | 1.192 | 0.378 |
+| sfdr (dB) | - | - | 84.81 | - | - |
+| settle (mV) | - | - | 0.127 | - | - |
+| inl (mV) | - | - | 0.062 | - | - |
+| early_gap (ps) | 191.6 | 249.1 | 201.6 | 265.3 | 152.3 |
+| nonoverlap (ps) | 136.5 | 294.2 | 125.2 | 260.4 | 63.7 |
+| pm_dm (deg) | 74.0 | 77.7 | refused | 70.3 | 77.7 |
+| pm_cm1 (deg) | 78.3 | 80.5 | refused | 76.9 | 80.0 |
+| pm_cm2 (deg) | 73.0 | 72.6 | refused | 72.6 | 72.7 |
+| t0_dm (dB) | 56.0 | 55.7 | refused | 52.0 | 58.6 |
+| stack_headroom (mV) | 46.1 | 28.5 | -18.4 | 33.8 | 54.8 |
+| headroom (mV) | -40.1 | -3.8 | -146.4 | -65.3 | -28.7 |
+| p1s_ron (ohm) | 60.7 | 52.6 | 71.3 | 57.4 | 69.3 |
+| bootsw_stress (mV) | -8.1 | -55.3 | -4.9 | -7.9 | -4.8 |
+| clkgen early at vdd/2 (ps, block bench, no row) | 70.8 | 110.0 | 74.2 | 112.9 | 47.0 |
+| clkgen nonoverlap2 (ps) | 138.8 | 223.6 | 136.4 | 218.1 | 92.6 |
+| clkgen p2 window (ns) | 4.86 | 4.78 | 4.86 | 4.78 | 4.91 |
+| nobias_current (uA) | 0.54 | 0.31 | 9.76 | 1.04 | 0.41 |
+| late_bias_startup (mV) | 0.45 | 0.92 | 0.81 | 1.01 | 0.22 |
+| settle, extracted core (mV, row settle_slow_hot_bcs) | - | - | - | 1.274 | - |
 
-Every loop, function, switch and clock row holds at every crossing, and sfdr, settle and INL hold at
-fast_hot_low although the PMOS cascodes there are 105 mV out of saturation. Not met there, and
-listed in signoff/pending: headroom (at fast_hot_low the replica's NMOS cascode XMNCR -146.1 mV and
-cmfb1's diode cascode XMC3 -144.0 mV, diode cascodes by design, and the PMOS cascodes -105.4 mV;
-see the headroom notes) and the bootstrap stress (its own row). The crossing run of the four-corner
-circuit read function 0.86 to 1.84 mV and headroom -130.8 mV at fast_hot_low.
+Every function, switch and clock row holds at every crossing, and sfdr, settle and INL hold at
+fast_hot_low although the PMOS cascodes there are 105 mV out of saturation. At fast_hot_low the
+loop bench refuses (M2's gates 3.3 mV off vbias2 through its 10 Mohm, the gates' leakage). Not met,
+and listed in signoff/pending: headroom (at fast_hot_low the replica's NMOS cascode XMNCR and
+cmfb1's diode cascode XMC3, diode cascodes by design, and the PMOS cascodes; see the headroom
+notes), stack_headroom at fast_hot_low (crossing_fast_hot_low) and the bootstrap stress (its own
+row).
+
+**Settling at slow transistors with best-case passives, extracted.** The crossing runs above keep
+the leaf cells as schematics, and at slow_hot_bcs only the function bench ran, whose 4.7 mV the
+fault stayed under. The settle bench at ss, 1.08 V, 105 C with res, cap and hbt bcs on the drawn
+core's merged extraction read 3.03 mV (rising 3.01) against 2.3 mV, where the same deck read 0.29
+mV with the core as its schematic and 0.54 mV at slow_hot (worst-case passives), extracted. The
+hold slewed, overshot by about 10 mV at 3.5 ns, and the read instant fell on the overshoot's way
+down. Hand runs of the row's deck with the extracted netlist edited (2026-12-26) gave the causes.
+- P2 turned on 0.23 ns later than on the schematic (g2p through 0.9 V 1.07 ns after clk against
+  0.84). The clock drivers were sized for 20 fF of wire, and the drawn core puts about 230 fF of
+  wiring on p1, 175 on p1b, 130 on p2 and 110 on p2b: p2 rose 106 ps later. Inside each bootstrapped
+  switch z carries about 30 fF of wiring, and its 1.5 um pull-down took 230 ps to bring it down
+  (about 100 ps on the schematic): g2p 124 ps later again.
+- With Rz and Cc both at their low corner the loop has less phase (62.9 degrees, extracted, against
+  68.5 on the schematic). Rz 15 % and 30 % higher read 2.27 and 1.51 mV there, but 1.08 and 2.56 mV
+  at slow_hot, where both passives are high and the step then creeps in.
+- Each wiring net alone at a tenth of its extracted capacitance read: summing nodes 0.64 mV, P2's
+  internal nets 1.45, o1 1.46, the Cs bottom plates 1.60, the outputs 1.74, the loop-break stubs
+  x1 and y 1.86. Those belong to the core drawn again (core_floorplan in signoff/pending).
+
+Three steps, each run on the row's deck, took it under the limit:
+1. The clock drivers for the extracted loads: p1's stage and driver twice as wide, p2's likewise,
+   NOR2's pull-up from 12 to 20 um, and p1b's driver and its stage with them, 2.28 mV. Without p1b's
+   the nonoverlap at fast_hot fell to 23.9 ps (function bench, hand run). A p2b driver three times
+   as wide loaded n2, delayed p2 and read 0.17 mV worse; it stays at 2 um, and p2b falls about 250 ps
+   after p2 rises on the extracted core.
+2. The bootstrap's z pull-down, xmk1 and xmk1p, from 1.5 and 7 um to 3 and 14 um, the ratio that
+   cancels the phi edge in z: 1.91 mV. g2p now passes 0.9 V 0.91 ns after clk (0.16 ns sooner), its
+   peak 1.68 V as before; z rises 25 mV over vdd at the turn-on edge (20 mV before).
+3. Rz 12 % larger (140, 156 and 176 ohm at -40, 27 and 105 C): 1.27 mV. The larger Rz moves the
+   error at slow_hot from 0.54 to 0.87 mV and its mismatch mean + 3 sigma from 1.33 to 1.99 mV (30
+   samples, `signoff sim signoff/trecho.toml settle --at ibias=42.5u,50u,57.5u`, 2026-12-26).
+
+What it costs, from the same runs: nonoverlap at fast_hot 89.4 to 66.3 ps and at fast_cold_wcs 80.1
+to 63.7 ps; bootsw_stress at slow_hot -8.5 to -12.1 mV (schematic block bench, still pending);
+function at slow_hot 0.82 to 2.11 mV, where the read value now approaches the held level from below
+instead of swinging past it, so the static error of about 1.3 mV (held against sampled, 4.5 to 4.9 ns
+into the hold) shows in full.
+
+Beyond the row, from the same day's runs: 10 mismatch samples at slow_hot_bcs (`--samples 10`)
+read 0.42 to 1.71 mV (sigma 0.36). settle at every corner and at 42.5, 50 and 57.5 uA into ibias
+reads 1.14 mV at most (fast_hot, 42.5 uA). With 42.5 uA at slow_hot_bcs (hand run) it reads 4.28
+mV, and 30 mismatch samples at fast_cold with 42.5 uA read up to 2.74 mV (mean + 3 sigma 2.83 mV):
+the loop rings there with 4 mV at 3.5 ns. No row holds either case (rows ibias_low and
+settle_mismatch are the nominal corners'); both stand in signoff/pending (settle_low_bias_crossing).
 
 **The clock generator's block bench found no operating point at slow_cold.** Gmin and source
 stepping and ngspice's transient fallback failed with its six switch loads. Cause: the sampling
