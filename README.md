@@ -42,8 +42,9 @@ not built yet is listed in `signoff/pending`.
 
 ## Results
 
-Every figure is from the clean-clone CI run of 2026-12-26 at commit 8f40e6f (`HOME= bash .ci/run`,
-the power-down circuit): the drawn core's C-only extraction, fingers merged
+Every figure is from the clean-clone CI run of 2026-12-26 at commit ed57f07 (`HOME= bash .ci/run`,
+the circuit with its clock drivers, bootstrap pull-down and Rz sized for the extracted core at slow
+transistors with best-case passives): the drawn core's C-only extraction, fingers merged
 (layout/merge_fingers.py), with the clock generator, the bias and the wake cell as schematics. The
 schematic column of earlier passes (`signoff sim ... --schematic` of every bench) was not run
 again for this circuit. values.csv labels these extracted figures "schematic": that is the configuration's kind
@@ -58,43 +59,44 @@ samples (signoff's seeds 1 to 30). Noise is an estimate from .noise in hold plus
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| sfdr | >= 50 dB | 79.38 | 67.74 | 77.59 | 80.85 | 79.44 | met |
-| sfdr_typ_stretch | >= 60 dB, stretch | 79.38 | - | - | - | - | stretch, met |
-| settle | <= 2.3 mV | 0.593 | 0.539 | 0.292 | 0.110 | 1.010 | met |
-| inl | <= 1 mV | 0.085 | 0.235 | 0.081 | 0.081 | 0.092 | met |
-| pm_dm | >= 55 deg | 66.25 | 70.49 | 70.24 | 61.70 | 61.88 | met |
-| pm_cm1 | >= 55 deg | 75.40 | 77.40 | 77.51 | 73.18 | 73.73 | met |
-| pm_cm2 | >= 55 deg | 65.64 | 70.34 | 67.41 | 61.95 | 65.07 | met |
-| core_pm_dm | >= 55 deg, core alone | 66.25 | 70.49 | 70.24 | 61.70 | 61.88 | met |
-| offset | <= 2 mV, sigma of 30 | 1.524 | 1.415 | 1.677 | 1.570 | 1.857 | met |
-| noise | <= 300 uV rms, estimate | 273.4 | - | - | - | - | met |
-| power | <= 10 mW | 7.065 | - | - | - | - | met |
-| function_typ | <= 4.7 mV | 1.625 | - | - | - | - | met |
-| function | <= 4.7 mV | 1.625 | 0.816 | 0.731 | 1.277 | 2.180 | met |
-| startup | <= 4.7 mV | 1.643 | 0.386 | 0.530 | 1.262 | 2.212 | met |
-| model_sfdr | <= 3 dB | 9.745 (model) | 11.733 (model) | 3.243 (model) | 0.240 (model) | 11.163 (model) | missed, pending |
-| model_sndr_stretch | >= 42 dB, stretch | 43.74 (model) | 43.39 (model) | 43.47 (model) | 43.51 (model) | 43.65 (model) | stretch, met |
-| early_gap | >= 50 ps, own | 309.2 | 464.8 | 425.6 | 216.1 | 255.0 | met |
-| nonoverlap | >= 50 ps, own | 193.9 | 349.8 | 423.0 | 112.0 | 89.4 | met |
+| sfdr | >= 50 dB | 80.87 | 67.35 | 74.53 | 82.57 | 81.19 | met |
+| sfdr_typ_stretch | >= 60 dB, stretch | 80.87 | - | - | - | - | stretch, met |
+| settle | <= 2.3 mV | 0.446 | 0.759 | 0.326 | 0.104 | 0.739 | met |
+| settle_slow_hot_bcs | <= 2.3 mV, ss, 1.08 V, 105 C, best-case passives, own | - | 1.274 (at slow_hot_bcs) | - | - | - | met |
+| inl | <= 1 mV | 0.096 | 0.235 | 0.122 | 0.065 | 0.073 | met |
+| pm_dm | >= 55 deg | 68.10 | 72.62 | 72.17 | 63.27 | 63.59 | met |
+| pm_cm1 | >= 55 deg | 75.77 | 77.79 | 77.89 | 73.51 | 74.03 | met |
+| pm_cm2 | >= 55 deg | 65.74 | 70.45 | 67.44 | 62.04 | 65.20 | met |
+| core_pm_dm | >= 55 deg, core alone | 68.10 | 72.62 | 72.17 | 63.27 | 63.59 | met |
+| offset | <= 2 mV, sigma of 30 | 1.527 | 1.413 | 1.682 | 1.577 | 1.883 | met |
+| noise | <= 300 uV rms, estimate | 274.0 | - | - | - | - | met |
+| power | <= 10 mW | 7.087 | - | - | - | - | met |
+| function_typ | <= 4.7 mV | 1.512 | - | - | - | - | met |
+| function | <= 4.7 mV | 1.512 | 1.995 | 1.404 | 1.266 | 1.937 | met |
+| startup | <= 4.7 mV | 1.497 | 1.555 | 1.191 | 1.248 | 1.950 | met |
+| model_sfdr | <= 3 dB | 8.239 (model) | 2.261 (model) | 1.563 (model) | 0.946 (model) | 9.346 (model) | missed at typ and fast_hot, pending |
+| model_sndr_stretch | >= 42 dB, stretch | 43.71 (model) | 43.77 (model) | 43.74 (model) | 43.39 (model) | 43.67 (model) | stretch, met |
+| early_gap | >= 50 ps, own | 252.9 | 374.2 | 339.4 | 180.8 | 216.6 | met |
+| nonoverlap | >= 50 ps, own | 150.5 | 270.1 | 317.3 | 85.1 | 63.7 | met |
 | loop_gain_dc | >= 50 dB, own | 55.41 | 52.01 | 55.11 | 57.59 | 55.15 | met |
-| out_cm | <= 30 mV, own | 10.32 | 15.49 | 11.72 | 3.31 | 11.32 | met |
-| out_cm_mismatch | <= 30 mV every sample of 30, own | 13.12 | 22.29 | 15.74 | 7.75 | 18.57 | met |
-| out_cm_mismatch_3sigma | <= 30 mV, mean + 3 sigma of 30, own | 13.38 | 23.30 | 18.88 | 9.28 | 19.09 | met |
-| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.325 | 0.951 | - | - | met |
-| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.228 | 1.718 | 1.520 | 0.826 | 1.662 | met |
-| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.418 | 0.271 | 0.216 | 0.128 | 0.487 | met |
-| nobias_current | <= 20 uA, bias cut, clk stopped low and high, own | 0.59 | - | - | 0.30 | 10.76 | met |
+| out_cm | <= 30 mV, own | 10.55 | 15.97 | 11.91 | 3.61 | 12.12 | met |
+| out_cm_mismatch | <= 30 mV every sample of 30, own | 11.43 | 20.68 | 14.61 | 8.02 | 16.89 | met |
+| out_cm_mismatch_3sigma | <= 30 mV, mean + 3 sigma of 30, own | 12.43 | 22.88 | 17.80 | 8.87 | 18.41 | met |
+| settle_mismatch | <= 2.3 mV, 3 sigma of 30, own | - | 1.834 | 1.103 | - | - | met |
+| ibias_low | <= 2.3 mV at 42.5 uA, own | 0.356 | 0.098 | 0.273 | 0.616 | 1.248 | met |
+| ibias_high | <= 2.3 mV at 57.5 uA, own | 0.306 | 1.029 | 0.444 | 0.077 | 0.380 | met |
+| nobias_current | <= 20 uA, bias cut, clk stopped low and high, own | 0.59 | - | - | 0.31 | 11.17 | met |
 | nobias_current_typ | <= 1 uA, the same at typ, own | 0.59 | - | - | - | - | met |
-| nobias_stress | >= 0 mV, vdd less the most across a device, own | -60.5 | - | - | -62.1 | -93.2 | missed, pending |
-| pd_current | <= 20 uA, pd, clk stopped low, high and running, own | 0.54 | - | - | - | 11.09 | met |
+| nobias_stress | >= 0 mV, vdd less the most across a device, own | -56.1 | - | - | -54.7 | -81.2 | missed, pending |
+| pd_current | <= 20 uA, pd, clk stopped low, high and running, own | 0.54 | - | - | - | 11.51 | met |
 | pd_current_typ | <= 1 uA, the same at typ, own | 0.54 | - | - | - | - | met |
-| pd_stress | >= 0 mV, as nobias_stress in power-down, own | -77.2 | - | - | - | -54.9 | missed, pending |
-| late_bias_startup | <= 4.7 mV, 20th hold after ibias arrives, own | - | - | 0.13 | - | 2.41 | met |
-| wake_from_pd | <= 4.7 mV, 50th hold after pd falls against the 51st, own | 0.0001 | - | 0.0010 | - | 0.0033 | met |
+| pd_stress | >= 0 mV, as nobias_stress in power-down, own | -77.2 | - | - | - | -55.0 | missed, pending |
+| late_bias_startup | <= 4.7 mV, 20th hold after ibias arrives, own | - | - | 0.93 | - | 2.08 | met |
+| wake_from_pd | <= 4.7 mV, 50th hold after pd falls against the 51st, own | 0.0000 | - | 0.0002 | - | 0.0011 | met |
 | stack_headroom | >= 25 mV, own | 46.1 (schematic) | 33.8 (schematic) | 28.5 (schematic) | 54.8 (schematic) | 47.1 (schematic) | met |
 | headroom | >= 50 mV, own | -40.1 (schematic) | -65.3 (schematic) | -3.8 (schematic) | -28.7 (schematic) | -150.3 (schematic) | missed, pending |
 | p1s_ron | <= 100 ohm, own | 60.7 (schematic) | 57.4 (schematic) | 52.6 (schematic) | 69.3 (schematic) | 76.9 (schematic) | met |
-| bootsw_stress | >= 0 mV, own | -7.6 (schematic) | -8.5 (schematic) | -59.1 (schematic) | -3.2 (schematic) | -4.0 (schematic) | missed, pending |
+| bootsw_stress | >= 0 mV, own | -8.1 (schematic) | -12.1 (schematic) | -55.3 (schematic) | -3.2 (schematic) | -4.0 (schematic) | missed, pending |
 | wake_release | <= 42.5 uA, own | 17.4 (schematic) | 10.6 (schematic) | 17.7 (schematic) | 26.0 (schematic) | 16.8 (schematic) | met |
 
 Other figures of the same run (extracted):
@@ -104,67 +106,74 @@ Other figures of the same run (extracted):
 | M2's current, mA (loop bench; 1.5 mA design, 15 % allowed) | 1.550 | 1.522 | 1.512 | 1.576 | 1.576 |
 | level shift's pass, gate over o1 at 200 kHz (loop; 0.85 needed) | 0.907 | 0.922 | 0.919 | 0.893 | 0.895 |
 | M2's gates from vbias2 through the bench's 10 Mohm, mV (loop; 2 mV allowed) | 0.85 | 0.45 | 0.36 | 1.35 | 1.89 |
-| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.61 | 1.67 | 2.04 | 4.06 | 3.44 |
-| summing nodes' common mode from vcmi at the read instant, largest, mV (function) | -15.1 | -4.4 | -11.3 | -25.6 | -17.4 |
-| output common mode's drift through a 40 ns hold, mV (settle) | -10.05 | -10.10 | -5.56 | -7.38 | -14.39 |
+| vcmi kick at P1s's turn-off, mV (function bench; no row, see the design notes) | 2.76 | 1.80 | 2.16 | 4.24 | 3.62 |
+| summing nodes' common mode from vcmi at the read instant, largest, mV (function) | -15.1 | -4.2 | -11.7 | -25.5 | -16.9 |
+| output common mode's drift through a 40 ns hold, mV (settle) | -10.40 | -10.71 | -5.72 | -7.80 | -15.39 |
 | common-mode loops' DC gain, cmfb1 / cmfb2, dB (loop) | 31.0 / 26.9 | 27.8 / 25.3 | 33.1 / 27.8 | 34.2 / 27.6 | 28.0 / 25.0 |
 | vcmi, V (loop) | 0.487 | 0.335 | 0.301 | 0.646 | 0.696 |
 | Cs, Cp, beta at typical (noise bench) | Cs 797.7 fF, Cp 393.6 fF, beta 0.670 | - | - | - | - |
+| differential loop's unity-gain frequency, MHz (loop) | 267 | 215 | 248 | 330 | 279 |
 
-The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout deck, one thread),
-LVS matched, C-only extraction, area 296,200 um2 (signoff's figure; the GDS's outline is 648.1 x
-457.0 um, from 635.9 x 455.0 um before the off-state pulls), SIGNOFF PASS; the project's own check
-of LU.b and of the space beside wide lines (layout/rule_check.py) passes; the planted layout fault
-(tests/faults/cs_unit_bottom_plate_swapped.patch) is caught by LVS. The core is still drawn by
+The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout deck, one thread), LVS
+matched, C-only extraction, area 297,180 um2 (signoff's figure; the GDS's outline is 648.1 x 458.5
+um, 648.1 x 457.0 um before the bootstrap's wider z pull-down), SIGNOFF PASS; the project's own
+check of LU.b and of the space beside wide lines (layout/rule_check.py) passes; the planted layout
+fault (tests/faults/cs_unit_bottom_plate_swapped.patch) is caught by LVS. The core is still drawn by
 layout/trecho_core.py from the cells' schematics; it is drawn again by hand in a later pass
 (signoff/pending, core_floorplan). The planted circuit faults: the second NOR fed back from p1e
-(tests/faults/clkgen_nor_fed_from_p1e.patch), caught by the nonoverlap row at three corners (-20.6
+(tests/faults/clkgen_nor_fed_from_p1e.patch), caught by the nonoverlap row at three corners (-26.7
 ps at fast_hot); the first stage's tail at three quarters of its current
-(tests/faults/bias_vbtp_mirror_three_quarters.patch), caught by the settle row at two corners (6.87
-mV at slow_hot); the bias detector without its pull-up (tests/faults/wake_detector_pullup_missing.patch),
-caught by row nobias_current_typ (5274 uA at typ with the clock stopped low). The crossings run
-(outside CI, `make crossings`) is recorded in the design notes.
+(tests/faults/bias_vbtp_mirror_three_quarters.patch), caught by the settle row at two corners (6.82
+mV at slow_hot); the bias detector without its pull-up
+(tests/faults/wake_detector_pullup_missing.patch), caught by row nobias_current_typ (5265 uA at typ
+with the clock stopped low). The crossings run (outside CI, `make crossings`, schematic) is recorded
+in the design notes and the datasheet; row settle_slow_hot_bcs (signoff/trecho_crossing.toml) runs
+the settle bench in CI at the crossing of slow transistors with best-case passives, core extracted:
+1.274 mV.
 
-CI (`.ci/run` on a clean clone of main at commit 8f40e6f, `HOME= bash .ci/run`, 2026-12-26, 8 cores,
-nothing else running beside it) was green in 1376 s of wall time: pytest 505 passed; trecho SIGNOFF
+CI (`.ci/run` on a clean clone of main at commit ed57f07, `HOME= bash .ci/run`, 2026-12-26, 8 cores,
+nothing else running beside it) was green in 2356 s of wall time: pytest 505 passed; trecho SIGNOFF
 OPEN (27 of 30 rows met; model_sfdr, nobias_stress and pd_stress pending; faults 3 of 3 caught),
 trecho_core SIGNOFF PASS (DRC, LVS, extraction, core_pm_dm, layout fault caught), trecho_schematic
-SIGNOFF OPEN (headroom and bootsw_stress pending; stack_headroom, p1s_ron and wake_release met). Its
-figures are the tables above. The ngspice CPU time it printed (`Total analysis time` of each run,
-summed by bench):
+SIGNOFF OPEN (headroom and bootsw_stress pending; stack_headroom, p1s_ron and wake_release met),
+trecho_crossing SIGNOFF PASS (settle_slow_hot_bcs met). Its figures are the tables above. The
+ngspice CPU time it printed (`Total analysis time` of each run, summed by bench):
 
 | configuration | bench | runs | ngspice CPU, s |
 |---|---|---|---|
-| trecho | sfdr | 5 | 1777.5 |
-| trecho | ramp | 5 | 1639.7 |
-| trecho | offset | 150 | 1636.4 |
-| trecho | settle | 75 | 1157.0 |
-| trecho | startup | 5 | 443.4 |
-| trecho | wake | 3 | 416.1 |
-| trecho | standby | 12 | 343.7 |
-| trecho | model | 15 | 295.9 |
-| trecho | function | 5 | 257.1 |
-| trecho | latebias | 2 | 215.6 |
-| trecho | power | 1 | 27.8 |
-| trecho | loop | 5 | 27.7 |
-| trecho | noise | 1 | 5.3 |
-| trecho_core | loop | 5 | 30.4 |
-| trecho_schematic | bootsw | 5 | 153.0 |
-| trecho_schematic | headroom | 5 | 90.9 |
-| trecho_schematic | wake | 5 | 0.3 |
-| all | | 304 | 8517.8 (142.0 core-minutes) |
+| trecho | sfdr | 5 | 2816.5 |
+| trecho | offset | 150 | 2772.0 |
+| trecho | ramp | 5 | 2623.4 |
+| trecho | settle | 75 | 2064.9 |
+| trecho | startup | 5 | 800.4 |
+| trecho | wake | 3 | 750.8 |
+| trecho | standby | 12 | 588.7 |
+| trecho | model | 15 | 546.5 |
+| trecho | function | 5 | 434.9 |
+| trecho | latebias | 2 | 372.9 |
+| trecho | power | 1 | 40.6 |
+| trecho | loop | 5 | 35.4 |
+| trecho | noise | 1 | 14.4 |
+| trecho_core | loop | 5 | 45.7 |
+| trecho_schematic | bootsw | 5 | 213.9 |
+| trecho_schematic | headroom | 5 | 162.9 |
+| trecho_schematic | wake | 5 | 0.5 |
+| trecho_crossing | settle | 1 | 18.4 |
+| all | | 305 | 14302.6 (238.4 core-minutes) |
 
 The budget is 150 core-minutes of ngspice and 30 minutes of wall time on 8 cores: this run took
-142.0 core-minutes and 22.9 minutes. The planted faults' reruns are not in the table: 333.2 s more
-(147.5 core-minutes with them). The CPU time of a run moves with the load beside it: an earlier
-clean-clone run of the same circuit (b932e70, without the wake cell's block bench) read 131.2
-core-minutes and 1275 s, and a loaded run up to 50 % more (design notes, CI time). Row sfdr's tone
-and the model bench's share one run at each corner, counted under sfdr; the model bench's 15 runs
-are its level, noise and jitter decks at five corners. settle's 75 are five corners, ten at 42.5 and
-57.5 uA (rows ibias_low and ibias_high) and 60 mismatch samples (settle_mismatch); offset's 150 are
-30 samples at five corners, which out_cm_mismatch and out_cm_mismatch_3sigma read too. standby's 12
-are the bias cut with clk stopped low and high at typ, fast_cold and fast_hot, and power-down with
-clk stopped low, high and running at typ and fast_hot.
+238.4 core-minutes and 39.3 minutes, over both, and stands in signoff/pending (ci_time). The host
+ran slower than in the earlier runs: on it, the same day, the function bench of the circuit before
+this mend (e11bee5) read 412 s for its five corners against 257 s in that circuit's own README run
+(its clean-clone runs read 123.1 to 142.0 core-minutes in all), and the settle deck at typ with more
+nodes saved, alone on the host, read 19.7 s on this circuit against 23.6 s on that one. The planted
+faults' reruns are not in the table: 668.9 s more. Row sfdr's tone and the model bench's share one
+run at each corner, counted under sfdr; the model bench's 15 runs are its level, noise and jitter
+decks at five corners. settle's 75 are five corners, ten at 42.5 and 57.5 uA (rows ibias_low and
+ibias_high) and 60 mismatch samples (settle_mismatch); offset's 150 are 30 samples at five corners,
+which out_cm_mismatch and out_cm_mismatch_3sigma read too. standby's 12 are the bias cut with clk
+stopped low and high at typ, fast_cold and fast_hot, and power-down with clk stopped low, high and
+running at typ and fast_hot.
 
 ## Ports
 
@@ -306,7 +315,10 @@ each corner's parameters and figures.
 Configurations: `signoff/trecho.toml` (every locked row, whole circuit, core extracted),
 `signoff/trecho_core.toml` (the core alone: DRC, LVS, extraction, its differential loop, the
 layout fault), `signoff/trecho_schematic.toml` (the rows that read device operating points, leaf
-cells as schematics) and, outside CI, `crossings/trecho_crossings.toml`.
+cells as schematics), `signoff/trecho_crossing.toml` (row settle_slow_hot_bcs: the settle bench at
+ss, 1.08 V, 105 C with best-case passives, core extracted) and, outside CI,
+`crossings/trecho_crossings.toml` (each block's shortest bench at the crossings, leaf cells as
+schematics).
 
 ## Tools
 

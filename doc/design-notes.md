@@ -872,38 +872,57 @@ down. Hand runs of the row's deck with the extracted netlist edited (2026-12-26)
   wiring on p1, 175 on p1b, 130 on p2 and 110 on p2b: p2 rose 106 ps later. Inside each bootstrapped
   switch z carries about 30 fF of wiring, and its 1.5 um pull-down took 230 ps to bring it down
   (about 100 ps on the schematic): g2p 124 ps later again.
-- With Rz and Cc both at their low corner the loop has less phase (62.9 degrees, extracted, against
-  68.5 on the schematic). Rz 15 % and 30 % higher read 2.27 and 1.51 mV there, but 1.08 and 2.56 mV
-  at slow_hot, where both passives are high and the step then creeps in.
+- With Rz and Cc both at their low corner the loop has less phase: 63.3 degrees at 233 MHz
+  (loop bench, extracted) against 68.5 on the schematic and 70.5 at slow_hot, extracted. Rz 15 %
+  and 30 % higher read 2.27 and 1.51 mV there, but 1.08 and 2.56 mV at slow_hot, where both
+  passives are high and the step then creeps in.
 - Each wiring net alone at a tenth of its extracted capacitance read: summing nodes 0.64 mV, P2's
   internal nets 1.45, o1 1.46, the Cs bottom plates 1.60, the outputs 1.74, the loop-break stubs
   x1 and y 1.86. Those belong to the core drawn again (core_floorplan in signoff/pending).
 
 Three steps, each run on the row's deck, took it under the limit:
 1. The clock drivers for the extracted loads: p1's stage and driver twice as wide, p2's likewise,
-   NOR2's pull-up from 12 to 20 um, and p1b's driver and its stage with them, 2.28 mV. Without p1b's
-   the nonoverlap at fast_hot fell to 23.9 ps (function bench, hand run). A p2b driver three times
-   as wide loaded n2, delayed p2 and read 0.17 mV worse; it stays at 2 um, and p2b falls about 250 ps
-   after p2 rises on the extracted core.
-2. The bootstrap's z pull-down, xmk1 and xmk1p, from 1.5 and 7 um to 3 and 14 um, the ratio that
-   cancels the phi edge in z: 1.91 mV. g2p now passes 0.9 V 0.91 ns after clk (0.16 ns sooner), its
-   peak 1.68 V as before; z rises 25 mV over vdd at the turn-on edge (20 mV before).
-3. Rz 12 % larger (140, 156 and 176 ohm at -40, 27 and 105 C): 1.27 mV. The larger Rz moves the
-   error at slow_hot from 0.54 to 0.87 mV and its mismatch mean + 3 sigma from 1.33 to 1.99 mV (30
-   samples, `signoff sim signoff/trecho.toml settle --at ibias=42.5u,50u,57.5u`, 2026-12-26).
+   NOR2's pull-up from 12 to 20 um, and p1b's driver and its stage with them: 2.28 mV (p2b's driver
+   then at 3 and 8 um). Without p1b's the nonoverlap at fast_hot fell to 23.9 ps (function bench,
+   hand run).
+2. The bootstrap's z pull-down, xmk1 and xmk1p, from 1.5 and 7 um to 3 and 14 um, in the ratio that
+   cancelled the phi edge in z: 1.91 mV (p2b's driver then at 6 and 16 um).
+3. Rz 12 % larger (140, 156 and 176 ohm at -40, 27 and 105 C): 1.44 mV, and 1.27 mV with p2b's
+   driver back at 2 and 5 um: a wider one loads n2 and delays p2 more than its own faster edge
+   gains, and p2b now falls about 250 ps after p2 rises on the extracted core. The loop there reads
+   64.8 degrees at 234 MHz, SFDR 67.2 dB and INL 0.28 mV (extracted, `signoff sim` of a scratch
+   copy of the configuration with the loop, sfdr and ramp benches).
 
-What it costs, from the same runs: nonoverlap at fast_hot 89.4 to 66.3 ps and at fast_cold_wcs 80.1
-to 63.7 ps; bootsw_stress at slow_hot -8.5 to -12.1 mV (schematic block bench, still pending);
-function at slow_hot 0.82 to 2.11 mV, where the read value now approaches the held level from below
-instead of swinging past it, so the static error of about 1.3 mV (held against sampled, 4.5 to 4.9 ns
-into the hold) shows in full.
+With all three, g2p passes 0.9 V 0.91 ns after clk (0.16 ns sooner) and peaks at 1.68 V (1.69
+before); z peaks 25 mV over vdd (20 mV before); hand run of the row's deck with the clock and switch
+nodes saved.
 
-Beyond the row, from the same day's runs: 10 mismatch samples at slow_hot_bcs (`--samples 10`)
-read 0.42 to 1.71 mV (sigma 0.36). settle at every corner and at 42.5, 50 and 57.5 uA into ibias
-reads 1.14 mV at most (fast_hot, 42.5 uA). With 42.5 uA at slow_hot_bcs (hand run) it reads 4.28
-mV, and 30 mismatch samples at fast_cold with 42.5 uA read up to 2.74 mV (mean + 3 sigma 2.83 mV):
-the loop rings there with 4 mV at 3.5 ns. No row holds either case (rows ibias_low and
-settle_mismatch are the nominal corners'); both stand in signoff/pending (settle_low_bias_crossing).
+What it costs, from the README's run of the mended circuit against the power-down circuit's:
+nonoverlap at fast_hot 89.4 to 63.7 ps (and 80.1 to 63.7 ps at fast_cold_wcs, crossings run);
+bootsw_stress at slow_hot -8.5 to -12.1 mV (schematic block bench, still pending); settle at slow_hot
+0.54 to 0.76 mV and settle_mismatch there 1.33 to 1.83 mV; function at slow_hot 0.82 to 2.00 mV and
+at slow_cold 0.73 to 1.40 mV, where the read value now approaches the held level from below instead
+of swinging past it, so the static error of about 1.3 mV (held against sampled, 4.5 to 4.9 ns into
+the hold, hand run at slow_hot) shows in full. Gained: settle at fast_hot 1.01 to 0.74 mV, ibias_low
+at slow_hot 1.72 to 0.10 mV, HD2 at typ -79.4 to -80.9 dBc, and model_sfdr now met at slow_hot and
+slow_cold (2.26 and 1.56 dB).
+
+Beyond the row, from the same day's runs of the mended circuit (extracted):
+- 10 mismatch samples at slow_hot_bcs (`signoff sim signoff/trecho_crossing.toml settle --samples
+  10`): 0.42 to 1.71 mV (sigma 0.36).
+- The function bench with 10 mismatch samples at slow_hot and slow_cold (`signoff sim
+  signoff/trecho.toml function --corner slow_hot,slow_cold --samples 10`): err_mv 1.87 to 4.32 mV
+  (sigma 0.80) and 0.96 to 4.77 mV (sigma 1.28), against 0.82 to 3.45 and 0.38 to 4.65 mV on the
+  power-down circuit. Each sample carries its offset (row offset, sigma 1.41 and 1.68 mV there); row
+  function has no mismatch. The gaps stay over 259 ps, and the output common mode reads 9.7 to 23.5
+  mV against 30.
+- With 42.5 uA into ibias at slow_hot_bcs (`--at ibias=42.5u`) settle reads 4.14 mV (6.93 mV on the
+  power-down circuit, hand run), and 30 mismatch samples at fast_cold with 42.5 uA read 0.34 to 2.96
+  mV, mean + 3 sigma 3.05 mV (samples 17, 1 and 3 read 2.96, 2.49 and 2.49 mV, against 3.98, 3.44
+  and 3.36 mV on the power-down circuit, hand runs); the loop rings there by about 4 mV at 3.5 to
+  3.8 ns. No row holds either case (ibias_low runs 42.5 uA without mismatch at the five corners,
+  settle_mismatch the slow corners at 50 uA); both stand in signoff/pending
+  (settle_low_bias_crossing).
 
 **The clock generator's block bench found no operating point at slow_cold.** Gmin and source
 stepping and ngspice's transient fallback failed with its six switch loads. Cause: the sampling
@@ -1069,3 +1088,12 @@ build/tone/). What did not go: a larger largest step (400 ps) moved settle at ty
 0.837 mV; reading the offset from one hold in place of two moved the output common mode under
 mismatch by up to 0.04 mV in the unsafe direction; skipping one settling cycle moved the offset at
 fast_hot by 0.3 mV (3 fixed-seed samples each).
+
+The clean-clone run of the circuit mended for settling at slow_hot_bcs (ed57f07, the README's run)
+read 238.4 core-minutes and 2356 s, over the 150 core-minutes and 30 minutes budgeted
+(signoff/pending, ci_time). The benches of over 5 core-minutes read 1.6 to 1.9 times their figures
+in the run before, the added row's one settle run 0.3 core-minutes of it. The host was slower: the
+function bench of the circuit before the mend (e11bee5), run on it the same day with nothing else
+running (`signoff sim signoff/trecho.toml function`, five corners, -j 5), read 412 s against 257 s
+in that circuit's README run, and the settle deck at typ with more nodes saved, run alone, read 19.7
+s on the mended circuit against 23.6 s before it.
