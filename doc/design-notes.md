@@ -895,7 +895,10 @@ Three steps, each run on the row's deck, took it under the limit:
 
 With all three, g2p passes 0.9 V 0.91 ns after clk (0.16 ns sooner) and peaks at 1.68 V (1.69
 before); z peaks 25 mV over vdd (20 mV before); hand run of the row's deck with the clock and switch
-nodes saved.
+nodes saved. The same deck with the common modes and control nodes saved, read from 4 ns to the end
+of each 40 ns hold: the outputs' common mode 0.604 to 0.616 V, ending at 0.605 V; o1's 0.418 to
+0.427 V; M2's gates' 0.411 to 0.420 V; the summing nodes' 0.319 to 0.329 V against vcmi at 0.333 to
+0.335 V; vcmc1 0.339 to 0.343 V and vcmc2 0.487 to 0.499 V. None drifts through the hold.
 
 What it costs, from the README's run of the mended circuit against the power-down circuit's:
 nonoverlap at fast_hot 89.4 to 63.7 ps (and 80.1 to 63.7 ps at fast_cold_wcs, crossings run);
