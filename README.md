@@ -116,9 +116,9 @@ Other figures of the same run (extracted):
 
 The drawn core (signoff/trecho_core.toml): DRC zero errors (the kit's KLayout deck, one thread), LVS
 matched, C-only extraction, area 297,180 um2 (signoff's figure; the GDS's outline is 648.1 x 458.5
-um, 648.1 x 457.0 um before the bootstrap's wider z pull-down), SIGNOFF PASS; the project's own
-check of LU.b and of the space beside wide lines (layout/rule_check.py) passes; the planted layout
-fault (tests/faults/cs_unit_bottom_plate_swapped.patch) is caught by LVS. The core is still drawn by
+um), SIGNOFF PASS; the project's own check of LU.b and of the space beside wide lines
+(layout/rule_check.py) passes; the planted layout fault
+(tests/faults/cs_unit_bottom_plate_swapped.patch) is caught by LVS. The core is still drawn by
 layout/trecho_core.py from the cells' schematics; it is drawn again by hand in a later pass
 (signoff/pending, core_floorplan). The planted circuit faults: the second NOR fed back from p1e
 (tests/faults/clkgen_nor_fed_from_p1e.patch), caught by the nonoverlap row at three corners (-26.7
