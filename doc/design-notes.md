@@ -869,13 +869,13 @@ hold slewed, overshot by about 10 mV at 3.5 ns, and the read instant fell on the
 down. Hand runs of the row's deck with the extracted netlist edited (2026-12-26) gave the causes.
 - P2 turned on 0.23 ns later than on the schematic (g2p through 0.9 V 1.07 ns after clk against
   0.84). The clock drivers were sized for 20 fF of wire, and the drawn core puts about 230 fF of
-  wiring on p1, 175 on p1b, 130 on p2 and 110 on p2b: p2 rose 106 ps later. Inside each bootstrapped
+  wiring on p1, 175 on p1b, 130 on p2 and 110 on p2b: p2 rose about 110 ps later. Inside each bootstrapped
   switch z carries about 30 fF of wiring, and its 1.5 um pull-down took 230 ps to bring it down
-  (about 100 ps on the schematic): g2p 124 ps later again.
+  (about 100 ps on the schematic): g2p about 120 ps later again.
 - With Rz and Cc both at their low corner the loop has less phase: 63.3 degrees at 233 MHz
-  (loop bench, extracted) against 68.5 on the schematic and 70.5 at slow_hot, extracted. Rz 15 %
-  and 30 % higher read 2.27 and 1.51 mV there, but 1.08 and 2.56 mV at slow_hot, where both
-  passives are high and the step then creeps in.
+  (loop bench, extracted) against 68.5 on the schematic and 70.5 at slow_hot, extracted. Rz 12 %
+  and 25 % higher read 2.27 and 1.51 mV there, but 1.08 and 2.56 mV at slow_hot, where both
+  passives are high and the step then creeps in (before the clock and switch steps below).
 - Each wiring net alone at a tenth of its extracted capacitance read: summing nodes 0.64 mV, P2's
   internal nets 1.45, o1 1.46, the Cs bottom plates 1.60, the outputs 1.74, the loop-break stubs
   x1 and y 1.86. Those belong to the core drawn again (core_floorplan in signoff/pending).
